@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# trimmed.py   Efficiency at the trimmed code and its neighbours
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parent / "post"), str(Path(__file__).resolve().parents[1] / "trim")]
+
+import codes
+import txpoints
+import waves
+
+
+def measure():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise waves.DataError("SIGNOFF_CORNER is not set: run this through signoff")
+    try:
+        code = codes.lookup(txpoints.ROOT / "trim" / "codes.csv", corner)
+    except (codes.CodesError, OSError) as error:
+        raise waves.DataError(str(error))
+
+    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 15]
+    points = [(60, code), (72, code), *((60, other) for other in neighbours)]
+    de = txpoints.efficiency(points)
+
+    return {
+        "code":        code,
+        "de_60_pct":   de[60, code],
+        "de_72_pct":   de[72, code],
+        "margin_pct":  de[60, code] - max(de[60, other] for other in neighbours),
+    }
+
+
+if __name__ == "__main__":
+    waves.run(measure)

@@ -1,0 +1,62 @@
+* Demphi tx: output, efficiency and drain stress at phi and code
+* ---------------------------------------------------------------------------
+* tx.sp   Both branches into the combiner, settled, 20 periods
+* ---------------------------------------------------------------------------
+.param phi=0 code=8
+.param vdd=1.8 vdd33=3.3 vddpa=2.2
+.param f0=433.92e6 t_rf=1n
+
+.include "board.inc"
+.include "carriers.inc"
+.include "../spice/combiner.spice"
+
+* Supplies at the board pins
+vsup18   pin_vdd    0  {vdd}
+vsup33   pin_vdd33  0  {vdd33}
+vsuppa   pin_pa     0  {vddpa}
+
+* EN high from the start
+ven      en_src  0  {vdd}
+ren      en_src  en 100
+
+* Network and load
+xnet     pin_da pin_db pin_pa out  combiner
+rload    out 0 50
+
+.save v(out) v(pin_pa) v(pin_vdd33) v(pin_vdd) i(vsuppa) i(vsup33) i(vsup18)
++ v(vss) v(da) v(db) v(xdut.ga) v(xdut.gb)
++ v(xdut.xa.xcore.xbank.sw_b0) v(xdut.xa.xcore.xbank.sw_b1) v(xdut.xa.xcore.xbank.sw_b2)
++ v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xa.xcore.xbank.sw_ofs)
++ v(xdut.xb.xcore.xbank.sw_b0) v(xdut.xb.xcore.xbank.sw_b1) v(xdut.xb.xcore.xbank.sw_b2)
++ v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
+
+.tran 4p 197.5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let load = v(out)
+let v_pa = v(pin_pa)
+let i_pa = -i(vsuppa)
+let v_33 = v(pin_vdd33)
+let i_33 = -i(vsup33)
+let v_18 = v(pin_vdd)
+let i_18 = -i(vsup18)
+let gate_a = v(xdut.ga) - v(vss)
+let gate_b = v(xdut.gb) - v(vss)
+let drain_a = v(da) - v(vss)
+let drain_b = v(db) - v(vss)
+let drain_a_b0 = v(xdut.xa.xcore.xbank.sw_b0) - v(vss)
+let drain_a_b1 = v(xdut.xa.xcore.xbank.sw_b1) - v(vss)
+let drain_a_b2 = v(xdut.xa.xcore.xbank.sw_b2) - v(vss)
+let drain_a_b3 = v(xdut.xa.xcore.xbank.sw_b3) - v(vss)
+let drain_a_ofs = v(xdut.xa.xcore.xbank.sw_ofs) - v(vss)
+let drain_b_b0 = v(xdut.xb.xcore.xbank.sw_b0) - v(vss)
+let drain_b_b1 = v(xdut.xb.xcore.xbank.sw_b1) - v(vss)
+let drain_b_b2 = v(xdut.xb.xcore.xbank.sw_b2) - v(vss)
+let drain_b_b3 = v(xdut.xb.xcore.xbank.sw_b3) - v(vss)
+let drain_b_ofs = v(xdut.xb.xcore.xbank.sw_ofs) - v(vss)
+wrdata tx.dat load v_pa i_pa v_33 i_33 v_18 i_18 gate_a gate_b drain_a drain_b drain_a_b0 drain_a_b1 drain_a_b2 drain_a_b3 drain_a_ofs drain_b_b0 drain_b_b1 drain_b_b2 drain_b_b3 drain_b_ofs
+.endc
+.end

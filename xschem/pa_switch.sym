@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -112.5 7.5 -107.5 12.5 {name=d dir=inout}
+B 5 -112.5 27.5 -107.5 32.5 {name=g dir=in}
+B 5 -112.5 47.5 -107.5 52.5 {name=vss dir=inout}
+P 4 5 -90 -10 90 -10 90 60 -90 60 -90 -10 {}
+L 4 -110 10 -90 10 {}
+T {d} -85 4 0 0 0.2 0.2 {}
+L 4 -110 30 -90 30 {}
+T {g} -85 24 0 0 0.2 0.2 {}
+L 4 -110 50 -90 50 {}
+T {vss} -85 44 0 0 0.2 0.2 {}
+T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
+T {@name} -90 -30 0 0 0.25 0.25 {}
