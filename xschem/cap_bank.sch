@@ -74,3 +74,29 @@ C {lab_pin.sym} 820 330 0 0 {name=l55 lab=sw_ofs}
 C {lab_pin.sym} 780 360 0 0 {name=l56 lab=ofs}
 C {lab_pin.sym} 820 390 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 820 360 0 0 {name=l58 lab=vss}
+T {leaker W=0.42 off: DC path for each MIM midpoint} -200 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 140 0 0 {name=M1k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 140 110 0 0 {name=l1k1 lab=top_b0}
+C {lab_pin.sym} 100 140 0 0 {name=l1k2 lab=vss}
+C {lab_pin.sym} 140 170 0 0 {name=l1k3 lab=vss}
+C {lab_pin.sym} 140 140 0 0 {name=l1k4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 140 0 0 {name=M2k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 340 110 0 0 {name=l2k1 lab=top_b1}
+C {lab_pin.sym} 300 140 0 0 {name=l2k2 lab=vss}
+C {lab_pin.sym} 340 170 0 0 {name=l2k3 lab=vss}
+C {lab_pin.sym} 340 140 0 0 {name=l2k4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 140 0 0 {name=M3k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 110 0 0 {name=l3k1 lab=top_b2}
+C {lab_pin.sym} 500 140 0 0 {name=l3k2 lab=vss}
+C {lab_pin.sym} 540 170 0 0 {name=l3k3 lab=vss}
+C {lab_pin.sym} 540 140 0 0 {name=l3k4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 140 0 0 {name=M4k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 110 0 0 {name=l4k1 lab=top_b3}
+C {lab_pin.sym} 700 140 0 0 {name=l4k2 lab=vss}
+C {lab_pin.sym} 740 170 0 0 {name=l4k3 lab=vss}
+C {lab_pin.sym} 740 140 0 0 {name=l4k4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 140 0 0 {name=M5k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 940 110 0 0 {name=l5k1 lab=top_ofs}
+C {lab_pin.sym} 900 140 0 0 {name=l5k2 lab=vss}
+C {lab_pin.sym} 940 170 0 0 {name=l5k3 lab=vss}
+C {lab_pin.sym} 940 140 0 0 {name=l5k4 lab=vss}

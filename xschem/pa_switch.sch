@@ -22,3 +22,9 @@ C {lab_pin.sym} 360 30 0 0 {name=l8 lab=vss}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=d}
 C {ipin.sym} -200 -150 0 0 {name=p2 lab=g}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=vss}
+T {W=0.42 off: leaks the MIM midpoint to vss, which has no other DC path} 470 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=M2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=mid}
+C {lab_pin.sym} 460 0 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 500 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=l12 lab=vss}
