@@ -8,7 +8,7 @@
 
 * Scenario, changed by alterparam between runs
 .param en_start=0 fall=0 eighth=0 t_rf=1n amp=0.632 cycles=1e9 level=1
-.param t_on=20n t_off={fall > 0.5 ? 150n + eighth/8/f0 : 1}
+.param t_on=20n t_off={fall > 0.5 ? 60n + eighth/8/f0 : 1}
 
 .include "board.inc"
 .include "../spice/combiner.spice"
@@ -44,7 +44,7 @@ rload    out 0 50
 .save v(vss) v(da) v(db) i(vsuppa)
 + v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
-.tran 5p 260n
+.tran 5p 140n 0 20p
 
 .control
 
@@ -54,7 +54,7 @@ alterparam fall = 1
 foreach index 0 1 2 3 4 5 6 7
   alterparam eighth = $index
   reset
-  tran 5p 260n
+  tran 5p 140n 0 20p
   let vd_max_v = vecmax(v(da) - v(vss))
   print vd_max_v
   let vd_max_v = vecmax(v(db) - v(vss))
@@ -74,11 +74,11 @@ end
 alterparam en_start = 0
 alterparam fall = 0
 alterparam t_rf = 220e-9
-alterparam cycles = 80
+alterparam cycles = 30
 foreach sign 1 -1
   alterparam level = $sign
   reset
-  tran 5p 520n
+  tran 5p 360n 0 20p
   let vd_max_v = vecmax(v(da) - v(vss))
   print vd_max_v
   let vd_max_v = vecmax(v(db) - v(vss))
@@ -100,7 +100,7 @@ alterparam cycles = 1e9
 alterparam level = 1
 alterparam amp = 0.316
 reset
-tran 5p 450n
+tran 5p 400n 0 20p
 let vd_max_v = vecmax(v(da) - v(vss))
 print vd_max_v
 let vd_max_v = vecmax(v(db) - v(vss))

@@ -27,14 +27,13 @@ rload    out 0 50
 .tran 1n 10u
 
 * Supply currents once settled, and the switch gates during the ramp
-.meas tran i_pa_avg  avg i(vsuppa) from=9u to=10u
-.meas tran i_33_avg  avg i(vsup33) from=9u to=10u
-.meas tran i_18_avg  avg i(vsup18) from=9u to=10u
-.meas tran gate_a_max max v(xdut.ga) from=0 to=10u
-.meas tran gate_b_max max v(xdut.gb) from=0 to=10u
-
 .control
 run
+meas tran i_pa_avg avg i(vsuppa) from=9u to=10u
+meas tran i_33_avg avg i(vsup33) from=9u to=10u
+meas tran i_18_avg avg i(vsup18) from=9u to=10u
+meas tran gate_a_max max v(xdut.ga) from=0 to=10u
+meas tran gate_b_max max v(xdut.gb) from=0 to=10u
 let i_pa_ua = abs(i_pa_avg)*1e6
 let i_33_ua = abs(i_33_avg)*1e6
 let i_18_ua = abs(i_18_avg)*1e6

@@ -30,7 +30,7 @@ rload    out 0 50
 + v(xdut.xb.xcore.xbank.sw_b0) v(xdut.xb.xcore.xbank.sw_b1) v(xdut.xb.xcore.xbank.sw_b2)
 + v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
-.tran 4p 197.5n
+.tran 4p 197.5n 0 20p
 
 .control
 set wr_singlescale

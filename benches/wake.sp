@@ -26,7 +26,7 @@ rload    out 0 50
 .save v(out) v(en) v(vss) v(da) v(db)
 + v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
-.tran 5p 1u
+.tran 5p 0.7u 0 20p
 
 .control
 set wr_singlescale
