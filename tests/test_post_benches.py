@@ -54,7 +54,7 @@ def write(path, time, columns):
     np.savetxt(path, table, fmt="% .9e", header=header, comments="")
 
 
-def make_tx(folder, spike=None, load=1.2, gate_a=0.30):
+def make_tx(folder, spike=None, load=1.2, gate_a=0.30, mim=None):
     time = jittered(END)
     after = time >= START
     amplitude = np.where(after, load, load / 1.2)
@@ -73,10 +73,15 @@ def make_tx(folder, spike=None, load=1.2, gate_a=0.30):
         "v(Drain_A)":  1 + 0.8 * np.cos(2 * np.pi * phase_a),
         "drain_b":     1.5 - 0.5 * np.cos(2 * np.pi * phase_b),
         "drain_bank0": np.full_like(time, 0.5),
+        "mim_a_top":   2.0 + 1.5 * np.cos(2 * np.pi * phase_a),
+        "mim_b_ofs":   np.full_like(time, -1.0),
     }
     if spike:
         name, row = spike
         columns[name][row] = 7.5
+    if mim:
+        name, row, value = mim
+        columns[name][row] = value
     write(folder / "tx.dat", time, columns)
 
 
@@ -183,6 +188,25 @@ def test_tx_drain_maximum(tmp_path, spike):
     assert figures("tx", tmp_path)["vd_max_v"] == pytest.approx(7.5)
 
 
+@pytest.mark.parametrize("mim, expected", [
+    (None, 3.5),
+    (("mim_b_ofs", 0, -4.75), 4.75),
+    (("mim_a_top", 2000, 4.25), 4.25),
+])
+def test_tx_mim_voltage(tmp_path, mim, expected):
+    make_tx(tmp_path, mim=mim)
+    assert figures("tx", tmp_path)["vmim_max_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_tx_without_mim_columns_fails(tmp_path):
+    make_tx(tmp_path)
+    path = tmp_path / "tx.dat"
+    lines = path.read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if not name.startswith("mim_")]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert_fails("tx", tmp_path, "mim_")
+
+
 def test_tx_zero_load_fails(tmp_path):
     make_tx(tmp_path, load=0.0)
     assert_fails("tx", tmp_path, "no carrier")
@@ -272,7 +296,7 @@ def test_imbalance(tmp_path, a, b, gain, phase):
 
 BENCHES = {
     "tx":        (make_tx,        "tx.dat",        "gate_b",
-                  "pout_dbm pout_mw pdc_pa_mw de_pct ptot_mw vd_max_v duty_a_pct duty_b_pct "
+                  "pout_dbm pout_mw pdc_pa_mw de_pct ptot_mw vd_max_v vmim_max_v duty_a_pct duty_b_pct "
                   "duty_min_pct duty_max_pct von_a_v von_b_v vload_dc_v settle_db settle_de_pct"),
     "tracking":  (lambda folder: make_tracking(folder, {}), "track_30.dat", "load",
                   "err_30_db err_60_db track_err_db amp_0_v settle_db"),

@@ -41,6 +41,9 @@ def measure():
     duty_a = 100 * waves.duty(time, record["gate_a"], level, *window)
     duty_b = 100 * waves.duty(time, record["gate_b"], level, *window)
     vd_max = max(record[name].max() for name in waves.drains(record))
+    if not waves.mims(record):
+        raise waves.DataError("tx.dat has no mim_ column")
+    vmim_max = max(np.abs(record[name]).max() for name in waves.mims(record))
 
     return {
         "pout_dbm":      waves.dbm(pout),
@@ -49,6 +52,7 @@ def measure():
         "de_pct":        100 * pout / pdc,
         "ptot_mw":       ptot * 1e3,
         "vd_max_v":      vd_max,
+        "vmim_max_v":    vmim_max,
         "duty_a_pct":    duty_a,
         "duty_b_pct":    duty_b,
         "duty_min_pct":  min(duty_a, duty_b),

@@ -85,6 +85,10 @@ def drains(record):
     return [name for name in record if name.startswith("drain_")]
 
 
+def mims(record):
+    return [name for name in record if name.startswith("mim_")]
+
+
 # ===========================================================================
 # Windows
 # ===========================================================================

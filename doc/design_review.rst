@@ -1,0 +1,151 @@
+========================
+Demphi design review
+========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work, and each finding below changed
+it. The table gives the failing case, its severity, the fix that went into
+the design and the bench or run that covers it. Row names are those of
+``signoff/demphi.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - serious
+     - No DC block: VDDPA reaches the load through the feed and tee coils,
+       about 40 mA at ff_hot with EN low.
+     - A series L0 C0 resonator on each arm ahead of the tee.
+     - ``off`` (i_off) at every corner, ff_hot binding; ``tx`` (ptot_peak,
+       de_peak) and its DC load level (load_dc).
+   * - DR-2
+     - serious
+     - Tee and compensation directly on the drain detune the stage; branch
+       B peaks at 11 to 12 V at ff_hot.
+     - Resonator before the tee, compensation at the tee input, stage tuned
+       at phi = 0 with the real network, bank unit 7.5 fF.
+     - ``network`` (drain_y2, drain_y3); ``tx`` at every vd_max point
+       (vd_max); drain voltage at turn-on (turn_on_a, turn_on_b).
+   * - DR-3
+     - serious
+     - The power budget took 80 percent of ideal; the named losses leave
+       69 percent and almost no margin to 13 dBm at ss_hot.
+     - Load 270 ohm, switch 500 um, budget rewritten term by term.
+     - ``tx`` at ss_hot with the Q = 30 network and package (pout_peak,
+       de_peak).
+   * - DR-4
+     - serious
+     - With EN low or VDD absent both shifter inputs are low and the latch
+       keeps any state, so a gate can be driven high.
+     - A 3.3 V driver enable that holds the gate low, a shifter with a
+       defined state for both inputs low, clamps for the VDD33 ramp.
+     - ``off`` with each latch forced in turn (i_off); ``supply`` with VDD
+       at 0 V for 10 us (supply_order_pa, _33, _18).
+   * - DR-5
+     - serious
+     - A static limiter with EN high leaves the switch on, and the next
+       opening drives the drain past 10 V.
+     - The driver enable also needs the shifter output to toggle and drops
+       within 5 ns of the last edge.
+     - ``modes``: EN falling at eight carrier phases, carriers 200 ns late,
+       carriers stopped, weak carriers (modes_vd_max).
+   * - DR-6
+     - serious
+     - The kit's ESD analog pads clip a drain that must swing to 8 or 9 V.
+     - ``sky130_ef_io__analog_noesd_pad`` on DA and DB; the datasheet
+       states that these pins carry no kit ESD diode.
+     - ``tx`` at ss_hot and ff_hot with the kit pad in ``package``
+       (pout_peak, de_peak, vd_max).
+   * - DR-7
+     - serious
+     - Benches measured before the limiter and network had settled.
+     - EN high from the start, carriers from their zero crossings, 150 ns
+       of settling, 20 measured periods and a settling figure.
+     - ``tx`` (settle_pout, settle_de) at every corner; the CI wall time in
+       the README.
+   * - DR-8
+     - serious
+     - A 300 ns self-bias time constant misses the duty window for 400 ns
+       at ss_hot, where res_high_po is highest.
+     - R_fb (C_c + C_gate) at most 200 ns at ss_hot.
+     - ``limiter`` (limiter_start) at every corner; ``wake`` (t_wake).
+   * - DR-9
+     - serious
+     - Mid-code left A with 8 units and B with 7, a systematic phase
+       offset on top of a 1 degree sigma budget.
+     - An offset unit on in B and off in A; 0.7 degree sigma budget.
+     - ``imbalance`` without mismatch (imbalance_nominal); ten seeds
+       (gain_imbalance, phase_imbalance).
+   * - DR-10
+     - moderate
+     - The shifter is weakest at ss, -40 C with VDD 1.62 V and VDD33
+       3.63 V, outside the locked corners.
+     - The duty budget names that case.
+     - ``tx`` duty rows at every corner and at ss_cold with vdd33 = 3.63
+       (duty_low, duty_high, duty_low_skewed, duty_high_skewed).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan found the four cases below. Each was checked
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R2-1
+     - serious
+     - A switch stuck on for 5 ns holds about 130 mA in the feed coil, and
+       a hard cut drives the drain far above 10 V.
+     - On disable the driver releases its output stage and a weak
+       pull-down ramps the gate down over 20 to 50 ns; the bias_en clamp
+       is equally slow.
+     - ``modes`` freezes both carriers at their positive peaks, so the
+       gates stop high, and at their negative peaks (modes_vd_max).
+   * - R2-2
+     - serious
+     - At wake-up the limiter's duty sweeps in from one extreme; from the
+       high side the drains overstress for many cycles.
+     - The limiter parks its bias node low, so the switch-gate duty rises
+       from 0 toward 50 percent.
+     - ``wake`` at every corner (wake_vd_max).
+   * - R2-3
+     - serious
+     - A single drain-side MIM sees up to 8.8 V against the kit's 0 to 5 V
+       range.
+     - Every drain-side capacitor is two equal MIMs in series, with an off
+       NMOS leaking the midpoint.
+     - ``tx`` at every vd_max point (mim_voltage).
+   * - R2-4
+     - serious
+     - An ideal VSS hides the drain currents' drop on the ground bond,
+       which shifts phi at the limiters.
+     - VSS, VDD and VDD33 bond wires in ``package``; carriers referred to
+       board ground.
+     - ``tracking`` (track_tt, track) with the package.
+
+3. Changes from the plan
+========================
+
+Simulation changed two values of the plan. Both are in ``doc/failures.rst``
+and neither has had an independent review yet.
+
+- The compensation is half of the ideal-source value, because the full
+  value held the output at 60 degrees 2 dB above cos(phi).
+- The drain carries about 1.15 pF on chip, which moves the feed resonance
+  from q = 1.41 to about 1.3, because the plan's tuning let the drains
+  reach 12 V at back-off.

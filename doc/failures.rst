@@ -1,0 +1,81 @@
+===============================
+Demphi design failures
+===============================
+
+Each note gives the failure as it was met, its cause and the fix. Figures
+come from schematic-level ngspice runs at tt unless a note says otherwise.
+
+1. Tracking with the ideal-source compensation
+===============================================
+
+With compensation of B_c = R_L sin(120 deg) / Z0^2 (0.59 pF on branch A,
+229 nH on branch B) and the plan's class-E tuning (q near 1.6), the output
+at 60 degrees stood 2.0 dB above cos(phi) and at 30 degrees 1.0 dB above.
+The runs used ideal gate pulses into the real switch, package and network.
+
+Cause: a class-E branch is not a voltage source. Its fundamental rises as
+its load resistance grows from 270 ohm at phi = 0 to 1080 ohm at 60
+degrees, and the compensation detunes both branches at phi = 0, which
+lowers the reference. A lower-loss series resonator (100 to 140 nH) did
+not help, so the branch's linear output resistance is not the cause.
+
+Fix: the compensation is half of the ideal-source value (0.294 pF and
+457 nH), and the stage is tuned near q = 1.3 (failure 3), where the
+branch behaves more like a voltage source. Tracking is then within 0.6 dB
+on the transistor circuit. The cost is efficiency at 60 degrees, which the
+trim bank partly recovers.
+
+2. Operating point on the series MIM pairs
+==========================================
+
+ngspice found a singular matrix at the node between the two MIMs of every
+series pair (bank units and the fixed shunt capacitor), gave up gmin and
+source stepping, and fell back to a transient operating point.
+
+Cause: the kit's MIM model has no leakage, so the midpoint of two MIMs in
+series has no DC path.
+
+Fix: a minimum g5v0d10v5 NMOS held off (gate, source and body on vss) on
+each midpoint. Its junction and subthreshold leakage define the midpoint's
+DC level, and its drain junction stays reverse biased over the midpoint's
+swing.
+
+3. Drain stress at back-off
+===========================
+
+With 0.45 pF of shunt capacitance besides the switch and pad, and
+Ld = 60 nH, the drains peaked at 10.9 V at phi = 0 and up to 12.2 V at 60
+to 72 degrees and the extreme codes, against 10 V.
+
+Cause: above resonance (q near 1.6) the lightly loaded class-E stage rings
+higher as the Chireix load resistance rises with phi, and branch B sees an
+inductive load at phi = 0 from its compensation coil.
+
+Fix: about 1.15 pF of shunt capacitance on chip with the same feed coil,
+which puts the feed resonance near q = 1.3. The drain then peaks near
+7.8 V from 0 to 72 degrees with ideal gate pulses, and efficiency at 60 and
+72 degrees rises. Peak output falls by about 1 dB, which narrows the margin
+to 13 dBm at ss_hot.
+
+4. Limiter stage 1 gain collapse on a shared header
+===================================================
+
+The loop bench showed the limiter's first stage with a gain of 0.47, where
+well above 1 is needed to square the carrier.
+
+Cause: the whole inverter chain shared one power-down header, so the
+chain's switching current modulated the first stage's supply.
+
+Fix: two headers, a 10 um one for stage 1 alone and a 40 um one for the
+rest of the chain.
+
+5. Limiter output split through a pass gate
+===========================================
+
+A transmission gate that delayed the out side to match the outb inverter
+distorted the duty badly at ss_cold.
+
+Cause: the pass gate's resistance at VDD = 1.62 V and -40 C.
+
+Fix: the outb side is taken from an earlier node through one weaker
+inverter, and a small cross-coupled pair deskews the two outputs.
