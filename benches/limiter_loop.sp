@@ -1,9 +1,10 @@
-* Demphi limiter: AC loop gain of the self-bias loop (R_fb around the first inverter) at its operating point
-.include ../build/xschem/limiter.spice
-.include ../build/xschem/level_shifter.spice
-.param vdd33=3.3
+* Demphi limiter_loop: loop gain of the limiter's self-bias loop
+* ---------------------------------------------------------------------------
+* limiter_loop.sp   AC loop gain around R_fb at the operating point
+* ---------------------------------------------------------------------------
+.param vdd=1.8 vdd33=3.3
 
-* supplies, enabled, carrier source replaced by its 50 ohm source resistance
+* Enabled, the carrier replaced by its 50 ohm source resistance
 Vdd18 v_18 0 {vdd}
 Vdd33 v_33 0 {vdd33}
 Ven en 0 {vdd}

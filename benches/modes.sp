@@ -1,14 +1,23 @@
 * Demphi modes: drain stress through enable and carrier changes
 * ---------------------------------------------------------------------------
-* modes.sp   EN falling, late carriers, stopped carriers, weak carriers
+* modes.sp   One scenario a run, chosen by the parameter scenario
 * ---------------------------------------------------------------------------
-.param phi=0 code=8
+*   0 to 7   EN falls 60 ns after a settled start, at eighths of a period
+*   8, 9     EN at 20 ns, carriers 200 ns later, frozen after 30 cycles at
+*            their positive (8) or negative (9) peaks
+*   10       EN at 20 ns with carriers at half amplitude
+.param phi=0 code=8 scenario=0
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6
 
-* Scenario, changed by alterparam between runs
-.param en_start=0 fall=0 eighth=0 t_rf=1n amp=0.632 cycles=1e9 level=1
-.param t_on=20n t_off={fall > 0.5 ? 60n + eighth/8/f0 : 1}
+* Scenario settings
+.param en_start={scenario < 7.5 ? 1 : 0}
+.param t_off={scenario < 7.5 ? 60n + scenario/8/f0 : 1}
+.param t_rf={scenario > 7.5 ? (scenario < 9.5 ? 220n : 1n) : 1n}
+.param cycles={scenario > 7.5 ? (scenario < 9.5 ? 30 : 1e9) : 1e9}
+.param level={scenario > 8.5 ? (scenario < 9.5 ? -1 : 1) : 1}
+.param amp={scenario > 9.5 ? 0.316 : 0.632}
+.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : 400n)}
 
 .include "board.inc"
 .include "../spice/combiner.spice"
@@ -18,8 +27,8 @@ vsup18   pin_vdd    0  {vdd}
 vsup33   pin_vdd33  0  {vdd33}
 vsuppa   pin_pa     0  {vddpa}
 
-* EN: from en_start, high at t_on, low at t_off
-ven      en_src  0  pwl(0 {vdd*en_start} {t_on} {vdd*en_start} {t_on+0.1n} {vdd} {t_off} {vdd} {t_off+0.1n} 0)
+* EN from en_start, high at 20 ns, low at t_off
+ven      en_src  0  pwl(0 {vdd*en_start} 20n {vdd*en_start} 20.1n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 ren      en_src  en 100
 
 * Carriers. After the given number of cycles each one is frozen at its
@@ -41,66 +50,13 @@ rcarrb   holdb  pin_rfb 50
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-.save v(vss) v(da) v(db) i(vsuppa)
+.save v(vss) v(da) v(db) i(vsuppa) v(xdut.ga) v(xdut.gb)
 + v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
-.tran 5p 140n 0 20p
+.tran 5p {t_stop} 0 20p
 
 .control
-
-* EN falling at eight carrier phases after a settled start
-alterparam en_start = 1
-alterparam fall = 1
-foreach index 0 1 2 3 4 5 6 7
-  alterparam eighth = $index
-  reset
-  tran 5p 140n 0 20p
-  let vd_max_v = vecmax(v(da) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(db) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xa.xcore.xbank.sw_b3) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_b3) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_ofs) - v(vss))
-  print vd_max_v
-  let ipa_max_ma = vecmax(-i(vsuppa))*1000
-  print ipa_max_ma
-  destroy all
-end
-
-* Carriers 200 ns after EN, then frozen with the gates high, then low
-alterparam en_start = 0
-alterparam fall = 0
-alterparam t_rf = 220e-9
-alterparam cycles = 30
-foreach sign 1 -1
-  alterparam level = $sign
-  reset
-  tran 5p 360n 0 20p
-  let vd_max_v = vecmax(v(da) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(db) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xa.xcore.xbank.sw_b3) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_b3) - v(vss))
-  print vd_max_v
-  let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_ofs) - v(vss))
-  print vd_max_v
-  let ipa_max_ma = vecmax(-i(vsuppa))*1000
-  print ipa_max_ma
-  destroy all
-end
-
-* EN rising with half the carrier amplitude
-alterparam t_rf = 1n
-alterparam cycles = 1e9
-alterparam level = 1
-alterparam amp = 0.316
-reset
-tran 5p 400n 0 20p
+run
 let vd_max_v = vecmax(v(da) - v(vss))
 print vd_max_v
 let vd_max_v = vecmax(v(db) - v(vss))
@@ -113,6 +69,5 @@ let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_ofs) - v(vss))
 print vd_max_v
 let ipa_max_ma = vecmax(-i(vsuppa))*1000
 print ipa_max_ma
-destroy all
 .endc
 .end

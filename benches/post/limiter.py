@@ -41,12 +41,10 @@ def measure():
     duty = 100 * np.array([waves.duty(time, out, level, start, start + period)
                            for start in starts])
     outside = (duty < DUTY_LOW) | (duty > DUTY_HIGH)
-    if not outside.any():
-        raise waves.DataError("duty is settled in the first period after enable, "
-                              "so the limiter was not off before it")
-    if outside[-1]:
-        raise waves.DataError("duty of the last period lies outside 45 to 55 %")
-    settle = np.flatnonzero(outside)[-1]
+    settle = waves.last_outside(outside,
+                                "duty is settled in the first period after enable, "
+                                "so the limiter was not off before it",
+                                "duty of the last period lies outside 45 to 55 %")
 
     return {
         "t_start_ns":   (starts[settle] + period - t_en) * 1e9,

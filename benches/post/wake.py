@@ -39,12 +39,10 @@ def measure():
                           for start in starts])
     ratio = amplitude / settled
     outside = (ratio < 10 ** (-BAND_DB / 20)) | (ratio > 10 ** (BAND_DB / 20))
-    if not outside.any():
-        raise waves.DataError("load is within 1 dB in the first period after enable, "
-                              "so the stage was not off before it")
-    if outside[-1]:
-        raise waves.DataError("load is not within 1 dB of its settled level at the end")
-    last = np.flatnonzero(outside)[-1]
+    last = waves.last_outside(outside,
+                              "load is within 1 dB in the first period after enable, "
+                              "so the stage was not off before it",
+                              "load is not within 1 dB of its settled level at the end")
 
     return {
         "t_wake_us":     (starts[last] + period - t_en) * 1e6,

@@ -182,6 +182,15 @@ def within(times, t0, t1):
     return times[(times >= t0) & (times <= t1)]
 
 
+def last_outside(outside, settled_at_once, unsettled_at_end):
+    """Index of the last window outside its band, after a start outside it."""
+    if not outside.any():
+        raise DataError(settled_at_once)
+    if outside[-1]:
+        raise DataError(unsettled_at_end)
+    return np.flatnonzero(outside)[-1]
+
+
 def enable_time(time, en):
     level = en.max() / 2
     edges = crossings(time, en, level) if level > 0 else []
