@@ -79,3 +79,37 @@ Cause: the pass gate's resistance at VDD = 1.62 V and -40 C.
 
 Fix: the outb side is taken from an earlier node through one weaker
 inverter, and a small cross-coupled pair deskews the two outputs.
+
+6. MIM voltage over the kit's range
+===================================
+
+With two equal MIMs in series and the midpoint leaking to vss, the voltage
+across the drain-side MIM reached 5.26 V at tt (row mim_voltage), and 5.5 V
+with the drain-side MIM twice the other.
+
+Cause: the leaker's drain junction clamps the midpoint's negative swing near
+-0.8 V, so the midpoint's DC level is set by that clamp and not by the
+drain's DC level. The midpoint follows x v_d - 0.8 V, where x is the lower
+MIM's share of the swing, and the two MIMs peak at x V - 0.8 and
+(1 - x) V + 0.8 for a drain peak V.
+
+Fix: the two peaks are equal for x = 0.5 + 0.8 / V, about 0.59 at
+V = 8.8 V, so the drain-side MIM is 1.44 times the lower one in the fixed
+capacitor and in every bank unit. The largest MIM voltage at tt is then
+4.8 V.
+
+7. Trimmed code at the end of the range
+=======================================
+
+``make trim-spice`` at tt finds efficiency at 60 degrees rising with every
+code, from 35.2 % at code 0 through 39.6 % at code 8 to 43.1 % at code 15,
+so the trimmed code is 15, the top of the range.
+
+Cause: the fixed compensation is half of the ideal-source value (failure 1),
+and more compensation still raises efficiency at 60 degrees. The bank adds
+about 20 uS of susceptance per step against 800 uS of fixed compensation.
+
+Fix: not yet made. A wider bank moves the extreme codes further from the
+tuned point, and more fixed compensation costs tracking at code 8, so the
+split between fixed and trimmed compensation is to be settled with the
+corner runs.
