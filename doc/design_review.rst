@@ -127,8 +127,9 @@ with the shortest run that shows it.
      - serious
      - A single drain-side MIM sees up to 8.8 V against the kit's 0 to 5 V
        range.
-     - Every drain-side capacitor is two equal MIMs in series, with an off
-       NMOS leaking the midpoint.
+     - Every drain-side capacitor is three equal MIMs in series, with an
+       off NMOS leaking each midpoint, so no MIM sees more than a third of
+       the swing plus about 0.8 V.
      - ``tx`` at every vd_max point (mim_voltage).
    * - R2-4
      - serious

@@ -94,9 +94,11 @@ MIM's share of the swing, and the two MIMs peak at x V - 0.8 and
 (1 - x) V + 0.8 for a drain peak V.
 
 Fix: the two peaks are equal for x = 0.5 + 0.8 / V, about 0.59 at
-V = 8.8 V, so the drain-side MIM is 1.44 times the lower one in the fixed
-capacitor and in every bank unit. The largest MIM voltage at tt is then
-4.8 V.
+V = 8.8 V. A drain-side MIM 1.44 times the lower one brought tt to 4.8 V,
+but ff_hot, where the drain reaches 10 V, still gave 5.76 V. Every
+drain-side capacitor is now three equal MIMs in series with a leaker on
+each midpoint. The top MIM then peaks at V/3 + 0.8 V, and the largest MIM
+voltage is 4.42 V at ff_hot.
 
 7. Trimmed code at the end of the range
 =======================================

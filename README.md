@@ -48,7 +48,11 @@ Tests, then the whole sign-off run:
 `make trim-spice CORNER=tt` sweeps the sixteen trim codes at 60 degrees on
 the transistors and writes that corner's row of `trim/codes.csv`.
 
-TIMES
+Run times on this machine (8 cores) are given in the next table.
+
+| Run | Wall time |
+|---|---|
+TIME_ROWS
 
 ## 4 Pins
 
