@@ -5,8 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path[:0] = [str(Path(__file__).resolve().parent / "post")]
+sys.path[:0] = [str(Path(__file__).resolve().parent / "post"), str(Path(__file__).resolve().parents[1] / "trim")]
 
+import codes
 import txpoints
 import waves
 
@@ -15,14 +16,14 @@ def measure():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise waves.DataError("SIGNOFF_CORNER is not set: run this through signoff")
-    de = txpoints.efficiency([(60, code) for code in range(16)])
+    de = txpoints.efficiency([(60, code) for code in codes.CODES])
 
     table = txpoints.ROOT / "build" / "trim" / f"sweep_{corner}.csv"
     table.parent.mkdir(parents=True, exist_ok=True)
-    table.write_text("code,de_60_pct\n" + "".join(f"{code},{de[60, code]:.6g}\n" for code in range(16)))
+    table.write_text("code,de_60_pct\n" + "".join(f"{code},{de[60, code]:.6g}\n" for code in codes.CODES))
 
-    best = max(range(16), key=lambda code: de[60, code])
-    return {"code": best, "de_60_pct": de[60, best]}
+    code, efficiency = codes.best(table)
+    return {"code": code, "de_60_pct": efficiency}
 
 
 if __name__ == "__main__":

@@ -12,6 +12,20 @@ import txpoints
 import waves
 
 
+def neighbours(code):
+    return [other for other in (code - 1, code + 1) if other in codes.CODES]
+
+
+def figures(de, code):
+    """Figures from efficiency in percent at (phi, code) for the trimmed code."""
+    return {
+        "code":        code,
+        "de_60_pct":   de[60, code],
+        "de_72_pct":   de[72, code],
+        "margin_pct":  de[60, code] - max(de[60, other] for other in neighbours(code)),
+    }
+
+
 def measure():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -21,16 +35,8 @@ def measure():
     except (codes.CodesError, OSError) as error:
         raise waves.DataError(str(error))
 
-    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 15]
-    points = [(60, code), (72, code), *((60, other) for other in neighbours)]
-    de = txpoints.efficiency(points)
-
-    return {
-        "code":        code,
-        "de_60_pct":   de[60, code],
-        "de_72_pct":   de[72, code],
-        "margin_pct":  de[60, code] - max(de[60, other] for other in neighbours),
-    }
+    points = [(60, code), (72, code), *((60, other) for other in neighbours(code))]
+    return figures(txpoints.efficiency(points), code)
 
 
 if __name__ == "__main__":

@@ -334,3 +334,21 @@ C {lab_pin.sym} 1320 430 2 0 {name=l69 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 1280 400 0 0 {name=l70 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1320 370 2 0 {name=l71 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 1320 400 2 0 {name=l72 sig_type=std_logic lab=vdd33}
+T {W=16: input pair beats the latch at 1.62 V / 3.63 V} -40 45 0 0 0.15 0.15 {}
+T {W=16: input pair beats the latch at 1.62 V / 3.63 V} 220 45 0 0 0.15 0.15 {}
+T {W=4: cross-coupled latch} 480 45 0 0 0.15 0.15 {}
+T {W=4: cross-coupled latch} 740 45 0 0 0.15 0.15 {}
+T {W=0.42 L=4: weak pull-up on a, sets out low with both inputs low} 1000 45 0 0 0.15 0.15 {}
+T {W=0.42 L=4: weak pull-down on b, sets out low with both inputs low} 1260 45 0 0 0.15 0.15 {}
+T {W=3: inverter from a} -40 245 0 0 0.15 0.15 {}
+T {W=6: inverter from a} 220 245 0 0 0.15 0.15 {}
+T {W=3: inverter from b} 480 245 0 0 0.15 0.15 {}
+T {W=6: inverter from b} 740 245 0 0 0.15 0.15 {}
+T {W=3: cross-coupled pair centres the edges} 1000 245 0 0 0.15 0.15 {}
+T {W=6: cross-coupled pair centres the edges} 1260 245 0 0 0.15 0.15 {}
+T {W=3: cross-coupled pair centres the edges} -40 445 0 0 0.15 0.15 {}
+T {W=6: cross-coupled pair centres the edges} 220 445 0 0 0.15 0.15 {}
+T {W=3: output inverter from the b side} 480 445 0 0 0.15 0.15 {}
+T {W=6: output inverter from the b side} 740 445 0 0 0.15 0.15 {}
+T {W=3: dummy load balances the a side} 1000 445 0 0 0.15 0.15 {}
+T {W=6: dummy load balances the a side} 1260 445 0 0 0.15 0.15 {}

@@ -437,3 +437,28 @@ C {lab_pin.sym} 20 770 2 0 {name=l94 sig_type=std_logic lab=outb}
 C {lab_pin.sym} -20 800 0 0 {name=l95 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 830 2 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 2 0 {name=l97 sig_type=std_logic lab=vss}
+T {W=0.42 L=0.5: en inverter, long for low leakage} -40 45 0 0 0.15 0.15 {}
+T {W=1: en inverter pull-up, always on vdd} 220 45 0 0 0.15 0.15 {}
+T {W=10 x4 hvt: header for stage 2 on, low leakage off} 480 45 0 0 0.15 0.15 {}
+T {W=10 hvt: own header for stage 1, so the chain current does not load its supply} 740 45 0 0 0.15 0.15 {}
+T {27x27: 1.47 pF, far above the gate load; with R_fb about 187 ns at ss_hot} 1000 45 0 0 0.15 0.15 {}
+T {W=0.5 L=140: 94 kohm, 111 kohm at ss_hot, tau under 200 ns} 1260 45 0 0 0.15 0.15 {}
+T {W=2: stage 1 NMOS} -40 245 0 0 0.15 0.15 {}
+T {W=8: high P/N ratio lifts the trip point at ss_cold} 220 245 0 0 0.15 0.15 {}
+T {W=2: stage 2 NMOS} 480 245 0 0 0.15 0.15 {}
+T {W=3.5: with stage 1, sets duty across corners} 740 245 0 0 0.15 0.15 {}
+T {W=2: out-side splitter} 1000 245 0 0 0.15 0.15 {}
+T {W=6: out-side splitter} 1260 245 0 0 0.15 0.15 {}
+T {W=1.5: outb side from o1, weaker so one stage matches two} -40 445 0 0 0.15 0.15 {}
+T {W=4.5: outb side from o1, weaker so one stage matches two} 220 445 0 0 0.15 0.15 {}
+T {W=1: deskew pair between split nodes} 480 445 0 0 0.15 0.15 {}
+T {W=3: deskew pair between split nodes} 740 445 0 0 0.15 0.15 {}
+T {W=1: deskew pair between split nodes} 1000 445 0 0 0.15 0.15 {}
+T {W=3: deskew pair between split nodes} 1260 445 0 0 0.15 0.15 {}
+T {W=3: out driver into the shifter} -40 645 0 0 0.15 0.15 {}
+T {W=9: out driver, equal edges} 220 645 0 0 0.15 0.15 {}
+T {W=3: outb driver into the shifter} 480 645 0 0 0.15 0.15 {}
+T {W=9: outb driver, equal edges} 740 645 0 0 0.15 0.15 {}
+T {W=0.42 L=0.5: parks the bias node low when off, so duty rises from 0} 1000 645 0 0 0.15 0.15 {}
+T {W=0.5: holds out low when off} 1260 645 0 0 0.15 0.15 {}
+T {W=0.5: holds outb low when off} -40 845 0 0 0.15 0.15 {}
