@@ -7,7 +7,7 @@ an off-chip non-isolating combiner adds their outputs into 50 ohms, so the
 output amplitude follows cos(phi). Fixed compensation reactances in the
 combiner and a 4-bit trim of the drain capacitor banks (code k on branch A,
 its complement on branch B) set the efficiency at back-off. The macro wakes
-within half a microsecond and draws nanoamps when EN is low.
+within half a microsecond and draws well under a microamp when EN is low.
 
 ## 1 Block diagram
 
@@ -26,7 +26,50 @@ and `demphi` are SPICE in `spice/`, as are the bench-only `package` and
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (`signoff run
+signoff/demphi.toml`) on a clean clone, on the transistor schematics with
+estimated wire loads and no extracted layout. "Worst" is the worst value
+over the four corners, or over the ten mismatch seeds at tt where the row
+says so. The layout, the model and the trim search logic are not built yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Peak output, phi = 0 | at least 13 dBm | 12.81 dBm (15.13 at ff_hot, 14.23 at tt) | ss_hot | missed, pending |
+| Drain efficiency, phi = 0 | at least 40 % | 58.9 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 43.1 % at tt, code 15 | tt only | pending: only tt is trimmed |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 37.5 to 39.7 % | all corners | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 29.0 % at tt | tt only | printed |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.45 points at tt | tt only | pending: only tt is trimmed |
+| Total supply power, phi = 0 | at most 130 mW | 64.8 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.98 V | ff_hot, code 0, 60 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.116 us | ss_hot | met |
+| Power-down current | at most 10 uA | 0.31 uA | ff_hot | met |
+| Tracking error against cos(phi), 30 and 60 degrees | at most 1 dB | 0.073 dB at tt, 0.229 dB | ff_hot | met |
+| Limiter loop phase margin | at least 45 degrees | 92.9 degrees | ss_hot | met |
+| Limiter start-up | at most 300 ns | 226 ns | ss_hot | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | 0.014 dB | tt, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -1.87 degrees | tt, 10 seeds | met |
+| Model against transistors | at most 0.5 dB | | | pending: no model yet |
+| Trim logic bench, slack and routing | | | | pending: no logic yet |
+
+The project's own rows, from the same run, are given in the next table.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Switch-gate duty, both branches | 45 to 55 % | 47.1 % | ff_hot |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.5 % | ss_cold |
+| Drain voltage through enable and carrier changes | at most 10 V | 9.50 V | ff_hot |
+| Drain voltage during wake-up | at most 10 V | 9.31 V | ff_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.25, 0.065 and 0.0002 uA | ff_hot, ss_hot |
+| Voltage across any drain-side MIM | at most 5 V | 4.42 V | ff_hot |
+| DC level of the load | within 10 mV | 0.034 mV | ss_cold |
+| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.007 dB, 0.006 points | ss_cold |
+| Phase between branches without mismatch | within 0.5 degrees | -0.07 degrees | tt |
+
+The drain voltage at ff_hot has only 22 mV of margin, and peak output at
+ss_hot is 0.19 dB short. At phi = 0 the drains peak near 8.7 V at tt, and
+when EN falls or the carriers stop with a switch on, the feed current rises
+to about 0.3 A for a few tens of nanoseconds while the gate ramps down.
 
 ## 3 Use
 
@@ -52,7 +95,12 @@ Run times on this machine (8 cores) are given in the next table.
 
 | Run | Wall time |
 |---|---|
-TIME_ROWS
+| `make sim BENCH=tx CORNER=tt`, eleven points in parallel (27 CPU-minutes) | 4 min 36 s |
+| One `tx` point, one ngspice run, with other runs sharing the machine | 136 s |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME | 2113 s (35 min) |
+
+The two `tx` times were taken during design, before the final sizes of the
+drain capacitors, which do not change the circuit's size.
 
 ## 4 Pins
 
