@@ -97,7 +97,7 @@ Run times on this machine (8 cores) are given in the next table.
 |---|---|
 | `make sim BENCH=tx CORNER=tt`, eleven points in parallel (27 CPU-minutes) | 4 min 36 s |
 | One `tx` point, one ngspice run, with other runs sharing the machine | 136 s |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME | 2113 s (35 min) |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME | 2113 s and 2535 s on two runs (35 and 42 min) |
 
 The two `tx` times were taken during design, before the final sizes of the
 drain capacitors, which do not change the circuit's size.
