@@ -50,7 +50,7 @@ rcarrb   holdb  pin_rfb 50
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-.save v(vss) v(da) v(db) i(vsuppa) v(xdut.ga) v(xdut.gb)
+.save v(vss) v(da) v(db) i(vsuppa)
 + v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
 .tran 5p {t_stop} 0 20p

@@ -41,9 +41,10 @@ def measure():
     duty_a = 100 * waves.duty(time, record["gate_a"], level, *window)
     duty_b = 100 * waves.duty(time, record["gate_b"], level, *window)
     vd_max = max(record[name].max() for name in waves.drains(record))
-    if not waves.mims(record):
+    mims = waves.mims(record)
+    if not mims:
         raise waves.DataError("tx.dat has no mim_ column")
-    vmim_max = max(np.abs(record[name]).max() for name in waves.mims(record))
+    vmim_max = max(np.abs(record[name]).max() for name in mims)
 
     return {
         "pout_dbm":      waves.dbm(pout),
