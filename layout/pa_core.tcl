@@ -1,0 +1,843 @@
+# ---------------------------------------------------------------------------
+# pa_core.tcl   Magic layout of one branch's drawn core
+# ---------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl
+
+# ===========================================================================
+# Sizes
+# ===========================================================================
+# The MIM sides and counts follow xschem/pa_switch.sch and xschem/cap_bank.sch.
+# The kit's generator clamps cap_mim_m3_1 at 30 um a side.
+
+set fixed_side       27.0        ;# each fixed shunt MIM, um
+set fixed_parallel   2           ;# parallel MIMs in each of the three series levels
+set switch_finger_w  10.0        ;# switch M1, um per finger
+set switch_fingers   50
+set leaker_w         0.42
+set channel_l        0.5
+
+set unit_side        3.5         ;# bank unit MIM, um
+set unit_switch_w    2.0         ;# bank switch width per unit, um
+set bank_bits        {ofs 1 b0 1 b1 2 b2 4 b3 8}
+
+set out_dir          build/layout
+
+# ===========================================================================
+# Drawing helpers
+# ===========================================================================
+# Coordinates are in um. Magic's internal grid is 5 nm.
+
+snap internal
+
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+array set cut_below {viali locali  via1 metal1  via2 metal2  via3 metal3  via4 metal4}
+array set cut_above {viali metal1  via1 metal2  via2 metal3  via3 metal4  via4 metal5}
+array set cut_min   {viali 0.17    via1 0.26    via2 0.28    via3 0.32    via4 1.18}
+
+# One contact area with both metals grown around it
+proc via {cut x1 y1 x2 y2 {margin 0.06}} {
+    global cut_below cut_above
+    rect $cut_below($cut) [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $cut_above($cut) [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# Contacts from metal FROM up to metal TO over one area
+proc stack {from to x1 y1 x2 y2} {
+    set cuts {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        via [lindex $cuts [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+proc open_cell {name} {
+    global edit_cell
+    cellname create $name
+    load $name
+    set edit_cell $name
+}
+
+proc make {device args} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+}
+
+# Place an instance with its cell origin at (x, y)
+proc place {name cell x y} {
+    set fixed [cellname list property $cell FIXED_BBOX]
+    if {$fixed == ""} {
+        load $cell
+        select top cell
+        set fixed [box values]
+        select clear
+        load $::edit_cell
+    }
+    set bx [expr {[grid $x] + [lindex $fixed 0]}]
+    set by [expr {[grid $y] + [lindex $fixed 1]}]
+    box values $bx $by $bx $by
+    getcell $cell
+    identify $name
+}
+
+# Bounding box of one layer inside a cell, in um
+proc extent {cell layer} {
+    load $cell
+    box values -2000000 -2000000 2000000 2000000
+    select area $layer
+    set found [select bbox]
+    select clear
+    load $::edit_cell
+    set um {}
+    foreach value $found { lappend um [expr {$value / 200.0}] }
+    return $um
+}
+
+# Gate and stripe positions of a generated MOS, relative to its origin
+proc mos {cell} {
+    set parameters [cellname list property $cell parameters]
+    set nf [dict get $parameters nf]
+    set l  [dict get $parameters l]
+    set kind [expr {[string match *pfet* $cell] ? "mvpmos" : "mvnmos"}]
+    lassign [extent $cell $kind] x1 y1 x2 y2
+    set pitch [expr {$l + 0.29}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$x1 - 0.145 + $i * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x1 + $l / 2.0 + $i * $pitch}]
+    }
+    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf]
+}
+
+
+# Place a MOS with its first stripe at x and the bottom of its diffusion at y.
+# Returns absolute stripes, gates, diffusion edges and ring centre lines.
+proc put {name cell x y} {
+    set info [mos $cell]
+    set ox [expr {$x - [lindex [dict get $info stripes] 0]}]
+    set oy [expr {$y - [dict get $info y1]}]
+    place $name $cell $ox $oy
+    set stripes {}
+    foreach value [dict get $info stripes] { lappend stripes [expr {$ox + $value}] }
+    set gates {}
+    foreach value [dict get $info gates] { lappend gates [expr {$ox + $value}] }
+    set ring {}
+    set index 0
+    foreach value [cellname list property $cell FIXED_BBOX] {
+        lappend ring [expr {$value / 200.0 + ($index % 2 ? $oy : $ox)}]
+        incr index
+    }
+    return [dict create stripes $stripes gates $gates ring $ring \
+        y1 [expr {$oy + [dict get $info y1]}] y2 [expr {$oy + [dict get $info y2]}]]
+}
+
+# Metal 1 pad and via 1 on a stripe
+proc stripe_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] 0.03
+}
+
+# Gate contact at the top joined to a stripe on metal 1
+proc gate_to_stripe {device gate stripe} {
+    set y2 [dict get $device y2]
+    set gx [lindex [dict get $device gates] $gate]
+    set sx [lindex [dict get $device stripes] $stripe]
+    rect metal1 [expr {min($gx - 0.23, $sx - 0.16)}] [expr {$y2 + 0.16}] \
+        [expr {max($gx + 0.23, $sx + 0.16)}] [expr {$y2 + 0.39}]
+    rect metal1 [expr {$sx - 0.16}] [dict get $device y1] [expr {$sx + 0.16}] [expr {$y2 + 0.39}]
+}
+
+# Stripe down over the bottom ring into a metal 1 rail, tapping the ring
+proc stripe_to_rail {device stripe rail_y} {
+    set x [lindex [dict get $device stripes] $stripe]
+    set ring [lindex [dict get $device ring] 1]
+    rect metal1 [expr {$x - 0.16}] $rail_y [expr {$x + 0.16}] [expr {[dict get $device y1] + 0.05}]
+    rect viali [expr {$x - 0.085}] [expr {$ring - 0.085}] [expr {$x + 0.085}] [expr {$ring + 0.085}]
+}
+
+proc label_at {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+}
+
+# Off NMOS with gate, source and bulk on vss, its diffusion centred on
+# (x, y). The left stripe is the drain, brought out on metal 2 to the left;
+# the right stripe, the gate and the ring go out on metal 1 to the right.
+# Returns both end points.
+proc tie_off {name cell x y} {
+    set info [mos $cell]
+    set y [expr {$y - ([dict get $info y1] + [dict get $info y2]) / 2.0}]
+    place $name $cell $x $y
+    lassign [dict get $info stripes] drain source
+    set gate [lindex [dict get $info gates] 0]
+    set y1 [expr {$y + [dict get $info y1]}]
+    set y2 [expr {$y + [dict get $info y2]}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set drain  [expr {$x + $drain}]
+    set source [expr {$x + $source}]
+    set gate   [expr {$x + $gate}]
+    set ring [lindex [cellname list property $cell FIXED_BBOX] 2]
+    set ring [expr {$x + $ring / 200.0}]
+
+    # drain
+    rect metal1 [expr {$drain - 0.16}] [expr {$ym - 0.2}] [expr {$drain + 0.16}] [expr {$ym + 0.2}]
+    via via1 [expr {$drain - 0.13}] [expr {$ym - 0.13}] [expr {$drain + 0.13}] [expr {$ym + 0.13}] 0.03
+    rect metal2 [expr {$drain - 2.2}] [expr {$ym - 0.2}] [expr {$drain + 0.16}] [expr {$ym + 0.2}]
+
+    # gate to source, out over the ring
+    rect metal1 [expr {$gate - 0.23}] [expr {$y2 + 0.16}] [expr {$source + 0.16}] [expr {$y2 + 0.39}]
+    rect metal1 [expr {$source - 0.16}] $y1 [expr {$source + 0.16}] [expr {$y2 + 0.39}]
+    rect metal1 [expr {$source - 0.16}] [expr {$ym - 0.2}] [expr {$ring + 1.6}] [expr {$ym + 0.2}]
+    rect locali [expr {$ring - 0.085}] [expr {$ym - 0.2}] [expr {$ring + 0.085}] [expr {$ym + 0.2}]
+    rect viali  [expr {$ring - 0.085}] [expr {$ym - 0.085}] [expr {$ring + 0.085}] [expr {$ym + 0.085}]
+    return [list [expr {$drain - 2.2}] $ym [expr {$ring + 1.6}] $ym]
+}
+
+
+# ===========================================================================
+# Logic rows: NMOS below, PMOS above, one metal 2 track per net between
+# ===========================================================================
+# Sources on a rail run away from the channel into that rail. Every other
+# stripe reaches its track on a metal 3 riser, every gate on a metal 1 riser.
+# Rings stay 0.7 um apart, because shared rings put the HV n-tip implants of
+# neighbouring NMOS closer than the 0.7 um that hvntm.2 allows.
+
+set ring_gap 0.7
+
+# TRACKS lists the channel's nets from the NMOS side up, each optionally
+# with a width as {net width}
+proc logic_begin {cell tracks} {
+    global logic
+    open_cell $cell
+    set places {}
+    set y 1.7
+    foreach entry $tracks {
+        lassign $entry net width
+        if {$width eq ""} { set width 0.4 }
+        dict set places $net [list $y $width]
+        set y [expr {$y + $width + 0.3}]
+    }
+    set logic [dict create devices {} tracks $places top [expr {$y - 0.3}] \
+        feeds {} edges {} reach {} risers {}]
+}
+
+# Bottom edge of a net's track; with WIDTH set, its width instead
+proc logic_track {net {what y}} {
+    global logic
+    if {![dict exists $logic tracks $net]} { error "no track for net $net" }
+    lassign [dict get $logic tracks $net] y width
+    return [expr {$what eq "y" ? $y : $width}]
+}
+
+proc logic_channel_top {} {
+    global logic
+    return [dict get $logic top]
+}
+
+# A riser drawn outside the rows, and a point its track must reach
+proc logic_riser {layer net x1 y1 x2 y2} {
+    global logic
+    dict lappend logic risers [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+proc logic_reach {net x} {
+    global logic
+    dict lappend logic reach $net $x
+}
+
+# One device: KIND n or p, total width W, NETS on its nf + 1 stripes, X of
+# its first stripe. NMOS diffusions end at y = 0, PMOS ones start above the
+# channel.
+proc logic_device {kind name w l nf x nets gate {wide {}}} {
+    global logic
+    set finger [expr {round($w / $nf * 100) / 100.0}]
+    if {$kind eq "n"} {
+        set cell [make nfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 1 botc 0]
+        set y [expr {-$finger}]
+    } else {
+        set cell [make pfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 0 botc 1]
+        set y [expr {[logic_channel_top] + 1.75}]
+    }
+    set device [put $name $cell $x $y]
+    dict set device kind $kind
+    dict set device nets $nets
+    dict set device gate $gate
+    dict set device l $l
+    dict set device wide $wide
+    dict set logic devices $name $device
+    return [lindex [dict get $device ring] 2]
+}
+
+# Riser from a rail to a track at the block edge
+proc logic_feed {net x} {
+    global logic
+    dict lappend logic feeds [list $net $x]
+}
+
+# Port: the net's track runs to the left or right edge and is labelled there
+proc logic_edge {net side} {
+    global logic
+    dict lappend logic edges [list $net $side]
+}
+
+proc logic_finish {} {
+    global logic
+    set devices [dict get $logic devices]
+    set risers [dict get $logic risers]
+    set reach [dict get $logic reach]
+    set n_low 0.0
+    set p_high [logic_channel_top]
+    set left 1e9
+    set right -1e9
+
+    dict for {name device} $devices {
+        lassign [dict get $device ring] rx1 ry1 rx2 ry2
+        set left  [expr {min($left, $rx1)}]
+        set right [expr {max($right, $rx2)}]
+        if {[dict get $device kind] eq "n"} {
+            set n_low [expr {min($n_low, [dict get $device y1])}]
+        } else {
+            set p_high [expr {max($p_high, [dict get $device y2])}]
+        }
+    }
+    set vss_hi  [expr {$n_low - 0.3}]
+    set vss_lo  [expr {$vss_hi - 1.0}]
+    set vdd_lo  [expr {$p_high + 0.3}]
+    set vdd_hi  [expr {$vdd_lo + 1.0}]
+    set left  [expr {$left - 2.0}]
+    set right [expr {$right + 2.0}]
+
+    dict for {name device} $devices {
+        set kind    [dict get $device kind]
+        set stripes [dict get $device stripes]
+        set gates   [dict get $device gates]
+        set nets    [dict get $device nets]
+        set y1 [dict get $device y1]
+        set y2 [dict get $device y2]
+        set half_l [expr {[dict get $device l] / 2.0 - 0.02}]
+        lassign [dict get $device ring] rx1 ry1 rx2 ry2
+        set rail [expr {$kind eq "n" ? "vss" : "vdd33"}]
+
+        # Gate strap and riser
+        set gate [dict get $device gate]
+        set g0 [expr {[lindex $gates 0] - $half_l}]
+        set g1 [expr {[lindex $gates end] + $half_l}]
+        set gx [lindex $gates [expr {[llength $gates] / 2}]]
+        set ty [logic_track $gate]
+        if {$kind eq "n"} {
+            rect metal1 $g0 [expr {$y2 + 0.16}] $g1 [expr {$y2 + 0.39}]
+            lappend risers [list metal1 $gate [expr {$gx - 0.16}] [expr {$y2 + 0.16}] [expr {$gx + 0.16}] [expr {$ty + [logic_track $gate width]}]]
+        } else {
+            rect metal1 $g0 [expr {$y1 - 0.435}] $g1 [expr {$y1 - 0.16}]
+            lappend risers [list metal1 $gate [expr {$gx - 0.16}] $ty [expr {$gx + 0.16}] [expr {$y1 - 0.16}]]
+        }
+        set tw [logic_track $gate width]
+        via via1 [expr {$gx - 0.13}] [expr {$ty + $tw / 2 - 0.13}] [expr {$gx + 0.13}] [expr {$ty + $tw / 2 + 0.13}] 0.03
+        dict lappend reach $gate $gx
+
+        # Ring tap at the rail side
+        if {$kind eq "n"} {
+            rect metal1 [expr {$rx1 - 0.16}] $vss_lo [expr {$rx1 + 0.16}] [expr {$ry1 + 0.2}]
+            rect viali [expr {$rx1 - 0.085}] [expr {$ry1 - 0.085}] [expr {$rx1 + 0.085}] [expr {$ry1 + 0.085}]
+        } else {
+            rect metal1 [expr {$rx1 - 0.16}] [expr {$ry2 - 0.2}] [expr {$rx1 + 0.16}] $vdd_hi
+            rect viali [expr {$rx1 - 0.085}] [expr {$ry2 - 0.085}] [expr {$rx1 + 0.085}] [expr {$ry2 + 0.085}]
+        }
+
+        # Stripes on the rail, then the others grouped by net
+        set signal {}
+        foreach x $stripes net $nets {
+            if {$net eq $rail} {
+                if {$kind eq "n"} {
+                    rect metal1 [expr {$x - 0.16}] $vss_lo [expr {$x + 0.16}] [expr {$y1 + 0.05}]
+                    rect viali [expr {$x - 0.085}] [expr {$ry1 - 0.085}] [expr {$x + 0.085}] [expr {$ry1 + 0.085}]
+                } else {
+                    rect metal1 [expr {$x - 0.16}] [expr {$y2 - 0.05}] [expr {$x + 0.16}] $vdd_hi
+                    rect viali [expr {$x - 0.085}] [expr {$ry2 - 0.085}] [expr {$x + 0.085}] [expr {$ry2 + 0.085}]
+                }
+            } else {
+                dict lappend signal $net $x
+            }
+        }
+        set level 0
+        dict for {net xs} $signal {
+            if {[llength $stripes] == 2} {
+                set ys [expr {($y1 + $y2) / 2.0}]
+            } elseif {$kind eq "n"} {
+                set ys [expr {$y2 - 0.4 - 0.9 * $level}]
+            } else {
+                set ys [expr {$y1 + 0.4 + 0.9 * $level}]
+            }
+            foreach x $xs { stripe_via $x $ys }
+            set x0 [lindex $xs 0]
+            set x1 [lindex $xs end]
+            rect metal2 [expr {$x0 - 0.25}] [expr {$ys - 0.25}] [expr {$x1 + 0.25}] [expr {$ys + 0.25}]
+            set ty [logic_track $net]
+            set tw [logic_track $net width]
+            if {$net in [dict get $device wide]} {
+                set raised $xs
+            } else {
+                set raised [list [lindex $xs [expr {[llength $xs] / 2}]]]
+            }
+            foreach xr $raised {
+                via via2 [expr {$xr - 0.14}] [expr {$ys - 0.14}] [expr {$xr + 0.14}] [expr {$ys + 0.14}] 0.11
+                if {$kind eq "n"} {
+                    lappend risers [list metal3 $net [expr {$xr - 0.2}] [expr {$ys - 0.25}] [expr {$xr + 0.2}] [expr {$ty + $tw}]]
+                } else {
+                    lappend risers [list metal3 $net [expr {$xr - 0.2}] $ty [expr {$xr + 0.2}] [expr {$ys + 0.25}]]
+                }
+                rect via2 [expr {$xr - 0.14}] [expr {$ty + 0.06}] [expr {$xr + 0.14}] [expr {$ty + $tw - 0.06}]
+                dict lappend reach $net $xr
+            }
+            incr level
+        }
+    }
+
+    # Rails, and risers from them for gates tied to a supply
+    rect metal1 $left $vss_lo $right $vss_hi
+    rect metal1 $left $vdd_lo $right $vdd_hi
+    foreach feed [dict get $logic feeds] {
+        lassign $feed net x
+        set ty [logic_track $net]
+        if {$net eq "vss"} {
+            stack 1 3 [expr {$x - 0.2}] [expr {$vss_lo + 0.2}] [expr {$x + 0.2}] [expr {$vss_hi - 0.2}]
+            lappend risers [list metal3 $net [expr {$x - 0.2}] $vss_lo [expr {$x + 0.2}] [expr {$ty + [logic_track $net width]}]]
+        } else {
+            stack 1 3 [expr {$x - 0.2}] [expr {$vdd_lo + 0.2}] [expr {$x + 0.2}] [expr {$vdd_hi - 0.2}]
+            lappend risers [list metal3 $net [expr {$x - 0.2}] $ty [expr {$x + 0.2}] $vdd_hi]
+        }
+        rect via2 [expr {$x - 0.14}] [expr {$ty + 0.06}] [expr {$x + 0.14}] [expr {$ty + 0.34}]
+        dict lappend reach $net $x
+    }
+
+    # Risers of different nets on one layer must keep apart
+    set count [llength $risers]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $risers $i] layer net ax1 ay1 ax2 ay2
+        rect $layer $ax1 $ay1 $ax2 $ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $risers $j] layer2 net2 bx1 by1 bx2 by2
+            if {$layer ne $layer2 || $net eq $net2} continue
+            set space [expr {$layer eq "metal1" ? 0.14 : 0.3}]
+            if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+                error "risers of $net and $net2 collide near x = $ax1"
+            }
+        }
+    }
+
+    # Tracks, each from its first to its last riser, or out to a port edge
+    foreach edge [dict get $logic edges] {
+        lassign $edge net side
+        dict lappend reach $net [expr {$side eq "left" ? $left : $right}]
+    }
+    dict for {net xs} $reach {
+        if {![dict exists $logic tracks $net]} continue
+        set ty [logic_track $net]
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] $ty [expr {[lindex $xs end] + 0.3}] [expr {$ty + [logic_track $net width]}]
+    }
+    foreach edge [dict get $logic edges] {
+        lassign $edge net side
+        set ty [logic_track $net]
+        set x [expr {$side eq "left" ? $left : $right - 0.6}]
+        label_at $net metal2 $x $ty [expr {$x + 0.6}] [expr {$ty + [logic_track $net width]}]
+    }
+    label_at vss metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
+    label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+    return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi vdd_lo $vdd_lo vdd_hi $vdd_hi]
+}
+
+
+# ===========================================================================
+# level_shifter
+# ===========================================================================
+
+# Columns of one NMOS under one PMOS, each line: column offset, then the
+# NMOS and PMOS as {name w l nf nets gate}, either may be empty.
+proc logic_columns {columns} {
+    set x 0.0
+    foreach {shift nmos pmos} $columns {
+        set x [expr {$x + $shift}]
+        set edge $x
+        foreach kind {n p} device [list $nmos $pmos] {
+            if {$device eq ""} continue
+            lassign $device name w l nf nets gate wide
+            set edge [expr {max($edge, [logic_device $kind $name $w $l $nf $x $nets $gate $wide])}]
+        }
+        set x [expr {$edge + $::ring_gap + 0.67}]
+    }
+}
+
+proc draw_level_shifter {} {
+    logic_begin level_shifter {in vss inb vdd33 b a x y out dum}
+    logic_columns {
+        0.0 {xmna 16 0.5 4 {vss a vss a vss} in}     {xmpa 4 0.5 1 {vdd33 a} b}
+        0.0 {xmnb 16 0.5 4 {vss b vss b vss} inb}    {xmpb 4 0.5 1 {vdd33 b} a}
+        0.0 {xmwd 0.42 4 1 {vss b} vdd33}            {}
+        0.0 {}                                       {xmwu 0.42 4 1 {vdd33 a} vss}
+        0.0 {xmxn 3 0.5 1 {vss x} a}                 {xmxp 6 0.5 1 {vdd33 x} a}
+        0.0 {xmyn 3 0.5 1 {vss y} b}                 {xmyp 6 0.5 1 {vdd33 y} b}
+        0.0 {xmkxn 3 0.5 1 {vss y} x}                {xmkxp 6 0.5 1 {vdd33 y} x}
+        0.0 {xmkyn 3 0.5 1 {vss x} y}                {xmkyp 6 0.5 1 {vdd33 x} y}
+        0.0 {xmon 3 0.5 1 {vss out} y}               {xmop 6 0.5 1 {vdd33 out} y}
+        0.0 {xmdn 3 0.5 1 {vss dum} x}               {xmdp 6 0.5 1 {vdd33 dum} x}
+    }
+    logic_feed vss -1.0
+    logic_feed vdd33 -1.7
+    logic_edge in left
+    logic_edge inb left
+    logic_edge out right
+    return [logic_finish]
+}
+
+# ===========================================================================
+# pa_switch: class-E switch and fixed shunt MIMs
+# ===========================================================================
+
+proc draw_pa_switch {} {
+    global fixed_side fixed_parallel switch_finger_w switch_fingers leaker_w channel_l
+
+    open_cell pa_switch
+
+    # Switch
+    set switch [make nfet_g5v0d10v5 w $switch_finger_w l $channel_l nf $switch_fingers guard 1]
+    place xm1 $switch 0 0
+    set info [mos $switch]
+    set y1 [dict get $info y1]
+    set y2 [dict get $info y2]
+    set stripes [dict get $info stripes]
+    set first [lindex $stripes 0]
+    set last  [lindex $stripes end]
+    lassign [cellname list property $switch FIXED_BBOX] ring_x1 ring_y1 ring_x2 ring_y2
+    set ring_x1 [expr {$ring_x1 / 200.0}]
+    set ring_x2 [expr {$ring_x2 / 200.0}]
+    set ring_y1 [expr {$ring_y1 / 200.0}]
+    set ring_y2 [expr {$ring_y2 / 200.0}]
+
+    set vss_top  [expr {$ring_y1 + 0.25}]
+    set vss_bot  [expr {$vss_top - 4.0}]
+    set d_bot    [expr {$ring_y2 - 0.1}]
+    set d_top    [expr {$d_bot + 8.0}]
+
+    # Drain and source stripes on metals 1 to 3
+    set index 0
+    foreach x $stripes {
+        rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        rect via1   [expr {$x - 0.13}] [expr {$y1 + 0.2}] [expr {$x + 0.13}] [expr {$y2 - 0.2}]
+        rect via2   [expr {$x - 0.14}] [expr {$y1 + 0.2}] [expr {$x + 0.14}] [expr {$y2 - 0.2}]
+        if {$index % 2} {
+            set lo [expr {$y1 + 0.1}]
+            set hi [expr {$d_bot + 1.0}]
+        } else {
+            set lo [expr {$vss_top - 1.0}]
+            set hi [expr {$y2 - 0.1}]
+        }
+        rect metal2 [expr {$x - 0.25}]  $lo [expr {$x + 0.25}]  $hi
+        rect metal3 [expr {$x - 0.225}] $lo [expr {$x + 0.225}] $hi
+        incr index
+    }
+
+    # Gate straps at both finger ends, joined at both sides
+    set bar_l [expr {$first - 0.72}]
+    set bar_r [expr {$last + 0.72}]
+    rect metal1 $bar_l [expr {$y2 + 0.16}] $bar_r [expr {$y2 + 0.5}]
+    rect metal1 $bar_l [expr {$y1 - 0.5}] $bar_r [expr {$y1 - 0.16}]
+    rect metal1 $bar_l [expr {$y1 - 0.5}] [expr {$first - 0.32}] [expr {$y2 + 0.5}]
+    rect metal1 [expr {$last + 0.32}] [expr {$y1 - 0.5}] $bar_r [expr {$y2 + 0.5}]
+    set gate_x [expr {$ring_x1 - 2.0}]
+    rect metal1 $gate_x -0.6 [expr {$first - 0.32}] 0.6
+    via via1 $gate_x -0.6 [expr {$gate_x + 1.2}] 0.6
+    label_at g metal2 $gate_x -0.6 [expr {$gate_x + 1.2}] 0.6
+
+    # Source bus below, with the ring tapped into it
+    rect locali $first [expr {$ring_y1 - 1.2}] $last $ring_y1
+    rect viali  $first [expr {$ring_y1 - 1.0}] $last [expr {$ring_y1 - 0.4}]
+    set bus_l [expr {$ring_x1 - 0.5}]
+    set bus_r [expr {$ring_x2 + 0.5}]
+    rect metal1 $bus_l $vss_bot $bus_r [expr {$ring_y1 - 0.1}]
+    rect metal2 $bus_l $vss_bot $bus_r $vss_top
+    rect metal3 $bus_l $vss_bot $bus_r $vss_top
+    rect via1 [expr {$bus_l + 0.1}] [expr {$vss_bot + 0.1}] [expr {$bus_r - 0.1}] [expr {$vss_top - 1.2}]
+    rect via2 [expr {$bus_l + 0.1}] [expr {$vss_bot + 0.1}] [expr {$bus_r - 0.1}] [expr {$vss_top - 1.2}]
+
+    # Fixed MIMs: three series levels of parallel MIMs above the drain bus.
+    # Levels 1 and 3 reach their bottom plates through metal 3 (drain bus,
+    # vss bar); level 2 brings its bottom plate up to metal 4 for level 3.
+    set plain [make cap_mim_m3_1 w $fixed_side l $fixed_side bconnect 0]
+    set padded [make cap_mim_m3_1 w $fixed_side l $fixed_side bconnect 1]
+    set pitch_x [expr {$fixed_side + 2.6}]
+    set pitch_y [expr {$fixed_side + 3.0}]
+    set half [expr {$fixed_side / 2.0}]
+    set centre_y0 [expr {$d_top + $half - 0.3}]
+    lassign [extent $plain mimcap] px1 py1 px2 py2
+    set plain_offset [expr {($px1 + $px2) / 2.0}]
+    lassign [extent $padded mimcap] px1 py1 px2 py2
+    set padded_offset [expr {($px1 + $px2) / 2.0}]
+    lassign [extent $padded via3] pad_x1 pad_y1 pad_x2 pad_y2
+    set pad_x1 [expr {$pad_x1 - $padded_offset - 0.08}]
+    set pad_x2 [expr {$pad_x2 - $padded_offset + 0.08}]
+
+    set centres {}
+    for {set j 0} {$j < $fixed_parallel} {incr j} {
+        lappend centres [expr {($j - ($fixed_parallel - 1) / 2.0) * $pitch_x}]
+    }
+    set left  [expr {[lindex $centres 0] - $half - 0.2}]
+    set right [expr {[lindex $centres end] + $half + 0.2}]
+    set pads_right [expr {[lindex $centres end] + $pad_x2}]
+
+    for {set level 0} {$level < 3} {incr level} {
+        set cy [expr {$centre_y0 + $level * $pitch_y}]
+        set j 0
+        foreach cx $centres {
+            if {$level == 1} {
+                place xc[expr {$level + 1}]_$j $padded [expr {$cx - $padded_offset}] $cy
+            } else {
+                place xc[expr {$level + 1}]_$j $plain [expr {$cx - $plain_offset}] $cy
+            }
+            incr j
+        }
+        rect metal3 $left [expr {$cy - $half - 0.2}] $right [expr {$cy + $half + 0.2}]
+    }
+    set top_y [expr {$centre_y0 + 2 * $pitch_y + $half}]
+
+    # Drain bus under level 1
+    set d_left  [expr {min($left, $ring_x1 - 0.5)}]
+    set d_right [expr {max($pads_right, $ring_x2 + 0.5)}]
+    rect metal2 $d_left $d_bot $d_right $d_top
+    rect metal3 $d_left $d_bot $d_right $d_top
+    rect via2 [expr {$d_left + 0.1}] [expr {$d_bot + 1.2}] [expr {$d_right - 0.1}] [expr {$d_top - 1.0}]
+
+    # Midpoint: level 1 tops to level 2 tops
+    set link_lo [expr {$centre_y0 + $half + 0.6}]
+    set link_hi [expr {$link_lo + 1.0}]
+    foreach cx $centres {
+        rect metal4 [expr {$cx - 2.0}] [expr {$centre_y0 + $half - 1.0}] [expr {$cx + 2.0}] [expr {$centre_y0 + $pitch_y - $half + 1.0}]
+    }
+    set leak_x [expr {$pads_right + 4.0}]
+    rect metal4 [lindex $centres 0] $link_lo $leak_x $link_hi
+    set mid_y [expr {($link_lo + $link_hi) / 2.0}]
+
+    # Lower node: level 2 bottom pads to level 3 tops
+    set cy1 [expr {$centre_y0 + $pitch_y}]
+    set low_lo [expr {$cy1 + $half + 0.6}]
+    set low_hi [expr {$low_lo + 1.0}]
+    foreach cx $centres {
+        rect metal4 [expr {$cx + $pad_x1}] [expr {$cy1 + $half - 0.5}] [expr {$cx + $pad_x2}] $low_hi
+        rect metal4 [expr {$cx - 2.0}] $low_lo [expr {$cx + 2.0}] [expr {$cy1 + $pitch_y - $half + 1.0}]
+    }
+    rect metal4 [lindex $centres 0] $low_lo $leak_x $low_hi
+    set low_y [expr {($low_lo + $low_hi) / 2.0}]
+
+    # vss bar over level 3 and the strap down to the source bus
+    set strap_x1 [expr {$leak_x + 6.0}]
+    set strap_x2 [expr {$strap_x1 + 3.0}]
+    rect metal3 $left [expr {$top_y - 0.5}] $strap_x2 [expr {$top_y + 2.5}]
+    rect metal4 $strap_x1 $vss_bot $strap_x2 [expr {$top_y + 2.5}]
+    rect via3 [expr {$strap_x1 + 0.1}] $top_y [expr {$strap_x2 - 0.1}] [expr {$top_y + 2.4}]
+    rect metal3 $bus_r $vss_bot $strap_x2 $vss_top
+    rect metal2 $bus_r $vss_bot $strap_x2 $vss_top
+    rect via3 [expr {$strap_x1 + 0.1}] [expr {$vss_bot + 0.1}] [expr {$strap_x2 - 0.1}] [expr {$vss_top - 0.1}]
+    rect via2 [expr {$bus_r + 0.1}] [expr {$vss_bot + 0.1}] [expr {$strap_x2 - 0.1}] [expr {$vss_top - 0.1}]
+
+    # Midpoint leakers between the block and the strap
+    set leaker [make nfet_g5v0d10v5 w $leaker_w l $channel_l nf 1 guard 1 botc 0]
+    foreach {name node_y} [list xm2 $mid_y xm3 $low_y] {
+        set ends [tie_off $name $leaker [expr {$leak_x + 3.0}] $node_y]
+        lassign $ends dx dy sx sy
+        stack 2 4 [expr {$dx - 0.3}] [expr {$dy - 0.3}] [expr {$dx + 0.3}] [expr {$dy + 0.3}]
+        rect metal4 [expr {$dx - 0.3}] [expr {$dy - 0.5}] $leak_x [expr {$dy + 0.5}]
+        stack 1 4 [expr {$sx - 0.3}] [expr {$sy - 0.3}] [expr {$sx + 0.3}] [expr {$sy + 0.3}]
+        rect metal4 [expr {$sx - 0.3}] [expr {$sy - 0.3}] $strap_x1 [expr {$sy + 0.3}]
+    }
+
+    # Ports
+    label_at d   metal3 $d_left $d_bot [expr {$d_left + 2.0}] $d_top
+    label_at vss metal3 $bus_l $vss_bot [expr {$bus_l + 2.0}] $vss_top
+}
+
+
+# ===========================================================================
+# cap_bank: binary units and one offset unit
+# ===========================================================================
+# Every unit is the same stack: MIMs a (bottom plate on d), b and c in
+# series from the drain, the switch under c, and off leakers on the two
+# midpoints. Units of one bit sit side by side and share their nodes. A
+# dummy unit at each end keeps the edge units matched; its a MIM is shorted
+# to d and everything else is tied to vss.
+
+proc draw_cap_bank {} {
+    global unit_side unit_switch_w leaker_w channel_l bank_bits
+
+    open_cell cap_bank
+    set mim     [make cap_mim_m3_1 w $unit_side l $unit_side]
+    set switch  [make nfet_g5v0d10v5 w $unit_switch_w l $channel_l nf 1 guard 1 botc 0]
+    set leaker  [make nfet_g5v0d10v5 w $leaker_w l $channel_l nf 1 guard 1 botc 0]
+
+    lassign [extent $mim mimcap] cx1 cy1 cx2 cy2
+    set offset [expr {($cx1 + $cx2) / 2.0}]
+    lassign [extent $mim via3] px1 py1 px2 py2
+    set pad_x1 [expr {$px1 - $offset - 0.08}]
+    set pad_x2 [expr {$px2 - $offset + 0.08}]
+    set pad_y  [expr {$py2 + 0.08}]
+    set half   [expr {$unit_side / 2.0}]
+    set plate_r [expr {$pad_x2 + 0.02}]
+    set top_half [expr {$half - 0.195}]
+
+    lassign [cellname list property $leaker FIXED_BBOX] rx1 ry1 rx2 ry2
+    set leak_step [expr {($rx2 - $rx1) / 200.0 + 0.7}]
+    set pitch   [expr {max(7.0, $pad_x2 + $half + 1.4)}]
+    set row     [expr {$unit_side + 1.7}]
+    set y_a     [expr {$half + 2.2}]
+    set y_b     [expr {$y_a + $row}]
+    set y_c     [expr {$y_b + $row}]
+    set rail_hi [expr {$y_c + $half + 1.6}]
+    set rail_lo [expr {$rail_hi - 0.7}]
+    set dev_y   [expr {$rail_hi + 0.3}]
+    set rail2_lo [expr {$dev_y + $leaker_w + 1.45}]
+    set rail2_hi [expr {$rail2_lo + 0.7}]
+    set sw_y    [expr {$rail2_hi + 0.3}]
+
+    set units {dummy}
+    foreach {bit count} $bank_bits {
+        for {set i 0} {$i < $count} {incr i} { lappend units $bit }
+    }
+    lappend units dummy
+    set count [llength $units]
+
+    # Drain strip under the a MIMs
+    set left  [expr {-$half - 3.0}]
+    set right [expr {($count - 1) * $pitch + $plate_r + 0.5}]
+    rect metal3 $left 0 $right [expr {$y_a - $half}]
+
+    set track_y {}
+    set index 0
+    set previous ""
+    foreach bit $units {
+        set cx [expr {$index * $pitch}]
+        foreach {name cy} [list a $y_a b $y_b c $y_c] {
+            place xc${name}_$index $mim [expr {$cx - $offset}] $cy
+        }
+        set dummy [expr {$bit eq "dummy"}]
+        set same  [expr {!$dummy && $bit eq $previous}]
+
+        # Top node: a and b tops, joined to the left unit of the same bit
+        set link_lo [expr {$y_a + $pad_y + 0.35}]
+        set link_hi [expr {$link_lo + 0.5}]
+        set bar_x1 [expr {$cx - $half - 1.0}]
+        set bar_x2 [expr {$cx - $half - 0.5}]
+        if {$dummy} {
+            rect metal4 [expr {$cx + 1.0}] [expr {$y_a - 0.5}] [expr {$cx + $pad_x2}] [expr {$y_a + 0.5}]
+            rect metal4 $bar_x1 [expr {$y_b - 0.5}] [expr {$cx - 1.0}] [expr {$y_b + 0.5}]
+        } else {
+            rect metal4 [expr {$cx - 0.5}] [expr {$y_a + $top_half - 0.5}] [expr {$cx + 0.5}] [expr {$y_b - $top_half + 0.5}]
+            rect metal4 $bar_x1 $link_lo [expr {$cx + 0.5}] $link_hi
+        }
+        if {$same} {
+            rect metal4 [expr {$cx - $pitch}] $link_lo $cx $link_hi
+        }
+        rect metal4 $bar_x1 [expr {$dummy ? $y_b - 0.5 : $link_lo}] $bar_x2 [expr {$dev_y + 0.5}]
+
+        # Lower node: b bottom pad to c top
+        set low_lo [expr {$y_b + $pad_y + 0.3}]
+        set low_hi [expr {$low_lo + 0.5}]
+        rect metal4 [expr {$cx + $pad_x1}] [expr {$y_b + $half}] [expr {$cx + $pad_x2}] $low_hi
+        set low_x [expr {$cx - $half - 0.75 + $leak_step}]
+        rect metal4 [expr {$low_x - 0.25}] $low_lo [expr {$cx + $pad_x2}] $low_hi
+        rect metal4 [expr {$low_x - 0.25}] $low_lo [expr {$low_x + 0.25}] [expr {$dev_y + 0.5}]
+
+        # Switch node: c bottom plate up to the switch drain
+        rect metal3 [expr {$cx + 1.5}] [expr {$y_c + $half}] [expr {$cx + 2.05}] [expr {$sw_y + $unit_switch_w / 2.0 + 0.25}]
+        if {$same} {
+            rect metal3 [expr {$cx - $pitch}] [expr {$y_b - $half - 0.2}] $cx [expr {$y_b + $half + 0.2}]
+            rect metal3 [expr {$cx - $pitch}] [expr {$y_c - $half - 0.2}] $cx [expr {$y_c + $half + 0.2}]
+        }
+
+        # Leakers in the lower row, the switch above them. Rings stay apart,
+        # because shared rings put the HV n-tip implants closer than 0.7 um.
+        set top [put xmk_$index $leaker [expr {$cx - $half - 0.75}] $dev_y]
+        set low [put xml_$index $leaker $low_x $dev_y]
+        set sw  [put xms_$index $switch [expr {$cx + 1.775}] $sw_y]
+        foreach device [list $top $low] {
+            set dx [lindex [dict get $device stripes] 0]
+            set dy [expr {$dev_y + 0.21}]
+            gate_to_stripe $device 0 1
+            rect metal1 [expr {[lindex [dict get $device stripes] 1] - 0.16}] [dict get $device y2] \
+                [expr {[lindex [dict get $device stripes] 1] + 0.16}] $rail2_hi
+            stripe_to_rail $device 1 $rail_lo
+            stripe_via $dx $dy
+            via via2 [expr {$dx - 0.14}] [expr {$dy - 0.14}] [expr {$dx + 0.14}] [expr {$dy + 0.14}] 0.11
+            via via3 [expr {$dx - 0.16}] [expr {$dy - 0.16}] [expr {$dx + 0.16}] [expr {$dy + 0.16}] 0.09
+            if {$dummy} {
+                stripe_to_rail $device 0 $rail_lo
+            }
+        }
+        set dx [lindex [dict get $sw stripes] 0]
+        set dy [expr {$sw_y + $unit_switch_w / 2.0}]
+        stripe_to_rail $sw 1 $rail2_lo
+        stripe_via $dx $dy
+        via via2 [expr {$dx - 0.14}] [expr {$dy - 0.14}] [expr {$dx + 0.14}] [expr {$dy + 0.14}] 0.11
+        if {$dummy} {
+            gate_to_stripe $sw 0 1
+            stripe_to_rail $sw 0 $rail2_lo
+        } else {
+            set gx [lindex [dict get $sw gates] 0]
+            set gy [expr {[dict get $sw y2] + 0.16}]
+            dict set gate_x $index [list $bit $gx $gy]
+        }
+        set previous $bit
+        incr index
+    }
+    set ring_top [lindex [dict get $sw ring] 3]
+
+    # vss rails under each device row
+    rect metal1 $left $rail_lo $right $rail_hi
+    rect metal1 $left $rail2_lo $right $rail2_hi
+
+    # Bit lines above the devices, one track each, labelled at the right
+    set track [expr {$ring_top + 0.6}]
+    foreach {bit units_in_bit} $bank_bits {
+        dict set track_y $bit $track
+        rect metal2 $left $track $right [expr {$track + 0.4}]
+        label_at $bit metal2 [expr {$right - 1.0}] $track $right [expr {$track + 0.4}]
+        set track [expr {$track + 0.8}]
+    }
+    dict for {index entry} $gate_x {
+        lassign $entry bit gx gy
+        set ty [dict get $track_y $bit]
+        rect metal1 [expr {$gx - 0.23}] $gy [expr {$gx + 0.23}] [expr {$ty + 0.4}]
+        via via1 [expr {$gx - 0.13}] [expr {$ty + 0.07}] [expr {$gx + 0.13}] [expr {$ty + 0.33}] 0.03
+    }
+
+    # vss out at the left end on metal 4
+    stack 1 4 [expr {$left + 0.2}] [expr {$rail_lo + 0.1}] [expr {$left + 1.0}] [expr {$rail_hi - 0.1}]
+    label_at vss metal1 [expr {$left + 1.2}] $rail_lo [expr {$left + 2.0}] $rail_hi
+    label_at d metal3 $left 0 [expr {$left + 1.0}] [expr {$y_a - $half}]
+}
+
+# ===========================================================================
+# Build
+# ===========================================================================
+
+draw_pa_switch
+draw_cap_bank
+draw_level_shifter
+file mkdir $out_dir
+load pa_switch
+gds write $out_dir/pa_switch.gds
+load cap_bank
+gds write $out_dir/cap_bank.gds
+load level_shifter
+gds write $out_dir/level_shifter.gds
+quit -noprompt
