@@ -7,10 +7,12 @@ CORNER  ?= tt
 BENCH   ?= tx
 CONFIG  := signoff/demphi.toml
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE    := signoff/pa_core.toml
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists sim trim-spice signoff test clean
+.PHONY: all netlists layout layout-png sim trim-spice signoff test clean
 
 all: netlists
 
@@ -25,6 +27,28 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@
+
+# ===========================================================================
+# Layout
+# ===========================================================================
+
+CORE_LEAVES := level_shifter driver pa_switch cap_bank
+
+layout: build/layout/pa_core.gds build/layout/pa_core.spice
+
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+# LVS reference: the four leaves and pa_core without its wire-load estimates
+build/layout/pa_core.spice: spice/pa_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) > $@
+	sed '/^cw_/d' spice/pa_core.spice >> $@
+
+layout-png: build/layout/pa_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/pa_core_layout.png
 
 # ===========================================================================
 # Benches and sign-off
@@ -50,9 +74,10 @@ trim-spice: netlists
 # Tests
 # ===========================================================================
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 clean:
 	rm -rf build

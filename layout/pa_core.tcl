@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # pa_core.tcl   Magic layout of one branch's drawn core
 # ---------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl
 
 # ===========================================================================
 # Sizes
@@ -10,8 +8,8 @@
 # The MIM sides and counts follow xschem/pa_switch.sch and xschem/cap_bank.sch.
 # The kit's generator clamps cap_mim_m3_1 at 30 um a side.
 
-set fixed_side       27.0        ;# each fixed shunt MIM, um
-set fixed_parallel   2           ;# parallel MIMs in each of the three series levels
+set fixed_side       26.8        ;# each fixed shunt MIM, um
+set fixed_parallel   3           ;# parallel MIMs in each of the three series levels
 set switch_finger_w  10.0        ;# switch M1, um per finger
 set switch_fingers   50
 set leaker_w         0.42
@@ -41,7 +39,6 @@ proc rect {layer x1 y1 x2 y2} {
 
 array set cut_below {viali locali  via1 metal1  via2 metal2  via3 metal3  via4 metal4}
 array set cut_above {viali metal1  via1 metal2  via2 metal3  via3 metal4  via4 metal5}
-array set cut_min   {viali 0.17    via1 0.26    via2 0.28    via3 0.32    via4 1.18}
 
 # One contact area with both metals grown around it
 proc via {cut x1 y1 x2 y2 {margin 0.06}} {
@@ -68,8 +65,26 @@ proc open_cell {name} {
     set edit_cell $name
 }
 
+# Each device cell is drawn once under a name of its own. The toolkit's
+# gencell_makecell names cells by a short hash of the parameter values, and
+# two sizes that hash alike were drawn into one cell.
 proc make {device args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    global made
+    set key [list $device {*}$args]
+    if {![info exists made($key)]} {
+        set gencell sky130_fd_pr__$device
+        set name ${gencell}_[array size made]
+        set parameters [magic::gencell_defaults $gencell sky130 [dict create {*}$args]]
+        cellname create $name
+        pushstack $name
+        sky130::${gencell}_draw $parameters
+        property library sky130
+        property gencell $gencell
+        property parameters $parameters
+        popstack
+        set made($key) $name
+    }
+    return $made($key)
 }
 
 # Place an instance with its cell origin at (x, y)
@@ -120,7 +135,6 @@ proc mos {cell} {
     }
     return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf]
 }
-
 
 # Place a MOS with its first stripe at x and the bottom of its diffusion at y.
 # Returns absolute stripes, gates, diffusion edges and ring centre lines.
@@ -205,7 +219,6 @@ proc tie_off {name cell x y} {
     return [list [expr {$drain - 2.2}] $ym [expr {$ring + 1.6}] $ym]
 }
 
-
 # ===========================================================================
 # Logic rows: NMOS below, PMOS above, one metal 2 track per net between
 # ===========================================================================
@@ -230,7 +243,7 @@ proc logic_begin {cell tracks} {
         set y [expr {$y + $width + 0.3}]
     }
     set logic [dict create devices {} tracks $places top [expr {$y - 0.3}] \
-        feeds {} edges {} reach {} risers {}]
+        feeds {} edges {} reach {}]
 }
 
 # Bottom edge of a net's track; with WIDTH set, its width instead
@@ -246,12 +259,7 @@ proc logic_channel_top {} {
     return [dict get $logic top]
 }
 
-# A riser drawn outside the rows, and a point its track must reach
-proc logic_riser {layer net x1 y1 x2 y2} {
-    global logic
-    dict lappend logic risers [list $layer $net $x1 $y1 $x2 $y2]
-}
-
+# A point that a net's track must reach
 proc logic_reach {net x} {
     global logic
     dict lappend logic reach $net $x
@@ -262,7 +270,7 @@ proc logic_reach {net x} {
 # channel.
 proc logic_device {kind name w l nf x nets gate {wide {}}} {
     global logic
-    set finger [expr {round($w / $nf * 100) / 100.0}]
+    set finger [expr {round(double($w) / $nf * 100) / 100.0}]
     if {$kind eq "n"} {
         set cell [make nfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 1 botc 0]
         set y [expr {-$finger}]
@@ -292,10 +300,10 @@ proc logic_edge {net side} {
     dict lappend logic edges [list $net $side]
 }
 
-proc logic_finish {} {
+proc logic_finish {{outer {}}} {
     global logic
     set devices [dict get $logic devices]
-    set risers [dict get $logic risers]
+    set risers {}
     set reach [dict get $logic reach]
     set n_low 0.0
     set p_high [logic_channel_top]
@@ -318,6 +326,7 @@ proc logic_finish {} {
     set vdd_hi  [expr {$vdd_lo + 1.0}]
     set left  [expr {$left - 2.0}]
     set right [expr {$right + 2.0}]
+    if {$outer ne ""} { set left [expr {min($left, $outer)}] }
 
     dict for {name device} $devices {
         set kind    [dict get $device kind]
@@ -392,7 +401,7 @@ proc logic_finish {} {
                 set raised [list [lindex $xs [expr {[llength $xs] / 2}]]]
             }
             foreach xr $raised {
-                via via2 [expr {$xr - 0.14}] [expr {$ys - 0.14}] [expr {$xr + 0.14}] [expr {$ys + 0.14}] 0.11
+                via via2 [expr {$xr - 0.14}] [expr {$ys - 0.14}] [expr {$xr + 0.14}] [expr {$ys + 0.14}] 0.06
                 if {$kind eq "n"} {
                     lappend risers [list metal3 $net [expr {$xr - 0.2}] [expr {$ys - 0.25}] [expr {$xr + 0.2}] [expr {$ty + $tw}]]
                 } else {
@@ -422,17 +431,24 @@ proc logic_finish {} {
         dict lappend reach $net $x
     }
 
-    # Risers of different nets on one layer must keep apart
+    # Risers of different nets on one layer must keep apart; close risers
+    # of one net are bridged where they run side by side
     set count [llength $risers]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $risers $i] layer net ax1 ay1 ax2 ay2
         rect $layer $ax1 $ay1 $ax2 $ay2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $risers $j] layer2 net2 bx1 by1 bx2 by2
-            if {$layer ne $layer2 || $net eq $net2} continue
+            if {$layer ne $layer2} continue
             set space [expr {$layer eq "metal1" ? 0.14 : 0.3}]
-            if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+            if {!($ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space)} continue
+            if {$net ne $net2} {
                 error "risers of $net and $net2 collide near x = $ax1"
+            }
+            set lo [expr {max($ay1, $by1)}]
+            set hi [expr {min($ay2, $by2)}]
+            if {$hi > $lo} {
+                rect $layer [expr {min($ax1, $bx1)}] $lo [expr {max($ax2, $bx2)}] $hi
             }
         }
     }
@@ -448,28 +464,30 @@ proc logic_finish {} {
         set xs [lsort -real $xs]
         rect metal2 [expr {[lindex $xs 0] - 0.3}] $ty [expr {[lindex $xs end] + 0.3}] [expr {$ty + [logic_track $net width]}]
     }
+    set ports {}
     foreach edge [dict get $logic edges] {
         lassign $edge net side
         set ty [logic_track $net]
         set x [expr {$side eq "left" ? $left : $right - 0.6}]
-        label_at $net metal2 $x $ty [expr {$x + 0.6}] [expr {$ty + [logic_track $net width]}]
+        set port [list $x $ty [expr {$x + 0.6}] [expr {$ty + [logic_track $net width]}]]
+        label_at $net metal2 {*}$port
+        dict set ports $net $port
     }
     label_at vss metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
     label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
-    return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi vdd_lo $vdd_lo vdd_hi $vdd_hi]
+    return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi \
+        vdd_lo $vdd_lo vdd_hi $vdd_hi ports $ports]
 }
-
 
 # ===========================================================================
 # level_shifter
 # ===========================================================================
 
-# Columns of one NMOS under one PMOS, each line: column offset, then the
-# NMOS and PMOS as {name w l nf nets gate}, either may be empty.
+# Columns of one NMOS under one PMOS, each as {name w l nf nets gate} with
+# an optional list of nets raised from every stripe; either may be empty
 proc logic_columns {columns} {
     set x 0.0
-    foreach {shift nmos pmos} $columns {
-        set x [expr {$x + $shift}]
+    foreach {nmos pmos} $columns {
         set edge $x
         foreach kind {n p} device [list $nmos $pmos] {
             if {$device eq ""} continue
@@ -483,16 +501,16 @@ proc logic_columns {columns} {
 proc draw_level_shifter {} {
     logic_begin level_shifter {in vss inb vdd33 b a x y out dum}
     logic_columns {
-        0.0 {xmna 16 0.5 4 {vss a vss a vss} in}     {xmpa 4 0.5 1 {vdd33 a} b}
-        0.0 {xmnb 16 0.5 4 {vss b vss b vss} inb}    {xmpb 4 0.5 1 {vdd33 b} a}
-        0.0 {xmwd 0.42 4 1 {vss b} vdd33}            {}
-        0.0 {}                                       {xmwu 0.42 4 1 {vdd33 a} vss}
-        0.0 {xmxn 3 0.5 1 {vss x} a}                 {xmxp 6 0.5 1 {vdd33 x} a}
-        0.0 {xmyn 3 0.5 1 {vss y} b}                 {xmyp 6 0.5 1 {vdd33 y} b}
-        0.0 {xmkxn 3 0.5 1 {vss y} x}                {xmkxp 6 0.5 1 {vdd33 y} x}
-        0.0 {xmkyn 3 0.5 1 {vss x} y}                {xmkyp 6 0.5 1 {vdd33 x} y}
-        0.0 {xmon 3 0.5 1 {vss out} y}               {xmop 6 0.5 1 {vdd33 out} y}
-        0.0 {xmdn 3 0.5 1 {vss dum} x}               {xmdp 6 0.5 1 {vdd33 dum} x}
+        {xmna 16 0.5 4 {vss a vss a vss} in}     {xmpa 4 0.5 1 {vdd33 a} b}
+        {xmnb 16 0.5 4 {vss b vss b vss} inb}    {xmpb 4 0.5 1 {vdd33 b} a}
+        {xmwd 0.42 4 1 {vss b} vdd33}            {}
+        {}                                       {xmwu 0.42 4 1 {vdd33 a} vss}
+        {xmxn 3 0.5 1 {vss x} a}                 {xmxp 6 0.5 1 {vdd33 x} a}
+        {xmyn 3 0.5 1 {vss y} b}                 {xmyp 6 0.5 1 {vdd33 y} b}
+        {xmkxn 3 0.5 1 {vss y} x}                {xmkxp 6 0.5 1 {vdd33 y} x}
+        {xmkyn 3 0.5 1 {vss x} y}                {xmkyp 6 0.5 1 {vdd33 x} y}
+        {xmon 3 0.5 1 {vss out} y}               {xmop 6 0.5 1 {vdd33 out} y}
+        {xmdn 3 0.5 1 {vss dum} x}               {xmdp 6 0.5 1 {vdd33 dum} x}
     }
     logic_feed vss -1.0
     logic_feed vdd33 -1.7
@@ -500,6 +518,105 @@ proc draw_level_shifter {} {
     logic_edge inb left
     logic_edge out right
     return [logic_finish]
+}
+
+# ===========================================================================
+# driver
+# ===========================================================================
+# The ramp resistors stand at the left end and the ramp MIMs sit under the
+# NMOS row.
+
+proc draw_driver {} {
+    logic_begin driver {{gate 1.2} in stack3 stack1 stack2 nstack ramp_a ramp_b
+        live_a live_b stop run soft en33 alive dead in_b push pull pstack
+        pgate ngate charge_a charge_b}
+    logic_columns {
+        {xm1 3 0.5 1 {vss in_b} in}                 {xm2 7 0.5 1 {vdd33 in_b} in}
+        {xm21 1 0.5 1 {vss ramp_a} in}              {xm20 2 0.5 1 {vdd33 charge_a} in}
+        {xm31 1 0.5 1 {vss ramp_b} in_b}            {xm30 2 0.5 1 {vdd33 charge_b} in_b}
+        {xm22 0.42 1 1 {vss live_a} ramp_a}         {}
+        {xm32 0.42 1 1 {vss live_b} ramp_b}         {}
+        {}                                          {xm23 2 0.5 1 {vdd33 live_a} ramp_a}
+        {}                                          {xm33 2 0.5 1 {vdd33 live_b} ramp_b}
+        {xm52 1 0.5 1 {stack3 dead} live_a}         {xm50 1 0.5 1 {vdd33 dead} live_a}
+        {xm53 1 0.5 1 {vss stack3} live_b}          {xm51 1 0.5 1 {vdd33 dead} live_b}
+        {xm54 1 0.5 1 {vss alive} dead}             {xm55 2 0.5 1 {vdd33 alive} dead}
+        {xm43 3 0.5 1 {stack1 stop} en33}           {xm40 2 0.5 1 {vdd33 stop} en33}
+        {xm44 3 0.5 1 {stack2 stack1} live_a}       {xm41 2 0.5 1 {vdd33 stop} live_a}
+        {xm45 3 0.5 1 {vss stack2} live_b}          {xm42 2 0.5 1 {vdd33 stop} live_b}
+        {xm46 4 0.5 1 {vss run} stop}               {xm47 6 0.5 1 {vdd33 run} stop}
+        {xm19 0.42 8 1 {vss soft} run}              {xm18 1 0.5 1 {vdd33 soft} run}
+        {xm12 7 0.5 1 {vss nstack} run}             {xm10 5 0.5 1 {vdd33 push} run}
+        {xm11 7 0.5 1 {nstack push} in_b}           {xm9 5 0.5 1 {vdd33 push} in_b}
+        {xm5 4 0.5 1 {vss pull} in_b}               {xm3 16 0.5 3 {vdd33 pstack vdd33 pstack} soft}
+        {xm6 12 0.5 2 {vss pull vss} stop}          {xm4 16 0.5 3 {pstack pull pstack pull} in_b}
+        {xm8 14 0.5 3 {vss pgate vss pgate} pull}   {xm7 30 0.5 6 {vdd33 pgate vdd33 pgate vdd33 pgate vdd33} pull}
+        {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 10 0.5 2 {vdd33 ngate vdd33} push}
+        {xm17 0.42 1 1 {vss gate} stop}             {}
+        {xm16 64 0.5 13 {vss gate vss gate vss gate vss gate vss gate vss gate vss gate} ngate gate}
+            {xm15 150 0.5 30 {vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate
+             vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate
+             vdd33 gate vdd33} pgate gate}
+    }
+
+    # Ramp resistors and MIMs: terminals reach their tracks on metal 3
+    # risers beside each resistor
+    set resistor [make res_high_po_0p35 l 35]
+    set mim [make cap_mim_m3_1 w 4.5 l 4.5]
+    set outer -13.0
+    foreach {net x} {in -13.0 ramp_a -1.6 charge_a -1.6 ramp_b -5.6 charge_b -5.6} {
+        logic_reach $net $x
+    }
+    logic_edge in left
+    logic_edge en33 right
+    logic_edge alive right
+    logic_edge gate right
+    set frame [logic_finish $outer]
+    dict with frame {}
+
+    # The resistor's lower contact sits just above the vss rail, its upper one
+    # above the vdd33 rail, so that the rails cross only its body
+    set centre [expr {$vss_lo + 20.8}]
+    if {$centre + 17.3 < $vdd_hi} { error "driver too tall for the ramp resistors" }
+    lassign [extent $mim mimcap] cx1 cy1 cx2 cy2
+    set offset [expr {($cx1 + $cx2) / 2.0}]
+    set mim_y [expr {$vss_lo - 6.0}]
+    set mim_x 2.9
+    rect metal1 $outer $vss_lo $left $vss_hi
+    rect metal1 $outer $vdd_lo $left $vdd_hi
+    foreach {name mim_name x ramp charge} {xr20 xc20 -3.0 ramp_a charge_a xr30 xc30 -7.0 ramp_b charge_b} {
+        place $name $resistor $x $centre
+        set riser [expr {$x + 1.4}]
+        set ring [expr {[lindex [cellname list property $resistor FIXED_BBOX] 2] / 200.0}]
+        foreach {end net} [list -1 $ramp 1 $charge] {
+            set pad_y [expr {$centre + $end * 18.5}]
+            rect metal1 [expr {$x - 0.16}] [expr {$pad_y - 0.5}] [expr {$x + 0.16}] [expr {$pad_y + 0.5}]
+            rect metal1 [expr {$x - 0.16}] [expr {$pad_y - 0.2}] [expr {$riser + 0.2}] [expr {$pad_y + 0.2}]
+            stack 1 3 [expr {$riser - 0.2}] [expr {$pad_y - 0.2}] [expr {$riser + 0.2}] [expr {$pad_y + 0.2}]
+            set ty [logic_track $net]
+            rect via2 [expr {$riser - 0.14}] [expr {$ty + 0.06}] [expr {$riser + 0.14}] [expr {$ty + 0.34}]
+            if {$end < 0} {
+                rect metal3 [expr {$riser - 0.2}] [expr {$mim_y - 0.4}] [expr {$riser + 0.2}] [expr {$ty + 0.4}]
+            } else {
+                rect metal3 [expr {$riser - 0.2}] $ty [expr {$riser + 0.2}] [expr {$pad_y + 0.26}]
+            }
+        }
+
+        # Guard ring to the vss rail under it
+        set ring_y [expr {$centre - [lindex [cellname list property $resistor FIXED_BBOX] 3] / 200.0}]
+        rect viali [expr {$x - 0.5}] [expr {$ring_y - 0.085}] [expr {$x + 0.5}] [expr {$ring_y + 0.085}]
+
+        # Ramp MIM below the rows: top plate left to the ramp riser, bottom
+        # plate up to vss
+        place $mim_name $mim [expr {$mim_x - $offset}] $mim_y
+        rect metal4 [expr {$riser - 0.4}] [expr {$mim_y - 0.4}] $mim_x [expr {$mim_y + 0.4}]
+        via via3 [expr {$riser - 0.16}] [expr {$mim_y - 0.16}] [expr {$riser + 0.16}] [expr {$mim_y + 0.16}] 0.04
+        set tab [expr {$mim_x + 1.5}]
+        rect metal3 [expr {$tab - 0.4}] [expr {$mim_y + 2.0}] [expr {$tab + 0.4}] $vss_hi
+        stack 1 3 [expr {$tab - 0.3}] [expr {$vss_lo + 0.2}] [expr {$tab + 0.3}] [expr {$vss_hi - 0.2}]
+        set mim_y [expr {$mim_y - 6.5}]
+    }
+    return $frame
 }
 
 # ===========================================================================
@@ -574,20 +691,18 @@ proc draw_pa_switch {} {
 
     # Fixed MIMs: three series levels of parallel MIMs above the drain bus.
     # Levels 1 and 3 reach their bottom plates through metal 3 (drain bus,
-    # vss bar); level 2 brings its bottom plate up to metal 4 for level 3.
-    set plain [make cap_mim_m3_1 w $fixed_side l $fixed_side bconnect 0]
-    set padded [make cap_mim_m3_1 w $fixed_side l $fixed_side bconnect 1]
+    # vss bar); level 2 takes its bottom plate up to metal 4 at the plate's
+    # contact column for level 3.
+    set mim [make cap_mim_m3_1 w $fixed_side l $fixed_side]
     set pitch_x [expr {$fixed_side + 2.6}]
     set pitch_y [expr {$fixed_side + 3.0}]
     set half [expr {$fixed_side / 2.0}]
     set centre_y0 [expr {$d_top + $half - 0.3}]
-    lassign [extent $plain mimcap] px1 py1 px2 py2
-    set plain_offset [expr {($px1 + $px2) / 2.0}]
-    lassign [extent $padded mimcap] px1 py1 px2 py2
-    set padded_offset [expr {($px1 + $px2) / 2.0}]
-    lassign [extent $padded via3] pad_x1 pad_y1 pad_x2 pad_y2
-    set pad_x1 [expr {$pad_x1 - $padded_offset - 0.08}]
-    set pad_x2 [expr {$pad_x2 - $padded_offset + 0.08}]
+    lassign [extent $mim mimcap] px1 py1 px2 py2
+    set offset [expr {($px1 + $px2) / 2.0}]
+    lassign [extent $mim via3] pad_x1 pad_y1 pad_x2 pad_y2
+    set pad_x1 [expr {$pad_x1 - $offset - 0.08}]
+    set pad_x2 [expr {$pad_x2 - $offset + 0.08}]
 
     set centres {}
     for {set j 0} {$j < $fixed_parallel} {incr j} {
@@ -601,11 +716,7 @@ proc draw_pa_switch {} {
         set cy [expr {$centre_y0 + $level * $pitch_y}]
         set j 0
         foreach cx $centres {
-            if {$level == 1} {
-                place xc[expr {$level + 1}]_$j $padded [expr {$cx - $padded_offset}] $cy
-            } else {
-                place xc[expr {$level + 1}]_$j $plain [expr {$cx - $plain_offset}] $cy
-            }
+            place xc[expr {$level + 1}]_$j $mim [expr {$cx - $offset}] $cy
             incr j
         }
         rect metal3 $left [expr {$cy - $half - 0.2}] $right [expr {$cy + $half + 0.2}]
@@ -665,14 +776,16 @@ proc draw_pa_switch {} {
     # Ports
     label_at d   metal3 $d_left $d_bot [expr {$d_left + 2.0}] $d_top
     label_at vss metal3 $bus_l $vss_bot [expr {$bus_l + 2.0}] $vss_top
+    return [dict create left $d_left d_right $d_right d_bot $d_bot d_top $d_top \
+        vss_bot $vss_bot vss_top $vss_top bus_l $bus_l gate_x $gate_x \
+        strap_x1 $strap_x1 strap_x2 $strap_x2]
 }
-
 
 # ===========================================================================
 # cap_bank: binary units and one offset unit
 # ===========================================================================
 # Every unit is the same stack: MIMs a (bottom plate on d), b and c in
-# series from the drain, the switch under c, and off leakers on the two
+# series from the drain, the switch above c, and off leakers on the two
 # midpoints. Units of one bit sit side by side and share their nodes. A
 # dummy unit at each end keeps the edge units matched; its a MIM is shorted
 # to d and everything else is tied to vss.
@@ -824,20 +937,121 @@ proc draw_cap_bank {} {
     stack 1 4 [expr {$left + 0.2}] [expr {$rail_lo + 0.1}] [expr {$left + 1.0}] [expr {$rail_hi - 0.1}]
     label_at vss metal1 [expr {$left + 1.2}] $rail_lo [expr {$left + 2.0}] $rail_hi
     label_at d metal3 $left 0 [expr {$left + 1.0}] [expr {$y_a - $half}]
+    return [dict create left $left right $right rail_lo $rail_lo rail_hi $rail_hi tracks $track_y]
+}
+
+# ===========================================================================
+# pa_core: the four leaves and the wires between them
+# ===========================================================================
+# The driver sits left of the switch with its gate track level with the
+# switch's gate pad, the shifter left of the driver on the same vss rail,
+# and the bank right of the switch on the drain bus.
+
+proc port_at {name layer box} {
+    rect $layer {*}$box
+    label_at $name $layer {*}$box
+}
+
+proc draw_pa_core {switch bank shifter driver} {
+    open_cell pa_core
+
+    # Switch at the origin, bank on its drain bus
+    place xswitch pa_switch 0 0
+    set d_bot [dict get $switch d_bot]
+    set d_top [dict get $switch d_top]
+    set bank_x [expr {[dict get $switch strap_x2] + 2.0 - [dict get $bank left]}]
+    set bank_y [expr {$d_bot + 1.0}]
+    place xbank cap_bank $bank_x $bank_y
+    set bank_left [expr {$bank_x + [dict get $bank left]}]
+    rect metal2 [dict get $switch d_right] $d_bot [expr {$bank_left + 1.0}] $d_top
+    rect metal3 [dict get $switch d_right] $d_bot [expr {$bank_left + 1.0}] $d_top
+    rect via2 [expr {[dict get $switch d_right] + 0.2}] [expr {$d_bot + 0.2}] \
+        [expr {[dict get $switch strap_x1] - 0.5}] [expr {$d_top - 0.2}]
+    set rail_lo [expr {$bank_y + [dict get $bank rail_lo]}]
+    set rail_hi [expr {$bank_y + [dict get $bank rail_hi]}]
+    rect metal4 [dict get $switch strap_x1] $rail_lo [expr {$bank_left + 1.0}] $rail_hi
+
+    # Driver: gate track level with the switch's gate pad
+    set gate_port [dict get $driver ports gate]
+    set driver_y [expr {-([lindex $gate_port 1] + [lindex $gate_port 3]) / 2.0}]
+    set driver_x [expr {[dict get $switch left] - 3.0 - [dict get $driver right]}]
+    place xdrive driver $driver_x $driver_y
+    set gate_x1 [expr {$driver_x + [lindex $gate_port 0]}]
+    set gate_x2 [expr {[dict get $switch gate_x] + 1.2}]
+    rect metal2 $gate_x1 -0.6 $gate_x2 0.6
+    rect metal3 $gate_x1 -0.6 $gate_x2 0.6
+    rect via2 [expr {$gate_x1 + 0.1}] -0.5 [expr {$gate_x2 - 0.1}] 0.5
+    rect metal1 [expr {$driver_x + [dict get $driver right]}] [expr {$driver_y + [dict get $driver vss_lo]}] \
+        [expr {[dict get $switch bus_l] + 1.0}] [expr {$driver_y + [dict get $driver vss_hi]}]
+
+    # Shifter: same vss rail as the driver
+    set shifter_y [expr {$driver_y + [dict get $driver vss_lo] - [dict get $shifter vss_lo]}]
+    set shifter_x [expr {$driver_x + [dict get $driver left] - 6.0 - [dict get $shifter right]}]
+    place xshift level_shifter $shifter_x $shifter_y
+    set gap_l [expr {$shifter_x + [dict get $shifter right]}]
+    set gap_r [expr {$driver_x + [dict get $driver left]}]
+    rect metal1 [expr {$gap_l - 1.0}] [expr {$shifter_y + [dict get $shifter vss_lo]}] \
+        [expr {$gap_r + 1.0}] [expr {$shifter_y + [dict get $shifter vss_hi]}]
+
+    # vdd33: shifter rail up to the driver rail in the gap
+    set vdd_s [expr {$shifter_y + [dict get $shifter vdd_lo]}]
+    set vdd_d [expr {$driver_y + [dict get $driver vdd_lo]}]
+    set vdd_x [expr {$gap_r - 1.5}]
+    rect metal1 [expr {$gap_l - 1.0}] $vdd_s [expr {$vdd_x + 1.0}] [expr {$vdd_s + 1.0}]
+    rect metal1 $vdd_x [expr {min($vdd_s, $vdd_d)}] [expr {$vdd_x + 1.0}] [expr {max($vdd_s, $vdd_d) + 1.0}]
+    rect metal1 $vdd_x $vdd_d [expr {$gap_r + 1.0}] [expr {$vdd_d + 1.0}]
+
+    # Shifter output into the driver input
+    lassign [dict get $shifter ports out] ox1 oy1 ox2 oy2
+    lassign [dict get $driver ports in] ix1 iy1 ix2 iy2
+    set out_y [expr {$shifter_y + ($oy1 + $oy2) / 2.0}]
+    set in_y  [expr {$driver_y + ($iy1 + $iy2) / 2.0}]
+    set jog   [expr {$gap_l + 2.0}]
+    rect metal2 [expr {$shifter_x + $ox1}] [expr {$out_y - 0.2}] [expr {$jog + 0.2}] [expr {$out_y + 0.2}]
+    rect metal2 [expr {$jog - 0.2}] [expr {$in_y - 0.2}] [expr {$driver_x + $ix2}] [expr {$in_y + 0.2}]
+    rect metal3 [expr {$jog - 0.2}] [expr {min($out_y, $in_y) - 0.2}] [expr {$jog + 0.2}] [expr {max($out_y, $in_y) + 0.2}]
+    foreach y [list $out_y $in_y] {
+        rect via2 [expr {$jog - 0.14}] [expr {$y - 0.14}] [expr {$jog + 0.14}] [expr {$y + 0.14}]
+    }
+
+    # Ports on metal in this cell
+    foreach net {in inb} {
+        lassign [dict get $shifter ports $net] x1 y1 x2 y2
+        port_at $net metal2 [list [expr {$shifter_x + $x1}] [expr {$shifter_y + $y1}] \
+            [expr {$shifter_x + $x2}] [expr {$shifter_y + $y2}]]
+    }
+    foreach net {en33 alive} {
+        lassign [dict get $driver ports $net] x1 y1 x2 y2
+        port_at $net metal2 [list [expr {$driver_x + $x1}] [expr {$driver_y + $y1}] \
+            [expr {$driver_x + $x2}] [expr {$driver_y + $y2}]]
+    }
+    dict for {bit y} [dict get $bank tracks] {
+        set x2 [expr {$bank_x + [dict get $bank right]}]
+        port_at $bit metal2 [list [expr {$x2 - 1.0}] [expr {$bank_y + $y}] $x2 [expr {$bank_y + $y + 0.4}]]
+    }
+    port_at g metal2 [list $gate_x1 -0.6 [expr {$gate_x1 + 1.0}] 0.6]
+    port_at d metal3 [list [dict get $switch left] $d_bot [expr {[dict get $switch left] + 2.0}] $d_top]
+    port_at vss metal1 [list $gap_l [expr {$shifter_y + [dict get $shifter vss_lo]}] \
+        [expr {$gap_l + 1.0}] [expr {$shifter_y + [dict get $shifter vss_hi]}]]
+    port_at vdd33 metal1 [list [expr {$gap_l - 1.0}] $vdd_s $gap_l [expr {$vdd_s + 1.0}]]
 }
 
 # ===========================================================================
 # Build
 # ===========================================================================
 
-draw_pa_switch
-draw_cap_bank
-draw_level_shifter
-file mkdir $out_dir
-load pa_switch
-gds write $out_dir/pa_switch.gds
-load cap_bank
-gds write $out_dir/cap_bank.gds
-load level_shifter
-gds write $out_dir/level_shifter.gds
+file delete $out_dir/pa_core.gds
+if {[catch {
+    set switch  [draw_pa_switch]
+    set bank    [draw_cap_bank]
+    set shifter [draw_level_shifter]
+    set driver  [draw_driver]
+    draw_pa_core $switch $bank $shifter $driver
+    file mkdir $out_dir
+    load pa_core
+    gds write $out_dir/pa_core.gds
+} message]} {
+    puts stderr "pa_core.tcl: $message"
+    exit 1
+}
 quit -noprompt

@@ -41,6 +41,7 @@ C {lab_pin.sym} 120 280 0 0 {name=lm1lg lab=vss}
 C {lab_pin.sym} 160 310 0 0 {name=lm1ls lab=vss}
 C {lab_pin.sym} 160 280 0 0 {name=lm1lb lab=vss}
 T {b1: 2 unit(s), W=4 nf=2 keeps Ron per unit equal} 240 60 0 0 0.2 0.2 {}
+T {M2k, M2l mult=2: one leaker pair in each drawn unit, merged by LVS} 240 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 140 0 0 {name=C2a model=cap_mim_m3_1 W=3.5 L=3.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 280 110 0 0 {name=lc2at lab=top_b1}
 C {lab_pin.sym} 280 170 0 0 {name=lc2ab lab=d}
@@ -55,17 +56,18 @@ C {lab_pin.sym} 260 430 0 0 {name=lm2d lab=sw_b1}
 C {lab_pin.sym} 220 460 0 0 {name=lm2g lab=b1}
 C {lab_pin.sym} 260 490 0 0 {name=lm2s lab=vss}
 C {lab_pin.sym} 260 460 0 0 {name=lm2b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 140 0 0 {name=M2k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 140 0 0 {name=M2k W=0.42 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 110 0 0 {name=lm2kd lab=top_b1}
 C {lab_pin.sym} 360 140 0 0 {name=lm2kg lab=vss}
 C {lab_pin.sym} 400 170 0 0 {name=lm2ks lab=vss}
 C {lab_pin.sym} 400 140 0 0 {name=lm2kb lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 280 0 0 {name=M2l W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 280 0 0 {name=M2l W=0.42 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 250 0 0 {name=lm2ld lab=low_b1}
 C {lab_pin.sym} 360 280 0 0 {name=lm2lg lab=vss}
 C {lab_pin.sym} 400 310 0 0 {name=lm2ls lab=vss}
 C {lab_pin.sym} 400 280 0 0 {name=lm2lb lab=vss}
 T {b2: 4 unit(s), W=8 nf=4 keeps Ron per unit equal} 480 60 0 0 0.2 0.2 {}
+T {M3k, M3l mult=4: one leaker pair in each drawn unit, merged by LVS} 480 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 140 0 0 {name=C3a model=cap_mim_m3_1 W=3.5 L=3.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 520 110 0 0 {name=lc3at lab=top_b2}
 C {lab_pin.sym} 520 170 0 0 {name=lc3ab lab=d}
@@ -80,17 +82,18 @@ C {lab_pin.sym} 500 430 0 0 {name=lm3d lab=sw_b2}
 C {lab_pin.sym} 460 460 0 0 {name=lm3g lab=b2}
 C {lab_pin.sym} 500 490 0 0 {name=lm3s lab=vss}
 C {lab_pin.sym} 500 460 0 0 {name=lm3b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 140 0 0 {name=M3k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 140 0 0 {name=M3k W=0.42 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 640 110 0 0 {name=lm3kd lab=top_b2}
 C {lab_pin.sym} 600 140 0 0 {name=lm3kg lab=vss}
 C {lab_pin.sym} 640 170 0 0 {name=lm3ks lab=vss}
 C {lab_pin.sym} 640 140 0 0 {name=lm3kb lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 280 0 0 {name=M3l W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 280 0 0 {name=M3l W=0.42 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 640 250 0 0 {name=lm3ld lab=low_b2}
 C {lab_pin.sym} 600 280 0 0 {name=lm3lg lab=vss}
 C {lab_pin.sym} 640 310 0 0 {name=lm3ls lab=vss}
 C {lab_pin.sym} 640 280 0 0 {name=lm3lb lab=vss}
 T {b3: 8 unit(s), W=16 nf=8 keeps Ron per unit equal} 720 60 0 0 0.2 0.2 {}
+T {M4k, M4l mult=8: one leaker pair in each drawn unit, merged by LVS} 720 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 140 0 0 {name=C4a model=cap_mim_m3_1 W=3.5 L=3.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 760 110 0 0 {name=lc4at lab=top_b3}
 C {lab_pin.sym} 760 170 0 0 {name=lc4ab lab=d}
@@ -105,12 +108,12 @@ C {lab_pin.sym} 740 430 0 0 {name=lm4d lab=sw_b3}
 C {lab_pin.sym} 700 460 0 0 {name=lm4g lab=b3}
 C {lab_pin.sym} 740 490 0 0 {name=lm4s lab=vss}
 C {lab_pin.sym} 740 460 0 0 {name=lm4b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 140 0 0 {name=M4k W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 140 0 0 {name=M4k W=0.42 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 110 0 0 {name=lm4kd lab=top_b3}
 C {lab_pin.sym} 840 140 0 0 {name=lm4kg lab=vss}
 C {lab_pin.sym} 880 170 0 0 {name=lm4ks lab=vss}
 C {lab_pin.sym} 880 140 0 0 {name=lm4kb lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 280 0 0 {name=M4l W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 280 0 0 {name=M4l W=0.42 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 250 0 0 {name=lm4ld lab=low_b3}
 C {lab_pin.sym} 840 280 0 0 {name=lm4lg lab=vss}
 C {lab_pin.sym} 880 310 0 0 {name=lm4ls lab=vss}
