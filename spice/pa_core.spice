@@ -6,9 +6,9 @@
 * the kit's MIM model has no plate-to-substrate capacitance, so it is added
 * here with the drain wiring.
 
-.subckt pa_core in inb en33 b0 b1 b2 b3 ofs g d vdd33 vss
+.subckt pa_core in inb en33 b0 b1 b2 b3 ofs g d vdd33 vss alive
 xshift   in inb vdd33 vss shifted            level_shifter
-xdrive   shifted en33 vdd33 vss g            driver
+xdrive   shifted en33 vdd33 vss g alive      driver
 xswitch  d g vss                             pa_switch
 xbank    d b0 b1 b2 b3 ofs vss               cap_bank
 

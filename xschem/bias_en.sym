@@ -15,6 +15,8 @@ B 5 -122.5 87.5 -117.5 92.5 {name=trim3 dir=in}
 B 5 -122.5 107.5 -117.5 112.5 {name=vdd dir=inout}
 B 5 -122.5 127.5 -117.5 132.5 {name=vdd33 dir=inout}
 B 5 -122.5 147.5 -117.5 152.5 {name=vss dir=inout}
+B 5 -122.5 167.5 -117.5 172.5 {name=alive_a dir=in}
+B 5 -122.5 187.5 -117.5 192.5 {name=alive_b dir=in}
 B 5 117.5 7.5 122.5 12.5 {name=en33 dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=ta0 dir=out}
 B 5 117.5 47.5 122.5 52.5 {name=ta1 dir=out}
@@ -45,6 +47,10 @@ L 4 -120 130 -100 130 {}
 T {vdd33} -95 124 0 0 0.2 0.2 {}
 L 4 -120 150 -100 150 {}
 T {vss} -95 144 0 0 0.2 0.2 {}
+L 4 -120 170 -100 170 {}
+T {alive_a} -95 164 0 0 0.2 0.2 {}
+L 4 -120 190 -100 190 {}
+T {alive_b} -95 184 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
 T {en33} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}

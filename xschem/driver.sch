@@ -68,11 +68,100 @@ T {W=3: series triple} 1820 1862 0 0 0.2 0.2 {}
 T {W=3: series triple} 2240 1862 0 0 0.2 0.2 {}
 T {W=4: drives M10, M12, M18, M19} 140 2122 0 0 0.2 0.2 {}
 T {W=6: drives M10, M12, M18, M19} 560 2122 0 0 0.2 0.2 {}
+T {Alive output: alive = live_a and live_b} 140 2230 0 0 0.3 0.3 {}
+T {----------------------------------------} 140 2255 0 0 0.3 0.3 {}
+T {alive goes to bias_en, which drops en33 to both drivers, so a missing
+carrier on either branch stops both switches. It never waits on en33.} 1000 2225 0 0 0.25 0.25 {}
+T {W=1: light load on live_a} 140 2382 0 0 0.2 0.2 {}
+T {W=1: light load on live_b} 560 2382 0 0 0.2 0.2 {}
+T {W=1: series pair, light load} 980 2382 0 0 0.2 0.2 {}
+T {W=1: series pair, light load} 1400 2382 0 0 0.2 0.2 {}
+T {W=1: drives the route to bias_en} 1820 2382 0 0 0.2 0.2 {}
+T {W=2: 2x NMOS for equal edges} 2240 2382 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 30 0 0 {name=p2 lab=en33}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=vdd33}
 C {iopin.sym} -200 90 0 0 {name=p4 lab=vss}
 C {opin.sym} -60 120 0 0 {name=p5 lab=gate}
+C {opin.sym} -60 150 0 0 {name=p6 lab=alive}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2340 0 0 {name=M50
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2370 0 1 {name=l151 sig_type=std_logic lab=dead}
+C {lab_pin.sym} 180 2340 0 0 {name=l152 sig_type=std_logic lab=live_a}
+C {lab_pin.sym} 220 2310 0 1 {name=l153 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 220 2340 0 1 {name=l154 sig_type=std_logic lab=vdd33}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 2340 0 0 {name=M51
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 640 2370 0 1 {name=l155 sig_type=std_logic lab=dead}
+C {lab_pin.sym} 600 2340 0 0 {name=l156 sig_type=std_logic lab=live_b}
+C {lab_pin.sym} 640 2310 0 1 {name=l157 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 640 2340 0 1 {name=l158 sig_type=std_logic lab=vdd33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2340 0 0 {name=M52
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 2310 0 1 {name=l159 sig_type=std_logic lab=dead}
+C {lab_pin.sym} 1020 2340 0 0 {name=l160 sig_type=std_logic lab=live_a}
+C {lab_pin.sym} 1060 2370 0 1 {name=l161 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1060 2340 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2340 0 0 {name=M53
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 2310 0 1 {name=l163 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1440 2340 0 0 {name=l164 sig_type=std_logic lab=live_b}
+C {lab_pin.sym} 1480 2370 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 2340 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 2340 0 0 {name=M54
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 2310 0 1 {name=l167 sig_type=std_logic lab=alive}
+C {lab_pin.sym} 1860 2340 0 0 {name=l168 sig_type=std_logic lab=dead}
+C {lab_pin.sym} 1900 2370 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 2340 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 2340 0 0 {name=M55
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 2370 0 1 {name=l171 sig_type=std_logic lab=alive}
+C {lab_pin.sym} 2280 2340 0 0 {name=l172 sig_type=std_logic lab=dead}
+C {lab_pin.sym} 2320 2310 0 1 {name=l173 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 2320 2340 0 1 {name=l174 sig_type=std_logic lab=vdd33}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
 W=3
 L=0.5
