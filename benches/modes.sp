@@ -6,17 +6,28 @@
 *   8, 9     EN at 20 ns, carriers 200 ns later, frozen after 30 cycles at
 *            their positive (8) or negative (9) peaks
 *   10       EN at 20 ns with carriers at half amplitude
-.param phi=0 code=8 scenario=0
+*   11, 12   EN at 20 ns, RFA idle at 0 V, RFB running, codes 0 and 15
+*   13, 14   EN at 20 ns, RFB idle at 0 V, RFA running, codes 0 and 15
+*
+* vd_max_v is the peak over the whole run and vd_event_v the peak from
+* t_event on: EN falling (0 to 7), the carriers freezing (8, 9), EN rising
+* (10), or 250 ns for an idle carrier, when a lone branch would have started
+* and settled. vg_end_v is each switch gate over the last 10 ns.
+.param phi=0 scenario=0
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6
 
 * Scenario settings
+.param idle_a={scenario > 10.5 && scenario < 12.5 ? 1 : 0}
+.param idle_b={scenario > 12.5 ? 1 : 0}
+.param code={scenario > 10.5 ? (scenario == 12 || scenario == 14 ? 15 : 0) : 8}
 .param en_start={scenario < 7.5 ? 1 : 0}
 .param t_off={scenario < 7.5 ? 60n + scenario/8/f0 : 1}
-.param t_rf={scenario > 7.5 ? (scenario < 9.5 ? 220n : 1n) : 1n}
-.param cycles={scenario > 7.5 ? (scenario < 9.5 ? 30 : 1e9) : 1e9}
-.param level={scenario > 8.5 ? (scenario < 9.5 ? -1 : 1) : 1}
-.param amp={scenario > 9.5 ? 0.316 : 0.632}
+.param t_rf={scenario > 7.5 && scenario < 9.5 ? 220n : 1n}
+.param cycles={scenario > 7.5 && scenario < 9.5 ? 30 : 1e9}
+.param level={scenario > 8.5 && scenario < 9.5 ? -1 : 1}
+.param amp={scenario > 9.5 && scenario < 10.5 ? 0.316 : 0.632}
+.param amp_a={amp*(1 - idle_a)} amp_b={amp*(1 - idle_b)}
 .param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : 400n)}
 
 .include "board.inc"
@@ -34,39 +45,81 @@ ren      en_src  en 100
 * Carriers. After the given number of cycles each one is frozen at its
 * positive (level = 1) or negative (level = -1) peak: a cancelling sine
 * takes out the carrier and a step holds the peak, so the limiter output,
-* and with it the switch gate, stays high or low.
+* and with it the switch gate, stays high or low. An idle carrier has zero
+* amplitude, which leaves its pin at 0 V behind 50 ohm.
 .param delay_a={t_rf - phi/360/f0} delay_b={t_rf + phi/360/f0}
 .param stop_a={delay_a + (cycles + 0.5 - level/4)/f0} stop_b={delay_b + (cycles + 0.5 - level/4)/f0}
-vcarra   carra  0      sin(0 {amp} {f0} {delay_a} 0 0)
-vstopa   stopa  carra  sin(0 {-amp} {f0} {stop_a} 0 {90*level})
-vholda   holda  stopa  pwl(0 0 {stop_a} 0 {stop_a+1p} {amp*level})
+vcarra   carra  0      sin(0 {amp_a} {f0} {delay_a} 0 0)
+vstopa   stopa  carra  sin(0 {-amp_a} {f0} {stop_a} 0 {90*level})
+vholda   holda  stopa  pwl(0 0 {stop_a} 0 {stop_a+1p} {amp_a*level})
 rcarra   holda  pin_rfa 50
-vcarrb   carrb  0      sin(0 {amp} {f0} {delay_b} 0 0)
-vstopb   stopb  carrb  sin(0 {-amp} {f0} {stop_b} 0 {90*level})
-vholdb   holdb  stopb  pwl(0 0 {stop_b} 0 {stop_b+1p} {amp*level})
+vcarrb   carrb  0      sin(0 {amp_b} {f0} {delay_b} 0 0)
+vstopb   stopb  carrb  sin(0 {-amp_b} {f0} {stop_b} 0 {90*level})
+vholdb   holdb  stopb  pwl(0 0 {stop_b} 0 {stop_b+1p} {amp_b*level})
 rcarrb   holdb  pin_rfb 50
+
+* Event time
+.param t_event={scenario < 7.5 ? t_off : (scenario < 9.5 ? min(stop_a, stop_b) : (scenario < 10.5 ? 20n : 250n))}
+.csparam t_event={t_event}
+.csparam t_end={t_stop - 10n}
 
 * Network and load
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-.save v(vss) v(da) v(db) i(vsuppa)
+.save v(vss) v(da) v(db) v(xdut.ga) v(xdut.gb) i(vsuppa)
 + v(xdut.xa.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_b3) v(xdut.xb.xcore.xbank.sw_ofs)
 
 .tran 5p {t_stop} 0 20p
 
 .control
 run
-let vd_max_v = vecmax(v(da) - v(vss))
+let drain_a = v(da) - v(vss)
+let drain_b = v(db) - v(vss)
+let drain_a_b3 = v(xdut.xa.xcore.xbank.sw_b3) - v(vss)
+let drain_b_b3 = v(xdut.xb.xcore.xbank.sw_b3) - v(vss)
+let drain_b_ofs = v(xdut.xb.xcore.xbank.sw_ofs) - v(vss)
+let gate_a = v(xdut.ga) - v(vss)
+let gate_b = v(xdut.gb) - v(vss)
+
+* Samples outside the window are set to the signal's own minimum, so that
+* they never set the peak and a node at 0 V does not print as -0.
+define peak(signal, window) vecmax(signal*window + vecmin(signal)*(1 - window))
+let after = time ge t_event
+let last = time ge t_end
+
+* Whole run
+let vd_max_v = vecmax(drain_a)
 print vd_max_v
-let vd_max_v = vecmax(v(db) - v(vss))
+let vd_max_v = vecmax(drain_b)
 print vd_max_v
-let vd_max_v = vecmax(v(xdut.xa.xcore.xbank.sw_b3) - v(vss))
+let vd_max_v = vecmax(drain_a_b3)
 print vd_max_v
-let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_b3) - v(vss))
+let vd_max_v = vecmax(drain_b_b3)
 print vd_max_v
-let vd_max_v = vecmax(v(xdut.xb.xcore.xbank.sw_ofs) - v(vss))
+let vd_max_v = vecmax(drain_b_ofs)
 print vd_max_v
+
+* After the event
+let t_event_ns = t_event*1e9
+print t_event_ns
+let vd_event_v = peak(drain_a, after)
+print vd_event_v
+let vd_event_v = peak(drain_b, after)
+print vd_event_v
+let vd_event_v = peak(drain_a_b3, after)
+print vd_event_v
+let vd_event_v = peak(drain_b_b3, after)
+print vd_event_v
+let vd_event_v = peak(drain_b_ofs, after)
+print vd_event_v
+
+* Switch gates at the end
+let vg_end_v = peak(gate_a, last)
+print vg_end_v
+let vg_end_v = peak(gate_b, last)
+print vg_end_v
+
 let ipa_max_ma = vecmax(-i(vsuppa))*1000
 print ipa_max_ma
 .endc
