@@ -810,7 +810,7 @@ proc draw_cap_bank {} {
 
     lassign [cellname list property $leaker FIXED_BBOX] rx1 ry1 rx2 ry2
     set leak_step [expr {($rx2 - $rx1) / 200.0 + 0.7}]
-    set pitch   [expr {max(7.0, $pad_x2 + $half + 1.4)}]
+    set pitch   [expr {max(7.0, $unit_side + 3.2)}]
     set row     [expr {$unit_side + 1.7}]
     set y_a     [expr {$half + 2.2}]
     set y_b     [expr {$y_a + $row}]
