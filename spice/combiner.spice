@@ -9,27 +9,26 @@
 * (w = 2.7264e9 rad/s), modelled as a series resistance: R = w L / 30 for
 * a coil and 1 / (30 w C) for a capacitor.
 *
-* Element values, from the branch load R = 270 ohm at phi = 0:
-*   Ld  = K_ld R / w              = 0.732 * 270 / w   = 72.5 nH to start,
-*         60 nH after tuning at phi = 0 with the switch, pad and bank,
-*         which brings the drain near 0 V at turn-on
-*   L0  = 200 nH, C0 = 1/(w^2 L0)                     = 0.6727 pF
+* Element values, from the branch load R = 200 ohm at phi = 0:
+*   Ld  = 44.5 nH (K_ld = w Ld / R = 0.61), tuned at phi = 0 with the
+*         switch, pad and bank so that the drain is near 0 V at turn-on
+*   L0  = 147.6 nH, C0 = 1/(w^2 L0)                   = 0.9115 pF
 *         (loaded Q = w L0 / R = 2.0, the low end, to keep its loss small)
-*   Z0  = sqrt(2 RL R)            = sqrt(2 * 50 * 270) = 164.3 ohm
-*   Lt  = Z0 / w                                       = 60.27 nH
-*   Ct  = 1 / (w Z0)                                   = 2.232 pF
-*   Bc  = RL sin(120 deg) / Z0^2                       = 1.604 mS
+*   Z0  = sqrt(2 RL R)            = sqrt(2 * 50 * 200) = 141.42 ohm
+*   Lt  = Z0 / w                                       = 51.87 nH
+*   Ct  = 1 / (w Z0)                                   = 2.5936 pF
+*   Bc  = RL sin(120 deg) / Z0^2                       = 2.165 mS
 *         for branches that are ideal voltage sources
-*   Cc  = 0.5 Bc / w on branch A                       = 0.2941 pF
-*   Lc  = 1 / (0.5 w Bc) on branch B                   = 457.4 nH
+*   Cc  = 0.55 Bc / w on branch A                      = 0.4368 pF
+*   Lc  = 1 / (0.55 w Bc) on branch B                  = 308.0 nH
 *
 * A class-E branch is not a voltage source: its fundamental rises as its
-* load resistance grows from 270 ohm at phi = 0 to 1080 ohm at 60 degrees.
-* With the full Bc the output at 60 degrees stands about 2 dB above
-* cos(phi). Half of Bc holds the tracking error within 0.5 dB at 30 and
-* 60 degrees and costs about 5 points of efficiency at 60 degrees (both
-* from design runs with ideal gate pulses). The trim bank adds a small
-* symmetric step of compensation at the drains.
+* load resistance grows from 200 ohm at phi = 0 to 800 ohm at 60 degrees.
+* The full Bc cancels the tee-input susceptance at 60 degrees on the
+* transistor circuit, but holds the output at 60 degrees about 1.9 dB
+* above cos(phi). At 0.55 Bc the output stays within 0.65 dB of cos(phi)
+* at 30 and 60 degrees at every corner and at code 15, where the trim
+* bank adds its largest step of compensation.
 
 .param q0 = 30
 
@@ -37,24 +36,24 @@
 * One arm: DC feed and series resonator, drain pin to tee input
 * ===========================================================================
 .subckt combiner_arm pd vddpa t
-lf    vddpa f    60n
-rf    f     pd   {2.7264e9*60n/q0}
-l0    pd    s1   200n
-r0    s1    s2   {2.7264e9*200n/q0}
-c0    s2    s3   0.6727p
-rc0   s3    t    {1/(q0*2.7264e9*0.6727p)}
+lf    vddpa f    44.5n
+rf    f     pd   {2.7264e9*44.5n/q0}
+l0    pd    s1   147.6n
+r0    s1    s2   {2.7264e9*147.6n/q0}
+c0    s2    s3   0.9115p
+rc0   s3    t    {1/(q0*2.7264e9*0.9115p)}
 .ends combiner_arm
 
 * ===========================================================================
 * Lumped quarter-wave tee
 * ===========================================================================
 .subckt combiner_tee t out
-l1    t     m1   60.27n
-r1    m1    m    {2.7264e9*60.27n/q0}
-ct    m     mc   2.232p
-rct   mc    0    {1/(q0*2.7264e9*2.232p)}
-l2    m     m2   60.27n
-r2    m2    out  {2.7264e9*60.27n/q0}
+l1    t     m1   51.87n
+r1    m1    m    {2.7264e9*51.87n/q0}
+ct    m     mc   2.5936p
+rct   mc    0    {1/(q0*2.7264e9*2.5936p)}
+l2    m     m2   51.87n
+r2    m2    out  {2.7264e9*51.87n/q0}
 .ends combiner_tee
 
 * ===========================================================================
@@ -67,8 +66,8 @@ xteea  ta  out        combiner_tee
 xteeb  tb  out        combiner_tee
 
 * Compensation at the tee inputs
-cca   ta    cc1  0.2941p
-rcca  cc1   0    {1/(q0*2.7264e9*0.2941p)}
-lcb   tb    lc1  457.4n
-rlcb  lc1   0    {2.7264e9*457.4n/q0}
+cca   ta    cc1  0.4368p
+rcca  cc1   0    {1/(q0*2.7264e9*0.4368p)}
+lcb   tb    lc1  308.0n
+rlcb  lc1   0    {2.7264e9*308.0n/q0}
 .ends combiner

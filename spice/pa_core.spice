@@ -17,6 +17,6 @@ cw_shift shifted vss  5f
 cw_gate  g       vss  25f
 cw_drain d       vss  40f
 
-* MIM bottom plates on the drain, about 1400 um2 at 0.02 fF/um2 plus fringe
-cw_plate d       vss  40f
+* MIM bottom plates on the drain, about 2350 um2 at 0.02 fF/um2 plus fringe
+cw_plate d       vss  60f
 .ends pa_core
