@@ -40,8 +40,7 @@ def measure():
     for phi in phis:
         before[phi], amplitude[phi] = amplitudes(args.dir / f"track_{phi}.dat", args)
 
-    errors = {phi: 20 * math.log10(amplitude[phi] / amplitude[0] / math.cos(math.radians(phi)))
-              for phi in phis if phi != 0}
+    errors = {phi: waves.tracking_error_db(amplitude[phi], amplitude[0], phi) for phi in phis if phi != 0}
     settle = [20 * math.log10(amplitude[phi] / before[phi]) for phi in phis]
 
     figures = {f"err_{phi}_db": error for phi, error in errors.items()}

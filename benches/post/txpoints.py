@@ -45,8 +45,8 @@ def _run(folder, text):
         raise waves.DataError(f"ngspice failed in {folder}: {errors[0] if errors else f'exit {done.returncode}'}")
 
 
-def efficiency(points):
-    """Drain efficiency in percent at each (phi, code), over the tx window."""
+def measure(points):
+    """Drain efficiency in percent and load amplitude in volts at each (phi, code)."""
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
     base = _environment("SIGNOFF_DIR")
@@ -56,10 +56,16 @@ def efficiency(points):
         for job in [pool.submit(_run, folders[point], _deck(header, netlist, *point)) for point in points]:
             job.result()
 
-    result = {}
+    efficiency, amplitude = {}, {}
+    window = waves.windows(waves.START, waves.PERIODS, waves.F0)[1]
     for point, folder in folders.items():
         record = waves.read(folder / "tx.dat", ("load", "v_pa", "i_pa"))
-        window = waves.windows(waves.START, waves.PERIODS, waves.F0)[1]
         pout, pdc = waves.drain_power(record, *window, waves.F0, 50.0)
-        result[point] = 100 * pout / pdc
-    return result
+        efficiency[point] = 100 * pout / pdc
+        amplitude[point] = abs(waves.carrier(record["time"], record["load"], *window, waves.F0))
+    return efficiency, amplitude
+
+
+def efficiency(points):
+    """Drain efficiency in percent at each (phi, code), over the tx window."""
+    return measure(points)[0]

@@ -199,6 +199,13 @@ def enable_time(time, en):
     return edges[0]
 
 
+def tracking_error_db(amplitude, reference, phi):
+    """Departure in dB of an output amplitude at phi from reference cos(phi)."""
+    if not amplitude > 0 or not reference > 0:
+        raise DataError("tracking needs positive amplitudes")
+    return 20 * math.log10(amplitude / reference / math.cos(math.radians(phi)))
+
+
 def dbm(power):
     if not power > 0:
         raise DataError(f"output power is {power:.4g} W, so its level in dBm is undefined")
