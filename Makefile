@@ -66,7 +66,7 @@ signoff: netlists
 
 # Sixteen codes at 60 degrees on the transistors, one corner at a time
 trim-spice: netlists
-	signoff sim $(CONFIG) trim_sweep --corner $(CORNER)
+	signoff sim $(CONFIG) trim_sweep --corner $(CORNER) --out build/trim/$(CORNER)
 	python3 trim/codes.py update --corner $(CORNER) --sweep build/trim/sweep_$(CORNER).csv \
 	    --generator "make trim-spice (benches/trim_sweep.py)"
 
