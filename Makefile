@@ -41,11 +41,10 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 	$(MAGIC) $< </dev/null
 	@test -s $@
 
-# LVS reference: the four leaves and pa_core without its wire-load estimates
+# Schematic of the drawn core: the four leaves under pa_core
 build/layout/pa_core.spice: spice/pa_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
-	cat $(CORE_LEAVES:%=build/xschem/%.spice) > $@
-	sed '/^cw_/d' spice/pa_core.spice >> $@
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) spice/pa_core.spice > $@
 
 layout-png: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/pa_core_layout.png
@@ -54,10 +53,10 @@ layout-png: build/layout/pa_core.gds
 # Benches and sign-off
 # ===========================================================================
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # ===========================================================================
@@ -65,7 +64,7 @@ signoff: netlists
 # ===========================================================================
 
 # Sixteen codes at 60 degrees on the transistors, one corner at a time
-trim-spice: netlists
+trim-spice: netlists layout
 	signoff sim $(CONFIG) trim_sweep --corner $(CORNER) --out build/trim/$(CORNER)
 	python3 trim/codes.py update --corner $(CORNER) --sweep build/trim/sweep_$(CORNER).csv \
 	    --generator "make trim-spice (benches/trim_sweep.py)"

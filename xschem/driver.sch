@@ -25,7 +25,7 @@ T {W=5: push rise, M16 release} 140 562 0 0 0.2 0.2 {}
 T {W=5: holds push high on stop} 560 562 0 0 0.2 0.2 {}
 T {W=7: series pair} 980 562 0 0 0.2 0.2 {}
 T {W=7: series pair} 1400 562 0 0 0.2 0.2 {}
-T {W=10: M16 turn-on, trims duty} 1820 562 0 0 0.2 0.2 {}
+T {W=7: M16 turn-on, trims duty; set for the drawn gate wiring} 1820 562 0 0 0.2 0.2 {}
 T {W=16: fast turn-off of M16} 2240 562 0 0 0.2 0.2 {}
 T {Output stage and weak pull-down} 140 670 0 0 0.3 0.3 {}
 T {----------------------------------------} 140 695 0 0 0.3 0.3 {}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1440 520 0 0 {name=l46 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1480 550 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 520 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 520 0 0 {name=M13
-W=10
+W=7
 L=0.5
 nf=2
 mult=1
