@@ -12,7 +12,7 @@ CORE    := signoff/pa_core.toml
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim trim-spice signoff test clean
+.PHONY: all netlists layout layout-png sim trim-spice trim-table signoff test clean
 
 all: netlists
 
@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
-layout: build/layout/pa_core.gds build/layout/pa_core.spice
+layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice
 
 build/layout/pa_core.gds: layout/pa_core.tcl
 	@mkdir -p $(@D)
@@ -45,6 +45,11 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 build/layout/pa_core.spice: spice/pa_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $(CORE_LEAVES:%=build/xschem/%.spice) spice/pa_core.spice > $@
+
+# Extracted core for the benches, with its parallel fingers as one instance
+build/layout/pa_core.merged.spice: build/layout/pa_core.gds build/layout/pa_core.spice layout/merge.py
+	signoff extract $(CORE) pa_core
+	python3 layout/merge.py build/extracted/pa_core.spice $@
 
 layout-png: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/pa_core_layout.png
@@ -68,6 +73,12 @@ trim-spice: netlists layout
 	signoff sim $(CONFIG) trim_sweep --corner $(CORNER) --out build/trim/$(CORNER)
 	python3 trim/codes.py update --corner $(CORNER) --sweep build/trim/sweep_$(CORNER).csv \
 	    --generator "make trim-spice (benches/trim_sweep.py)"
+
+# Efficiency against code at the four corners, from the last sweeps
+trim-table:
+	python3 trim/codes.py table $(foreach corner,tt ss_cold ss_hot ff_hot,$(corner)=build/trim/sweep_$(corner).csv) \
+	    --output doc/trim_sweep.rst --generator "make trim-table (trim/codes.py table)" \
+	    --intro "The table gives the drain efficiency at 60 degrees, in percent, of each trim code at each locked corner, from the last make trim-spice runs on the extracted pa_core. The most efficient code of each corner is marked."
 
 # ===========================================================================
 # Tests
