@@ -11,7 +11,7 @@
 *
 * vd_max_v is the peak over the whole run and vd_event_v the peak from
 * t_event on: EN falling (0 to 7), the carriers freezing (8, 9), EN rising
-* (10), or 250 ns for an idle carrier, when a lone branch would have started
+* (10), or 200 ns for an idle carrier, when a lone branch would have started
 * and settled. vg_end_v is each switch gate over the last 10 ns.
 .param phi=0 scenario=0
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
@@ -28,7 +28,7 @@
 .param level={scenario > 8.5 && scenario < 9.5 ? -1 : 1}
 .param amp={scenario > 9.5 && scenario < 10.5 ? 0.316 : 0.632}
 .param amp_a={amp*(1 - idle_a)} amp_b={amp*(1 - idle_b)}
-.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : 400n)}
+.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : (scenario < 10.5 ? 400n : 300n))}
 
 .include "board.inc"
 .include "../spice/combiner.spice"
@@ -59,7 +59,7 @@ vholdb   holdb  stopb  pwl(0 0 {stop_b} 0 {stop_b+1p} {amp_b*level})
 rcarrb   holdb  pin_rfb 50
 
 * Event time
-.param t_event={scenario < 7.5 ? t_off : (scenario < 9.5 ? min(stop_a, stop_b) : (scenario < 10.5 ? 20n : 250n))}
+.param t_event={scenario < 7.5 ? t_off : (scenario < 9.5 ? min(stop_a, stop_b) : (scenario < 10.5 ? 20n : 200n))}
 .csparam t_event={t_event}
 .csparam t_end={t_stop - 10n}
 
