@@ -111,7 +111,139 @@ Cause: the fixed compensation is half of the ideal-source value (failure 1),
 and more compensation still raises efficiency at 60 degrees. The bank adds
 about 20 uS of susceptance per step against 800 uS of fixed compensation.
 
-Fix: not yet made. A wider bank moves the extreme codes further from the
-tuned point, and more fixed compensation costs tracking at code 8, so the
-split between fixed and trimmed compensation is to be settled with the
-corner runs.
+Fix: none within the specification. The efficiency at 60 degrees keeps
+rising with compensation up to about 2.3 times the ideal-source value,
+while the tracking row holds the compensation near 0.6 times it, so the
+most efficient of the sixteen codes is code 15 at every corner (note 15).
+
+8. Peak output short at ss_hot
+==============================
+
+The landed circuit gave 12.81 dBm at ss_hot against 13 dBm (schematic,
+``tx`` in the CI run of the first landing).
+
+Cause: the retune near q = 1.3 (note 3) cost about 1 dB with the 270 ohm
+branch load.
+
+Fix: a branch load of 200 ohm (Z0 = 141.4 ohm), with the feed coil, the
+series resonator and the fixed shunt capacitance scaled to keep q and the
+resonator's loaded Q. Peak output at ss_hot is 13.50 dBm on the schematic.
+
+9. Drain peak at start-up
+=========================
+
+The worst drain peak, 9.98 V at ff_hot, code 0 and 60 degrees, came 12.7 ns
+after the carriers started, against a steady peak of 9.28 V.
+
+Cause: the first openings of the switch drive a network whose resonators
+carry no current yet. The soft start only delays the first full pulse. A
+capacitor on its ramp node moved the overshoot later without lowering it
+(9.93 V without, 9.65 to 9.74 V with 50 to 400 fF, in design runs with ideal
+1.8 V squares into the real core).
+
+Fix: the 200 ohm retune of note 8 holds more shunt capacitance against a
+smaller feed coil, and both the start-up and the steady peak fall. The
+worst drain is 8.99 V on the schematic (ff_hot, code 15, 72 degrees).
+
+10. Fixed MIM wider than the generator draws
+============================================
+
+The fixed shunt MIMs were 34.5 um square. The kit's Magic generator draws
+cap_mim_m3_1 at most 30 um on a side and clamps larger values with only a
+message, which would have cut each series level by about 0.19 pF.
+
+Fix: each series level is three parallel MIMs of 25 um.
+
+11. One branch running alone
+============================
+
+With RFA idle and RFB running at ff_hot, DB reached 10.36 V at code 15 and
+B's largest bank switch 10.07 V.
+
+Cause: each driver stopped on its own missing carrier only, and the
+non-isolating combiner gives the surviving branch a light load.
+
+Fix: each driver reports ``alive`` while both phases of its shifter output
+toggle, and ``bias_en`` holds en33 low for both drivers unless both
+branches are alive. With one carrier idle neither switch starts, and the
+drains stay at VDDPA. A carrier lost in mid-run stops both switches within
+4 ns, and the last cycle of the surviving branch peaks at 9.75 V at ff_hot
+and code 15 (a design run outside the benches).
+
+12. Extracted core below the schematic
+======================================
+
+The first extracted core gave 0.21 dB less output than the schematic at tt
+and a switch-gate duty of 45.4 % at ss_hot, against a 45 % limit.
+
+Cause: the extraction holds 231 fF of drain wiring against 100 fF of
+estimates, 137 fF of gate wiring against 25 fF, and about 0.2 pF more on
+each fixed MIM level, where metal 4 over metal 3 is counted on top of the
+MIM model.
+
+Fix: fixed MIMs of 25 um in place of 26.8 um, and the driver's M13 from 10
+to 7 um, which turns the gate pull-down on later and lifts the duty by
+about 3 points at ss_hot.
+
+13. Inner nets of the extracted core not found
+==============================================
+
+With pa_core's layout key in ``signoff/demphi.toml``, ``tx`` stopped with
+"no such vector" on the bank switch drains.
+
+Cause: the extracted netlist is flat (xbank.sw_b0 becomes xbank_sw_b0), and
+signoff maps schematic probe names only where the deck instantiates the
+drawn cell itself. pa_core sits under demphi and branch.
+
+Fix: the benches probe the flat names. They no longer run with
+``--schematic``.
+
+14. Layout script
+=================
+
+The first passes of ``layout/pa_core.tcl`` met these faults, each found by
+Magic's DRC or netgen:
+
+- The kit's generator names its cells by a short hash of the parameters,
+  so two PMOS of different sizes were drawn into one cell. The script names
+  every device cell itself.
+- Tcl's integer division drew 5 um fingers for 16/3 um. Widths are
+  computed as doubles.
+- Shared guard rings between high-voltage NMOS broke the 0.7 um rule, and
+  PMOS rings 1.2 um apart broke the 2 um high-voltage n-well spacing. Rings
+  are kept apart and the long-channel NMOS have columns of their own.
+- A top-plate strap crossed the MIM generator's bottom-plate contact
+  column and shorted the driver's ramp node to vss. Straps leave on the
+  other side.
+- The driver's ramp resistor ring was tapped at both rails, which shorted
+  vdd33 to vss through the substrate. It is tapped at vss only.
+- Bank units wider than 3.5 um broke the metal 3 spacing. The unit pitch
+  grows with the unit side.
+
+15. No interior trim optimum
+============================
+
+At every locked corner the efficiency at 60 degrees rises with the trim
+code (``make trim-spice``), so the trimmed code is 15.
+
+Cause: the bank adds compensation as the code rises (more capacitance on A,
+less on B), and more compensation keeps raising the efficiency at 60
+degrees up to about 2.3 times the ideal-source value, where the output at
+60 degrees equals that at 0. The tracking rows (1 dB) hold the total near
+0.6 times the ideal-source value. Three attempts, in design runs with ideal
+1.8 V squares into the real core at tt, 230 ohm:
+
+- Compensation fraction from 0.5 to 3.0 of the ideal-source value at codes
+  0 to 15: efficiency at 60 degrees rises with code at every fraction, and
+  its maximum over the fraction lies near 2.3 (49.2 %), with tracking
+  near 6 dB.
+- Bank unit of 5, 6.5 and 8 um in place of 3.5 um, with the fixed MIM
+  reduced to hold mid-code: the rise with code only grows steeper (22.6 to
+  44.9 % from code 0 to 15 at 8 um).
+- Fixed compensation split unequally, 0.5 to 1.5 of the ideal value on A
+  and on B apart, at code 8: efficiency peaks near 1.2 on A and keeps
+  rising on B, and from every split that holds tracking within 1 dB it
+  rises when both are raised together, which is the bank's direction.
+
+Fix: none. The row ``trim_interior`` stands unmet in ``signoff/pending``
+with the best figure, code 15 at every corner.
