@@ -139,14 +139,97 @@ with the shortest run that shows it.
        board ground.
      - ``tracking`` (track_tt, track) with the package.
 
-3. Changes from the plan
+3. Review of the circuit as first built
+=======================================
+
+The circuit that first worked at typical was reviewed again, with runs of
+single benches on its schematics, and the eight cases below were found. The
+figures in the last column come from the runs named there (section 5 of
+the README gives the whole run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R3-1
+     - serious
+     - The compensation did not cancel at 60 degrees and efficiency at 60
+       degrees rose with every trim code (35.2 % at code 0, 43.1 % at 15,
+       tt), so the trimmed code sat at the end of the range.
+     - Not met. The full ideal-source compensation cancels the tee-input
+       susceptance at 60 degrees on the transistor circuit (-0.03 and
+       -0.20 mS at tt, in a design run with ideal 1.8 V squares into the
+       schematic core), but holds the output at 60 degrees 1.7 dB above
+       cos(phi), beyond the 1 dB of ``track``. Efficiency at 60 degrees
+       keeps rising with compensation up to about 2.3 times the ideal
+       value, so no split of fixed and trimmed compensation that holds
+       tracking gives an interior maximum (failure note 15, three
+       attempts). The fixed compensation is 0.55 of the ideal value.
+     - ``make trim-spice`` at the four locked corners (``trim/codes.csv``
+       and ``doc/trim_sweep.rst``); row ``trim_interior``, listed as out
+       of reach in ``signoff/pending``.
+   * - R3-2
+     - serious
+     - Tracking was held at code 8 only, but the part runs at its trimmed
+       code.
+     - The ``trimmed`` bench also runs 0 and 30 degrees at the trimmed
+       code and prints the tracking error.
+     - Row ``track_trimmed`` at every corner.
+   * - R3-3
+     - serious
+     - The worst drain, 9.98 V at ff_hot, came at start-up, 22 mV from
+       the limit.
+     - Branch load 200 ohm with more shunt capacitance against a smaller
+       feed coil, which lowers both peaks (failure notes 8 and 9).
+     - ``tx`` at every vd_max point (vd_max), whose figure is the largest
+       over the whole run, start-up included; ``wake`` (wake_vd_max).
+   * - R3-4
+     - serious
+     - ff at -40 C with every supply high reached 10.07 V.
+     - The same retune. The crossing is kept as a row.
+     - ``signoff/crossed.toml`` and ``doc/crossed_corners.rst``.
+   * - R3-5
+     - serious
+     - With RFA idle at ff_hot, branch B ran alone into a light load and
+       reached 10.36 V.
+     - Each driver reports ``alive``, and ``bias_en`` holds both drivers
+       off unless both branches are alive (failure note 11).
+     - ``modes`` scenarios 11 to 14, one carrier idle at codes 0 and 15,
+       at every corner (modes_vd_max, modes_vd_event).
+   * - R3-6
+     - serious
+     - The 34.5 um fixed MIMs exceed the 30 um the kit's generator draws.
+     - Three parallel MIMs of 25 um in each series level.
+     - LVS in ``signoff/pa_core.toml``; ``tx`` at every vd_max point.
+   * - R3-7
+     - moderate
+     - ``modes`` printed only the peak of the whole run, set at start-up.
+     - Every scenario also prints the peak after its own event.
+     - ``modes`` (modes_vd_event).
+   * - R3-8
+     - moderate
+     - CI must stay within 30 minutes on 8 cores once the core is
+       extracted.
+     - The extracted core is simulated with its parallel fingers merged,
+       which halves each run (failure note 16).
+     - The CI row of the README.
+
+4. Changes from the plan
 ========================
 
-Simulation changed two values of the plan. Both are in ``doc/failures.rst``
-and neither has had an independent review yet.
+Simulation changed the values below from those of the plan. Each is in
+``doc/failures.rst``. They keep the plan's blocks and macro pins, so the
+plan was not reviewed again for them.
 
-- The compensation is half of the ideal-source value, because the full
-  value held the output at 60 degrees 2 dB above cos(phi).
-- The drain carries about 1.15 pF on chip, which moves the feed resonance
-  from q = 1.41 to about 1.3, because the plan's tuning let the drains
-  reach 12 V at back-off.
+- The branch load is 200 ohm, not 270 ohm, for peak output at ss_hot.
+- The compensation is 0.55 of the ideal-source value, because the full
+  value held the output at 60 degrees 1.7 dB above cos(phi).
+- The drain carries about 1.8 pF on chip against a 44.5 nH feed coil,
+  which keeps the feed resonance near q = 1.3 rather than the plan's 1.41.
+- Both switches stop when either carrier is lost, through an ``alive``
+  signal from each driver to ``bias_en``.

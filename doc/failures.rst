@@ -247,3 +247,18 @@ degrees up to about 2.3 times the ideal-source value, where the output at
 
 Fix: none. The row ``trim_interior`` stands unmet in ``signoff/pending``
 with the best figure, code 15 at every corner.
+
+16. Extracted core twice as slow to simulate
+============================================
+
+Every ``tx`` run took about twice as long with the extracted core as with
+the schematic, which would have taken CI well past 30 minutes.
+
+Cause: Magic extracts each finger of the switch, the driver and the bank
+as a transistor of its own, 227 in one core against about 70 instances in
+the schematic.
+
+Fix: ``layout/merge.py`` joins identical parallel transistors of the
+extraction into one instance with ``m`` and keeps every capacitor, and the
+benches simulate that netlist. A ``tx`` run at ss_hot gives the same
+figures to five digits in half the time.

@@ -25,10 +25,10 @@
 * A class-E branch is not a voltage source: its fundamental rises as its
 * load resistance grows from 200 ohm at phi = 0 to 800 ohm at 60 degrees.
 * The full Bc cancels the tee-input susceptance at 60 degrees on the
-* transistor circuit, but holds the output at 60 degrees about 1.9 dB
-* above cos(phi). At 0.55 Bc the output stays within 0.65 dB of cos(phi)
-* at 30 and 60 degrees at every corner and at code 15, where the trim
-* bank adds its largest step of compensation.
+* transistor circuit, but holds the output at 60 degrees about 1.7 dB
+* above cos(phi). At 0.55 Bc the output stays within 1 dB of cos(phi) at
+* 30 and 60 degrees at code 15 too, where the trim bank adds its largest
+* step of compensation.
 
 .param q0 = 30
 
