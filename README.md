@@ -7,22 +7,40 @@ an off-chip non-isolating combiner adds their outputs into 50 ohms, so the
 output amplitude follows cos(phi). Fixed compensation reactances in the
 combiner and a 4-bit trim of the drain capacitor banks (code k on branch A,
 its complement on branch B) set the efficiency at back-off. The macro wakes
-within half a microsecond and draws well under a microamp when EN is low.
+within half a microsecond, stops both switches when either carrier is lost,
+and draws well under a microamp when EN is low.
 
 ## 1 Block diagram
 
 ```
           VDD 1.8 V      VDD33 3.3 V                                       on chip | off chip
 RFA --| limiter |-sq/sqb-| level_shifter |-| driver |-gA-| pa_switch, cap_bank |-DA-pad-+-Ld-- VDDPA
-                                                                                      +-L0 C0-+-tee-+
+                                              | alive_a                               +-L0 C0-+-tee-+
 RFB --| limiter |-sq/sqb-| level_shifter |-| driver |-gB-| pa_switch, cap_bank |-DB-pad-+-Ld-- VDDPA |-- 50 ohm
-                                                                                      +-L0 C0-+-tee-+
-EN, TRIM[3:0] --| bias_en: en33, TA = TRIM, TB = ~TRIM, offset unit, gate clamps |   Cc on A, Lc on B
+                                              | alive_b                               +-L0 C0-+-tee-+
+EN, TRIM[3:0] --| bias_en: en33 = EN and alive_a and alive_b, TA = TRIM,      |   Cc on A, Lc on B
+                |          TB = ~TRIM, offset unit, gate clamps                |
 ```
 
 The six leaves are xschem schematics in `xschem/`; `pa_core`, `branch`
 and `demphi` are SPICE in `spice/`, as are the bench-only `package` and
-`combiner`.
+`combiner`. One branch's core (`pa_core`: level shifter, driver, switch and
+bank) is drawn by `layout/pa_core.tcl`, and every bench simulates its
+extracted netlist. The drawn core is shown below (48 636 um2, made by
+`make layout-png`).
+
+![pa_core layout](doc/pa_core_layout.png)
+
+The off-chip network for a branch load of 200 ohm is given in the next
+table. Every coil and capacitor is taken at Q = 30.
+
+| Part | Value | Role |
+|---|---|---|
+| Ld, each branch | 44.5 nH | DC feed from VDDPA |
+| L0, C0, each branch | 147.6 nH, 0.9115 pF | series resonator, DC block |
+| Tee, each branch | 51.87 nH, 2.5936 pF, 51.87 nH | quarter-wave inverter, Z0 = 141.4 ohm |
+| Cc at branch A's tee input | 0.4368 pF | compensation, 0.55 of the ideal-source value |
+| Lc at branch B's tee input | 308.0 nH | compensation, 0.55 of the ideal-source value |
 
 ## 2 Results
 
