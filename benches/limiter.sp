@@ -1,4 +1,4 @@
-* Demphi limiter: wake-up with the carrier running, loaded by its shifter
+* Demphi limiter: wake-up with the carrier running, loaded by the drawn core
 * ---------------------------------------------------------------------------
 * limiter.sp   EN rises at 20 ns, duty of the limiter output
 * ---------------------------------------------------------------------------
@@ -16,10 +16,9 @@ Rrf rf_src rf 50
 Ven en_src 0 PULSE(0 {vdd} 20n 100p 100p 1 2)
 Ren en_src en 100
 
-* Limiter, its shifter and the driver's input
+* Limiter loaded by the drawn core, whose driver is held off by en33
 Xlim rf en v_18 0 out outb limiter
-Xls out outb v_33 0 ls_out level_shifter
-Cload ls_out 0 20f
+Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive pa_core
 
 .save v(en) v(out) v(v_18)
 .tran 10p 600n

@@ -4,14 +4,14 @@
 * ---------------------------------------------------------------------------
 .param vdd=1.8 vdd33=3.3
 
-* Enabled, the carrier replaced by its 50 ohm source resistance
+* Enabled, the carrier replaced by its 50 ohm source resistance, loaded by
+* the drawn core with its driver held off
 Vdd18 v_18 0 {vdd}
 Vdd33 v_33 0 {vdd33}
 Ven en 0 {vdd}
 Rrf rf 0 50
 Xlim rf en v_18 0 out outb limiter
-Xls out outb v_33 0 ls_out level_shifter
-Cload ls_out 0 20f
+Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive pa_core
 
 * Loop break at the driven end of R_fb (bench-only probe, the cell is untouched).
 * brk holds the DC level of xlim.o1 (through 1 GH) and the AC test level (through 1 F).
