@@ -88,6 +88,7 @@ test: netlists layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+	signoff run signoff/crossed.toml
 
 clean:
 	rm -rf build
