@@ -262,3 +262,16 @@ Fix: ``layout/merge.py`` joins identical parallel transistors of the
 extraction into one instance with ``m`` and keeps every capacitor, and the
 benches simulate that netlist. A ``tx`` run at ss_hot gives the same
 figures to five digits in half the time.
+
+17. Slow settling at sf, -40 C, low supplies
+============================================
+
+At the crossing of sf, -40 C, every supply 10 percent low and R and C high,
+the drain efficiency at phi = 0 changed by -0.235 points between the two
+20-period windows after 150 ns, against 0.2 points (``tx`` in
+``signoff/crossed.toml``). The locked corners change by 0.12 points at most.
+
+Cause: not found yet. The output itself settles within 0.02 dB, so the
+drift is in the drain supply current.
+
+Fix: none yet. The row ``settle_de_sf_cold`` stands in ``signoff/pending``.
