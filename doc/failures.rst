@@ -271,7 +271,8 @@ the drain efficiency at phi = 0 changed by -0.235 points between the two
 20-period windows after 150 ns, against 0.2 points (``tx`` in
 ``signoff/crossed.toml``). The locked corners change by 0.12 points at most.
 
-Cause: not found yet. The output itself settles within 0.02 dB, so the
-drift is in the drain supply current.
+Cause: not found yet. The output changes by 0.018 dB between the same
+windows, within its 0.05 dB bound, while the supply power rises, so the
+stage is still settling slowly at this crossing.
 
 Fix: none yet. The row ``settle_de_sf_cold`` stands in ``signoff/pending``.
