@@ -47,7 +47,7 @@ ss_hot_low_rclow       ss       125       low       low
 Each bench was run once at each crossing that can bind it. The figures of
 ``pa_core`` (level shifter, driver, switch and bank) come from the
 extracted layout, and those of ``limiter`` and ``bias_en`` from their
-schematics. The benches and the supply case that binds each of them are
+schematics. The benches and the crossings and points at which each ran are
 given in the next table.
 
 ============  ======================  ==============================================
@@ -349,6 +349,6 @@ limiter_start_fs_hot  fs_hot_low    EN rising at 20 ns              max 300 ns
 ====================  ============  ==============================  ============
 
 On this machine, with ``-j 3`` beside other jobs, the whole run took
-7 min 25 s of wall time and 18.8 CPU-minutes (seven runs: six of tx and
-one of limiter). It fails on settle_de_sf_cold, as section 4 states, and
-meets the other three rows.
+7 min 25 s of wall time and 19.2 CPU-minutes (seven runs: six of tx and
+one of limiter). It meets three rows and misses settle_de_sf_cold, which
+stands in ``signoff/pending``, so its verdict is SIGNOFF OPEN.
