@@ -44,59 +44,77 @@ table. Every coil and capacitor is taken at Q = 30.
 
 ## 2 Results
 
-Every figure below comes from one run of `make test` (`signoff run
-signoff/demphi.toml`) on a clean clone, on the transistor schematics with
-estimated wire loads and no extracted layout. "Worst" is the worst value
-over the four corners, or over the ten mismatch seeds at tt where the row
-says so. The layout, the model and the trim search logic are not built yet.
+Every figure below comes from the whole sign-off run of `.ci/run` on a
+clean clone (`make test`: `signoff run` on `signoff/demphi.toml`,
+`signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
+(`pa_core`) is simulated from its extracted layout, and the limiters and
+`bias_en` from their schematics, so signoff labels these rows "on the
+schematic" although every switch, bank and driver in them is extracted.
+"Worst" is the worst value over the four locked corners, or over the ten
+mismatch seeds at tt where the row says so. The model and the trim search
+logic are not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Peak output, phi = 0 | at least 13 dBm | 12.81 dBm (15.13 at ff_hot, 14.23 at tt) | ss_hot | missed, pending |
-| Drain efficiency, phi = 0 | at least 40 % | 58.9 % | ss_hot | met |
-| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 43.1 % at tt, code 15 | tt only | pending: only tt is trimmed |
-| Drain efficiency, 60 degrees, mid-code (stretch) | none | 37.5 to 39.7 % | all corners | printed |
-| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 29.0 % at tt | tt only | printed |
-| Trimmed code less its better neighbour | at least -0.5 points | +0.45 points at tt | tt only | pending: only tt is trimmed |
-| Total supply power, phi = 0 | at most 130 mW | 64.8 mW | tt | met |
-| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.98 V | ff_hot, code 0, 60 degrees | met |
-| Enable to output within 1 dB | at most 0.5 us | 0.116 us | ss_hot | met |
-| Power-down current | at most 10 uA | 0.31 uA | ff_hot | met |
-| Tracking error against cos(phi), 30 and 60 degrees | at most 1 dB | 0.073 dB at tt, 0.229 dB | ff_hot | met |
+| Peak output, phi = 0 | at least 13 dBm | 13.54 dBm (15.07 at tt, 15.85 at ff_hot) | ss_hot | met |
+| Drain efficiency, phi = 0 | at least 40 % | 55.4 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 34.98 % (40.51 at tt) | ss_cold, code 15 | met |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 33.7 to 40.6 % | ss_cold to ff_hot | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 19.93 % (25.9 at tt) | ss_cold | printed, 0.07 points short |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.15 points | ss_cold | met |
+| Total supply power, phi = 0 | at most 130 mW | 80.7 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 8.80 V | ff_hot, code 15, 72 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.133 us | ss_hot | met |
+| Power-down current | at most 10 uA | 0.33 uA | ff_hot | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.39 dB (0.32 at ss_hot) | tt | met |
 | Limiter loop phase margin | at least 45 degrees | 92.9 degrees | ss_hot | met |
 | Limiter start-up | at most 300 ns | 226 ns | ss_hot | met |
-| Gain imbalance, mean and 3 sigma | within 0.5 dB | 0.014 dB | tt, 10 seeds | met |
-| Phase imbalance, mean and 3 sigma | within 3 degrees | -1.87 degrees | tt, 10 seeds | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.037 to +0.035 dB | tt, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.56 to +2.20 degrees | tt, 10 seeds | met |
 | Model against transistors | at most 0.5 dB | | | pending: no model yet |
 | Trim logic bench, slack and routing | | | | pending: no logic yet |
+
+The trimmed code is 15, the top of the range, at every corner
+(`trim/codes.csv`, from `make trim-spice` on the extracted core, and
+`doc/trim_sweep.rst`). Efficiency at 60 degrees rises with every code,
+because the bank adds compensation and the tracking rows cap the fixed
+compensation well below the efficiency optimum. The project's row
+`trim_interior` therefore stands unmet and out of reach, with its analysis
+in `doc/failures.rst` (note 15).
 
 The project's own rows, from the same run, are given in the next table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Switch-gate duty, both branches | 45 to 55 % | 47.1 % | ff_hot |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.5 % | ss_cold |
-| Drain voltage through enable and carrier changes | at most 10 V | 9.50 V | ff_hot |
-| Drain voltage during wake-up | at most 10 V | 9.31 V | ff_hot |
-| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.25, 0.065 and 0.0002 uA | ff_hot, ss_hot |
-| Voltage across any drain-side MIM | at most 5 V | 4.42 V | ff_hot |
-| DC level of the load | within 10 mV | 0.034 mV | ss_cold |
-| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.007 dB, 0.006 points | ss_cold |
-| Phase between branches without mismatch | within 0.5 degrees | -0.07 degrees | tt |
+| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.65 dB | ff_hot, code 15 |
+| Switch-gate duty, both branches | 45 to 55 % | 48.4 to 52.7 % | ff_hot, ss_cold |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | SKEWDUTY | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | MODESMAX | MODESWHERE |
+| Drain voltage after each mode change | at most 10 V | MODESEV | MODESEVWHERE |
+| Drain voltage during wake-up | at most 10 V | 8.34 V | ff_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | SUPPLY | ff_hot |
+| Voltage across any drain-side MIM | at most 5 V | 4.04 V | ff_hot |
+| DC level of the load | within 10 mV | 0.009 mV | ss_hot |
+| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.012 dB, -0.12 points | ss_cold |
+| Phase between branches without mismatch | within 0.5 degrees | NOMPH | tt |
+| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | COREDUTY | |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | CROSSVD | code 15, 60 degrees |
 
-The drain voltage at ff_hot has only 22 mV of margin, and peak output at
-ss_hot is 0.19 dB short. At phi = 0 the drains peak near 8.7 V at tt, and
-when EN falls or the carriers stop with a switch on, the feed current rises
-to about 0.3 A for a few tens of nanoseconds while the gate ramps down.
+`signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
+netgen's LVS on the drawn core (48 636 um2), and its planted fault, a
+missing via on the switch gate, is caught by LVS. At phi = 0 the drains
+peak near 7.4 V at tt. When EN falls or the carriers stop with a switch
+on, the feed current rises to about 0.3 A for a few tens of nanoseconds
+while the gate ramps down.
 
 ## 3 Use
 
 The project needs the `signoff` tool (installed on this machine at
-/opt/signoff), ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, GNU make,
-and Python 3 with numpy and pytest. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. Until every row of the specification is met,
-the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what is still
-open and why.
+/opt/signoff), ngspice, xschem, Magic, netgen and KLayout, the SKY130 PDK
+under `$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. Until every
+row of the specification is met, the run ends in `SIGNOFF OPEN`, and
+`signoff/pending` lists what is still open and why.
 
 Main job, the `tx` bench at the typical corner:
 
@@ -106,19 +124,27 @@ Tests, then the whole sign-off run:
 
     make test
 
-`make trim-spice CORNER=tt` sweeps the sixteen trim codes at 60 degrees on
-the transistors and writes that corner's row of `trim/codes.csv`.
+The other targets are given in the next table.
 
-Run times on this machine (8 cores) are given in the next table.
-
-| Run | Wall time |
+| Target | Does |
 |---|---|
-| `make sim BENCH=tx CORNER=tt`, eleven points in parallel (27 CPU-minutes) | 4 min 36 s |
-| One `tx` point, one ngspice run, with other runs sharing the machine | 136 s |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME | 2113 s and 2535 s on two runs (35 and 42 min) |
+| `make layout` | draws `pa_core` in Magic, extracts it and merges its parallel fingers for the benches |
+| `make layout-png` | writes `doc/pa_core_layout.png` |
+| `make trim-spice CORNER=tt` | sweeps the sixteen trim codes at 60 degrees on the transistors and writes that corner's row of `trim/codes.csv` |
+| `make trim-table` | writes `doc/trim_sweep.rst` from the last sweeps |
 
-The two `tx` times were taken during design, before the final sizes of the
-drain capacitors, which do not change the circuit's size.
+The benches use the extracted core's flat net names (`xbank_sw_b3`), so
+they do not run with `signoff sim --schematic`.
+
+Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | 4 min | 2.5 min |
+| `make trim-spice` for one corner, four runs at a time | 15 to 25 min | about 40 min |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME | CIWALL | CICPU |
+
+CI takes longer than the 30 minutes aimed at, CINOTE
 
 ## 4 Pins
 
@@ -142,8 +168,9 @@ down-bonds (0.25 nH in all) and one bond wire of 1 nH on each other pin.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | pa_core, branch, demphi, package, combiner |
+| `layout/` | Magic script of the drawn core, finger merging for the benches, picture script |
 | `benches/` | ngspice decks, command benches, post scripts in `benches/post/` |
-| `signoff/` | configuration, the locked limits, the pending list |
-| `trim/` | trim codes per corner and their reader |
-| `tests/` | tests of the measurement code, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures |
+| `signoff/` | configurations (`demphi`, `pa_core`, `crossed`), the locked limits, the pending list |
+| `trim/` | trim codes per corner, their reader and table writer |
+| `tests/` | tests of the measurement and netlist code, planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossed corners, trim sweep table, layout picture |
