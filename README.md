@@ -44,9 +44,11 @@ table. Every coil and capacitor is taken at Q = 30.
 
 ## 2 Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a
-clean clone (`make test`: `signoff run` on `signoff/demphi.toml`,
-`signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
+The figures of `signoff/demphi.toml` below come from the `.ci/run` of a
+clean clone at commit dd6b4bf (`make test`), and those of
+`signoff/pa_core.toml` and `signoff/crossed.toml` from their own
+`signoff run` on clean clones of the later commits that mend their
+configurations (section 3). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
 schematic" although every switch, bank and driver in them is extracted.
@@ -88,17 +90,20 @@ The project's own rows, from the same run, are given in the next table.
 |---|---|---|---|
 | Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.65 dB | ff_hot, code 15 |
 | Switch-gate duty, both branches | 45 to 55 % | 48.4 to 52.7 % | ff_hot, ss_cold |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | SKEWDUTY | ss_cold |
-| Drain voltage through enable and carrier changes, whole run | at most 10 V | MODESMAX | MODESWHERE |
-| Drain voltage after each mode change | at most 10 V | MODESEV | MODESEVWHERE |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.6 to 51.8 % | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.33 V | ff_hot, weak carriers |
+| Drain voltage after each mode change | at most 10 V | 8.33 V | ff_hot, weak carriers |
 | Drain voltage during wake-up | at most 10 V | 8.34 V | ff_hot |
-| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | SUPPLY | ff_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.076 and 0.0003 uA | ff_hot, ss_hot |
 | Voltage across any drain-side MIM | at most 5 V | 4.04 V | ff_hot |
 | DC level of the load | within 10 mV | 0.009 mV | ss_hot |
 | Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.012 dB, -0.12 points | ss_cold |
-| Phase between branches without mismatch | within 0.5 degrees | NOMPH | tt |
-| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | COREDUTY | |
-| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | CROSSVD | code 15, 60 degrees |
+| Phase between branches without mismatch | within 0.5 degrees | -0.004 degrees | tt |
+| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 50.9 to 52.6 % | ss_hot |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.26 V | code 15, 60 degrees |
+| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.75 V | code 0, 72 degrees |
+| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 283 ns | |
+| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | -0.235 points | missed, pending |
 
 `signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
 netgen's LVS on the drawn core (48 636 um2), and its planted fault, a
@@ -142,9 +147,17 @@ Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
 |---|---|---|
 | One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | 4 min | 2.5 min |
 | `make trim-spice` for one corner, four runs at a time | 15 to 25 min | about 40 min |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME | CIWALL | CICPU |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME, to the end of `signoff/pa_core.toml` | 57 min 53 s | 370 CPU-minutes |
+| `signoff run signoff/crossed.toml` alone, three runs at a time | 5 min 45 s | 14 CPU-minutes |
 
-CI takes longer than the 30 minutes aimed at, CINOTE
+CI takes about an hour, twice the 30 minutes aimed at, and on a machine of
+two cores it would take over three hours. The extracted core doubled the
+time of each run until its parallel fingers were merged, and the 60 runs of
+`modes`, the 41 of `tx` and the 20 of `trimmed` still take most of it.
+The CI run above stopped at the planted fault of `signoff/pa_core.toml`,
+whose build then remade the merged extraction and failed before LVS could
+catch it. The fault's build now remakes the GDS alone, and
+`signoff run signoff/pa_core.toml` then passed with the fault caught.
 
 ## 4 Pins
 
