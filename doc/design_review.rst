@@ -191,7 +191,8 @@ the README gives the whole run).
    * - R3-4
      - serious
      - ff at -40 C with every supply high reached 10.07 V.
-     - The same retune. The crossing is kept as a row.
+     - The same retune: 9.26 V there, and 9.75 V at the worst crossing,
+       sf at -40 C with every supply high. Both are kept as rows.
      - ``signoff/crossed.toml`` and ``doc/crossed_corners.rst``.
    * - R3-5
      - serious
@@ -215,8 +216,9 @@ the README gives the whole run).
      - moderate
      - CI must stay within 30 minutes on 8 cores once the core is
        extracted.
-     - The extracted core is simulated with its parallel fingers merged,
-       which halves each run (failure note 16).
+     - Not met. The extracted core is simulated with its parallel fingers
+       merged, which halves each run (failure note 16), but the clean-clone
+       CI still took 57 min 53 s and 370 CPU-minutes.
      - The CI row of the README.
 
 4. Changes from the plan
