@@ -33,31 +33,29 @@ def transistor(fields):
     return (drain, gate, source, body, model, tuple(sorted(params.items())))
 
 
+def is_transistor(fields):
+    return len(fields) >= 6 and fields[0][0] in "Xx" and ("nfet" in fields[5] or "pfet" in fields[5])
+
+
 def merge(text):
     """The netlist with identical parallel MOS instances as one, m = their count."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
 
-    counts, first = Counter(), {}
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "Xx" and ("nfet" in fields[5] or "pfet" in fields[5]):
-            key = transistor(fields)
-            counts[key] += 1
-            first.setdefault(key, number)
+    keys = [transistor(line.split()) if is_transistor(line.split()) else None for line in lines]
+    counts = Counter(key for key in keys if key)
     if not counts:
         raise NetlistError("no transistor found")
 
-    out = []
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "Xx" and ("nfet" in fields[5] or "pfet" in fields[5]):
-            key = transistor(fields)
-            if first[key] != number:
+    out, written = [], set()
+    for line, key in zip(lines, keys):
+        if key:
+            if key in written:
                 continue
+            written.add(key)
             drain, gate, source, body, model, params = key
-            line = " ".join([fields[0], drain, gate, source, body, model,
+            line = " ".join([line.split()[0], drain, gate, source, body, model,
                              *(f"{name}={value}" for name, value in params)])
             if counts[key] > 1:
                 line += f" mult={counts[key]} m={counts[key]}"
