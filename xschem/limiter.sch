@@ -88,7 +88,7 @@ C {lab_pin.sym} 1040 -30 3 0 {name=l17 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1040 30 1 0 {name=l18 sig_type=std_logic lab=g}
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RFB
 W=0.5
-L=140
+L=35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -441,8 +441,8 @@ T {W=0.42 L=0.5: en inverter, long for low leakage} -40 45 0 0 0.15 0.15 {}
 T {W=1: en inverter pull-up, always on vdd} 220 45 0 0 0.15 0.15 {}
 T {W=10 x4 hvt: header for stage 2 on, low leakage off} 480 45 0 0 0.15 0.15 {}
 T {W=10 hvt: own header for stage 1, so the chain current does not load its supply} 740 45 0 0 0.15 0.15 {}
-T {27x27: 1.47 pF, far above the gate load; with R_fb about 187 ns at ss_hot} 1000 45 0 0 0.15 0.15 {}
-T {W=0.5 L=140: 94 kohm, 111 kohm at ss_hot, tau under 200 ns} 1260 45 0 0 0.15 0.15 {}
+T {27x27: 1.47 pF, far above the gate load; with R_fb about 47 ns at ss_hot} 1000 45 0 0 0.15 0.15 {}
+T {W=0.5 L=35: 24 kohm, 28 kohm at ss_hot; self-bias tau about 47 ns, settled well inside the 100 ns benches} 1260 45 0 0 0.15 0.15 {}
 T {W=2: stage 1 NMOS} -40 245 0 0 0.15 0.15 {}
 T {W=8: high P/N ratio lifts the trip point at ss_cold} 220 245 0 0 0.15 0.15 {}
 T {W=2: stage 2 NMOS} 480 245 0 0 0.15 0.15 {}
