@@ -20,7 +20,7 @@ import waves  # noqa: E402
 
 F0     = 433.92e6
 T      = 1 / F0
-START  = 151e-9
+START  = 101e-9
 END    = START + 20 * T         # end of the measured window
 
 
@@ -251,6 +251,15 @@ def test_wake_time(tmp_path):
     assert got["vd_max_v"] == pytest.approx(3.1)
 
 
+def test_wake_settling(tmp_path):
+    make_wake(tmp_path, t_step=150e-9)
+    assert figures("wake", tmp_path)["settle_db"] == pytest.approx(0.0, abs=0.01)
+
+    # a step 12 ns into the window before the last leaves it 1.7 dB low
+    make_wake(tmp_path, t_step=250e-9)
+    assert figures("wake", tmp_path)["settle_db"] == pytest.approx(1.7, abs=0.2)
+
+
 def test_wake_without_output_fails(tmp_path):
     make_wake(tmp_path, settled=0.5e-3)
     assert_fails("wake", tmp_path, "below 1 mV")
@@ -300,7 +309,7 @@ BENCHES = {
                   "duty_min_pct duty_max_pct von_a_v von_b_v vload_dc_v settle_db settle_de_pct"),
     "tracking":  (lambda folder: make_tracking(folder, {}), "track_30.dat", "load",
                   "err_30_db err_60_db track_err_db amp_0_v settle_db"),
-    "wake":      (make_wake,      "wake.dat",      "en",     "t_wake_us amp_settled_v vd_max_v"),
+    "wake":      (make_wake,      "wake.dat",      "en",     "t_wake_us amp_settled_v settle_db vd_max_v"),
     "limiter":   (make_limiter,   "limiter.dat",   "v_18",   "t_start_ns duty_end_pct"),
     "imbalance": (make_imbalance, "imbalance.dat", "load_b", "gain_db phase_deg"),
 }
