@@ -8,27 +8,30 @@
 *   10       EN at 20 ns with carriers at half amplitude
 *   11, 12   EN at 20 ns, RFA idle at 0 V, RFB running, codes 0 and 15
 *   13, 14   EN at 20 ns, RFB idle at 0 V, RFA running, codes 0 and 15
+*   15, 16   settled start at code 15, then RFA (15) or RFB (16) alone
+*            frozen at its positive peak after 30 cycles, the other running
 *
 * vd_max_v is the peak over the whole run and vd_event_v the peak from
-* t_event on: EN falling (0 to 7), the carriers freezing (8, 9), EN rising
-* (10), or 200 ns for an idle carrier, when a lone branch would have started
-* and settled. vg_end_v is each switch gate over the last 10 ns.
+* t_event on: EN falling (0 to 7), a carrier freezing (8, 9, 15, 16), or EN
+* rising (10 to 14). vg_end_v is each switch gate over the last 10 ns, and
+* duty_end_pct each switch-gate duty over the last 20 periods.
 .param phi=0 scenario=0
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6
 
 * Scenario settings
 .param idle_a={scenario > 10.5 && scenario < 12.5 ? 1 : 0}
-.param idle_b={scenario > 12.5 ? 1 : 0}
-.param code={scenario > 10.5 ? (scenario == 12 || scenario == 14 ? 15 : 0) : 8}
-.param en_start={scenario < 7.5 ? 1 : 0}
+.param idle_b={scenario > 12.5 && scenario < 14.5 ? 1 : 0}
+.param code={scenario > 14.5 ? 15 : (scenario > 10.5 ? (scenario == 12 || scenario == 14 ? 15 : 0) : 8)}
+.param en_start={scenario < 7.5 || scenario > 14.5 ? 1 : 0}
 .param t_off={scenario < 7.5 ? 60n + scenario/8/f0 : 1}
 .param t_rf={scenario > 7.5 && scenario < 9.5 ? 220n : 1n}
-.param cycles={scenario > 7.5 && scenario < 9.5 ? 30 : 1e9}
+.param both={scenario > 7.5 && scenario < 9.5 ? 30 : 1e9}
+.param cycles_a={scenario == 15 ? 30 : both} cycles_b={scenario == 16 ? 30 : both}
 .param level={scenario > 8.5 && scenario < 9.5 ? -1 : 1}
 .param amp={scenario > 9.5 && scenario < 10.5 ? 0.316 : 0.632}
 .param amp_a={amp*(1 - idle_a)} amp_b={amp*(1 - idle_b)}
-.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : (scenario < 10.5 ? 400n : 300n))}
+.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : (scenario < 14.5 ? (scenario < 10.5 ? 250n : 200n) : 150n))}
 
 .include "board.inc"
 .include "../spice/combiner.spice"
@@ -42,13 +45,13 @@ vsuppa   pin_pa     0  {vddpa}
 ven      en_src  0  pwl(0 {vdd*en_start} 20n {vdd*en_start} 20.1n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 ren      en_src  en 100
 
-* Carriers. After the given number of cycles each one is frozen at its
+* Carriers. After its given number of cycles each one is frozen at its
 * positive (level = 1) or negative (level = -1) peak: a cancelling sine
 * takes out the carrier and a step holds the peak, so the limiter output,
 * and with it the switch gate, stays high or low. An idle carrier has zero
 * amplitude, which leaves its pin at 0 V behind 50 ohm.
 .param delay_a={t_rf - phi/360/f0} delay_b={t_rf + phi/360/f0}
-.param stop_a={delay_a + (cycles + 0.5 - level/4)/f0} stop_b={delay_b + (cycles + 0.5 - level/4)/f0}
+.param stop_a={delay_a + (cycles_a + 0.5 - level/4)/f0} stop_b={delay_b + (cycles_b + 0.5 - level/4)/f0}
 vcarra   carra  0      sin(0 {amp_a} {f0} {delay_a} 0 0)
 vstopa   stopa  carra  sin(0 {-amp_a} {f0} {stop_a} 0 {90*level})
 vholda   holda  stopa  pwl(0 0 {stop_a} 0 {stop_a+1p} {amp_a*level})
@@ -59,9 +62,11 @@ vholdb   holdb  stopb  pwl(0 0 {stop_b} 0 {stop_b+1p} {amp_b*level})
 rcarrb   holdb  pin_rfb 50
 
 * Event time
-.param t_event={scenario < 7.5 ? t_off : (scenario < 9.5 ? min(stop_a, stop_b) : (scenario < 10.5 ? 20n : 200n))}
+.param t_event={scenario < 7.5 ? t_off : (scenario < 9.5 || scenario > 14.5 ? min(stop_a, stop_b) : 20n)}
 .csparam t_event={t_event}
 .csparam t_end={t_stop - 10n}
+.csparam t_duty={t_stop - 20/f0}
+.csparam half33={vdd33/2}
 
 * Network and load
 xnet     pin_da pin_db pin_pa out  combiner
@@ -120,6 +125,16 @@ let vg_end_v = peak(gate_a, last)
 print vg_end_v
 let vg_end_v = peak(gate_b, last)
 print vg_end_v
+
+* Switch-gate duty over the last 20 periods
+let high_a = gate_a gt half33
+let high_b = gate_b gt half33
+meas tran duty_end_a avg high_a from=$&t_duty
+meas tran duty_end_b avg high_b from=$&t_duty
+let duty_end_pct = 100*duty_end_a
+print duty_end_pct
+let duty_end_pct = 100*duty_end_b
+print duty_end_pct
 
 let ipa_max_ma = vecmax(-i(vsuppa))*1000
 print ipa_max_ma

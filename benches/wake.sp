@@ -1,6 +1,6 @@
 * Demphi wake: enable to settled output with the carriers running
 * ---------------------------------------------------------------------------
-* wake.sp   EN rises at 20 ns from power-down, 1 us
+* wake.sp   EN rises at 20 ns from power-down, 700 ns run
 * ---------------------------------------------------------------------------
 .param phi=0 code=8
 .param vdd=1.8 vdd33=3.3 vddpa=2.2

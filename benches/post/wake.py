@@ -23,13 +23,14 @@ def measure():
     period = 1 / args.f0
     t_en = waves.enable_time(time, record["en"])
 
-    # settled level over the last periods
+    # settled level, and its change from the window before
     end = time[-1]
-    if end - args.periods * period < t_en:
-        raise waves.DataError(f"fewer than {args.periods} carrier periods after enable")
+    if end - 2 * args.periods * period < t_en:
+        raise waves.DataError(f"fewer than {2 * args.periods} carrier periods after enable")
     settled = abs(waves.phasor(time, load, end - args.periods * period, end, args.f0))
-    if settled < 1e-3:
-        raise waves.DataError(f"settled load amplitude is {settled * 1e3:.4g} mV, below 1 mV")
+    before = abs(waves.phasor(time, load, end - 2 * args.periods * period, end - args.periods * period, args.f0))
+    if min(settled, before) < 1e-3:
+        raise waves.DataError(f"settled load amplitude is {min(settled, before) * 1e3:.4g} mV, below 1 mV")
 
     # one-period window stepped from enable
     step = period / STEPS
@@ -47,6 +48,7 @@ def measure():
     return {
         "t_wake_us":     (starts[last] + period - t_en) * 1e6,
         "amp_settled_v": settled,
+        "settle_db":     20 * math.log10(settled / before),
         "vd_max_v":      max(record[name].max() for name in drains),
     }
 
