@@ -1,18 +1,19 @@
 # ---------------------------------------------------------------------------
 # Makefile   Netlists, benches, trim sweep, sign-off and tests
 # ---------------------------------------------------------------------------
-SHELL   := /bin/bash
-LEAVES  := limiter level_shifter driver pa_switch cap_bank bias_en
-CORNER  ?= tt
-BENCH   ?= tx
-CONFIG  := signoff/demphi.toml
-XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE    := signoff/pa_core.toml
+SHELL    := /bin/bash
+LEAVES   := limiter level_shifter driver pa_switch cap_bank bias_en
+CORNER   ?= tt
+BENCH    ?= tx
+CONFIG   := signoff/demphi.toml
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE     := signoff/pa_core.toml
+SIGNOFFS := demphi pa_core crossed
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim trim-spice trim-table signoff test clean
+.PHONY: all netlists layout layout-png sim trim-spice trim-table signoff test clean $(SIGNOFFS:%=signoff-%)
 
 all: netlists
 
@@ -84,11 +85,14 @@ trim-table:
 # Tests
 # ===========================================================================
 
+# The three configurations run side by side, each printed whole when it ends.
+# -k lets the others finish after one fails, and make still fails.
 test: netlists layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
-	signoff run $(CORE)
-	signoff run signoff/crossed.toml
+	$(MAKE) -k -j 3 --output-sync=target $(SIGNOFFS:%=signoff-%)
+
+$(SIGNOFFS:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
