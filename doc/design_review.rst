@@ -235,3 +235,93 @@ plan was not reviewed again for them.
   which keeps the feed resonance near q = 1.3 rather than the plan's 1.41.
 - Both switches stop when either carrier is lost, through an ``alive``
   signal from each driver to ``bias_en``.
+- The limiter's feedback resistor is 23.5 kohm, not 94 kohm, so its
+  self-bias settles within about 60 ns under a full carrier (failure note
+  17). R_fb (C_c + C_gate) is about 47 ns at ss_hot, inside the plan's
+  200 ns.
+- The EN-high benches settle for 100 ns, not 150 ns, before their
+  20-period window. This change of the plan was reviewed first (section 5).
+
+5. Review of the shorter benches
+================================
+
+Before the benches were shortened for CI time (finding R3-8), a reviewer
+with no part in the change read the specification, the plan and a
+proposal that gave the new limiter resistor, the 100 ns settling, shorter
+``modes`` and ``wake`` runs, parallel ``tracking`` phases and the three
+sign-off configurations side by side, with the runs behind them. The
+review worked its cases by hand and found the seven below. The proposal
+also gave the wake run as 600 ns, which was dropped, and the tracking
+phases as parallel runs, which were not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R4-1
+     - serious
+     - With the faster limiter, a lone running branch would start 82 to
+       98 ns after time zero, before the proposed idle-carrier window of
+       140 to 200 ns.
+     - The idle-carrier scenarios judge from EN rising (20 ns), and the
+       whole-run peak was already held to 10 V. A new row holds both
+       switch gates still, and a planted fault (``bias_en`` reading
+       ``alive_a`` twice) fails it.
+     - ``modes`` scenarios 11 to 14 at every corner (modes_vd_max,
+       modes_vd_event, modes_idle_stop); fault
+       ``tests/faults/alive_b_unread.patch``.
+   * - R4-2
+     - serious
+     - A 600 ns wake run takes its settled reference only 34 ns after the
+       0.5 us limit, and nothing checks that the reference has settled.
+     - The wake run stays at 700 ns, and the change of its reference from
+       the 20 periods before is printed and held to 0.05 dB.
+     - ``wake`` (t_wake, wake_settle).
+   * - R4-3
+     - serious
+     - One carrier frozen at its peak with the other running was not
+       tested, and the faster self-bias brings the limiter's relaxation
+       from the frozen level inside the run.
+     - Two scenarios freeze RFA or RFB alone at its positive peak, the
+       level that leaves the switch gate high, at code 15. The frozen-pair
+       scenarios already freeze at the peaks (30.25 cycles), not at a zero
+       crossing as the proposal's wording suggested.
+     - ``modes`` scenarios 15 and 16 at every corner (modes_vd_max,
+       modes_vd_event).
+   * - R4-4
+     - moderate
+     - No settling figures at the hot corners were shown, and fs at 125 C
+       with low supplies has no settling row.
+     - The settling rows run at every locked corner. At fs, 125 C, low
+       supplies the efficiency changes by 0.019 points and the output by
+       -0.009 dB, a tenth of the bounds, so no row was added there.
+     - settle_pout and settle_de; ``doc/crossed_corners.rst``.
+   * - R4-5
+     - moderate
+     - The limiter's sensitivity at 0.32 V peak is held by no row, and
+       the lower R_fb loads its first inverter.
+     - Every ``modes`` scenario prints the switch-gate duty over its last
+       20 periods. With half-amplitude carriers it is held to 45 to 55 %
+       at every corner and at ss_cold with VDD33 at 3.63 V. The run ends at
+       250 ns, after a start near 60 ns, and the duty is the same to
+       0.001 points over 250 to 400 ns at ss_cold and ff_hot.
+     - ``modes`` scenario 10 (modes_duty_weak, modes_duty_weak_skewed).
+   * - R4-6
+     - moderate
+     - The forecast of 22 minutes was made from the whole CI rather than
+       from CPU-seconds over cores.
+     - The CI time was measured on a clean clone (README section 3).
+     - The CI row of the README.
+   * - R4-7
+     - minor
+     - Three configurations side by side could hide a failure, if only
+       the last one's status were kept.
+     - ``make test`` runs them as three targets of ``make -k -j 3``, which
+       fails when any of them fails.
+     - ``make test``.
+

@@ -271,8 +271,37 @@ the drain efficiency at phi = 0 changed by -0.235 points between the two
 20-period windows after 150 ns, against 0.2 points (``tx`` in
 ``signoff/crossed.toml``). The locked corners change by 0.12 points at most.
 
-Cause: not found yet. The output changes by 0.018 dB between the same
-windows, within its 0.05 dB bound, while the supply power rises, so the
-stage is still settling slowly at this crossing.
+Cause: the limiter's self-bias. Under a full carrier the first inverter
+limits, so the DC gain from its gate bias to its output average is far
+below the small-signal value, and the bias loop through R_fb (94 kohm)
+and the 1.47 pF coupling MIM settles over hundreds of nanoseconds rather
+than the 16 ns of its 10 MHz unity gain. The switch-gate duty drifted by
+0.5 to 0.6 points of duty over 150 ns at tt and more at this crossing, and
+efficiency followed it.
 
-Fix: none yet. The row ``settle_de_sf_cold`` stands in ``signoff/pending``.
+Fix: R_fb is a quarter of its value (res_high_po, L 35 um instead of
+140 um), so R_fb (C_c + C_gate) is about 47 ns at ss_hot. The duty then
+settles within about 60 ns, and at this crossing the efficiency changes by
+-0.070 points between the windows after 100 ns. Limiter start-up fell from
+226 to 62 ns at ss_hot and from 283 to 78 ns at fs, 125 C, low supplies.
+Runs: ``signoff sim`` of ``tx`` at sf_cold_low and of ``limiter`` at
+fs_hot_low (``signoff/crossed.toml``) on the changed limiter.
+
+18. CI over its time
+====================
+
+The CI of the landed commit 29d74ee took 47 min 45 s, and on this machine
+a ``signoff run`` of ``signoff/demphi.toml`` alone on that commit took
+26 min 43 s and 184 CPU-minutes, against the 30 minutes on 8 cores that CI
+must keep.
+
+Cause: every EN-high bench settled for 150 ns before its 20-period window,
+which the slow limiter self-bias of note 17 required, and the idle-carrier
+and weak-carrier ``modes`` runs lasted 300 and 400 ns. The three sign-off
+configurations also ran one after another, with the machine idle during
+each one's last runs.
+
+Fix: with the faster self-bias, the EN-high benches settle for 100 ns
+(147.5 ns runs), the idle-carrier runs end at 200 ns and the weak-carrier
+run at 250 ns, and ``make test`` runs the three configurations side by
+side.
