@@ -96,48 +96,48 @@ and ``signoff/pa_core.toml``.
 =================================  ============  ===========================  ===========  ==============================  =======
 Crossing                           Bench         Figure                       Limit        Value                           Met
 =================================  ============  ===========================  ===========  ==============================  =======
-ff_hot_low                         tx (power)    pout_dbm                     min 13       13.94                           met
+ff_hot_low                         tx (power)    pout_dbm                     min 13       13.93                           met
 sf_cold_low                        tx (power)    pout_dbm                     min 13       14.27                           met
-sf_hot_low                         tx (power)    pout_dbm                     min 13       13.80                           met
-fs_cold_low                        tx (power)    pout_dbm                     min 13       14.05                           met
-fs_hot_low                         tx (power)    pout_dbm                     min 13       13.43                           met
-ss_hot_low_rclow                   tx (power)    pout_dbm                     min 13       13.79                           met
+sf_hot_low                         tx (power)    pout_dbm                     min 13       13.79                           met
+fs_cold_low                        tx (power)    pout_dbm                     min 13       14.03                           met
+fs_hot_low                         tx (power)    pout_dbm                     min 13       13.38                           met
+ss_hot_low_rclow                   tx (power)    pout_dbm                     min 13       13.78                           met
 ff_hot_low                         tx (power)    de_pct                       min 40       57.6                            met
 sf_cold_low                        tx (power)    de_pct                       min 40       57.1                            met
 sf_hot_low                         tx (power)    de_pct                       min 40       55.0                            met
-fs_cold_low                        tx (power)    de_pct                       min 40       58.4                            met
-fs_hot_low                         tx (power)    de_pct                       min 40       56.1                            met
+fs_cold_low                        tx (power)    de_pct                       min 40       58.6                            met
+fs_hot_low                         tx (power)    de_pct                       min 40       56.2                            met
 ss_hot_low_rclow                   tx (power)    de_pct                       min 40       56.5                            met
-ff_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      48.44 / 48.74                   met
-sf_cold_low                        tx (power)    duty_min_pct / duty_max_pct  45 / 55      52.74 / 53.05                   met
-sf_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      49.67 / 50.17                   met
-fs_cold_low                        tx (power)    duty_min_pct / duty_max_pct  45 / 55      51.74 / 51.97                   met
-fs_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      47.81 / 48.18                   met
-ss_hot_low_rclow                   tx (power)    duty_min_pct / duty_max_pct  45 / 55      48.46 / 48.96                   met
-ff_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  0.006                           met
-sf_cold_low                        tx (power)    settle_de_pct                -0.2 to 0.2  -0.235                          not met
-sf_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  -0.024                          met
-fs_cold_low                        tx (power)    settle_de_pct                -0.2 to 0.2  0.012                           met
-fs_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  0.067                           met
-ss_hot_low_rclow                   tx (power)    settle_de_pct                -0.2 to 0.2  -0.001                          met
-ff_cold_high                       tx (drain)    vd_max_v                     max 10       9.26 (phi 60, code 15)          met
-sf_cold_high                       tx (drain)    vd_max_v                     max 10       9.75 (phi 72, code 0)           met
+ff_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      48.16 / 48.42                   met
+sf_cold_low                        tx (power)    duty_min_pct / duty_max_pct  45 / 55      52.69 / 53.00                   met
+sf_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      49.55 / 50.04                   met
+fs_cold_low                        tx (power)    duty_min_pct / duty_max_pct  45 / 55      51.45 / 51.67                   met
+fs_hot_low                         tx (power)    duty_min_pct / duty_max_pct  45 / 55      47.14 / 47.50                   met
+ss_hot_low_rclow                   tx (power)    duty_min_pct / duty_max_pct  45 / 55      48.24 / 48.71                   met
+ff_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  -0.000                          met
+sf_cold_low                        tx (power)    settle_de_pct                -0.2 to 0.2  -0.070                          met
+sf_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  -0.023                          met
+fs_cold_low                        tx (power)    settle_de_pct                -0.2 to 0.2  0.003                           met
+fs_hot_low                         tx (power)    settle_de_pct                -0.2 to 0.2  0.019                           met
+ss_hot_low_rclow                   tx (power)    settle_de_pct                -0.2 to 0.2  0.002                           met
+ff_cold_high                       tx (drain)    vd_max_v                     max 10       9.22 (phi 60, code 15)          met
+sf_cold_high                       tx (drain)    vd_max_v                     max 10       9.79 (phi 72, code 0)           met
 sf_hot_high                        tx (drain)    vd_max_v                     max 10       8.63 (phi 60, code 0)           met
-fs_cold_high                       tx (drain)    vd_max_v                     max 10       9.48 (phi 72, code 0)           met
-fs_hot_high                        tx (drain)    vd_max_v                     max 10       8.47 (phi 60, code 0)           met
-ff_cold_high_rchigh                tx (drain)    vd_max_v                     max 10       8.71 (phi 60, code 15)          met
-ff_cold_high                       tx (drain)    vmim_max_v                   max 5        4.39 (phi 60, code 15)          met
-sf_cold_high                       tx (drain)    vmim_max_v                   max 5        4.55 (phi 72, code 0)           met
-sf_hot_high                        tx (drain)    vmim_max_v                   max 5        4.11 (phi 60, code 0)           met
-fs_cold_high                       tx (drain)    vmim_max_v                   max 5        4.46 (phi 72, code 0)           met
-fs_hot_high                        tx (drain)    vmim_max_v                   max 5        3.96 (phi 60, code 0)           met
-ff_cold_high_rchigh                tx (drain)    vmim_max_v                   max 5        4.25 (phi 60, code 15)          met
-ff_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      50.02 / 51.19                   met
-sf_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      51.77 / 52.65                   met
-sf_hot_high                        tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.29 / 50.06                   met
-fs_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.51 / 50.19                   met
-fs_hot_high                        tx (drain)    duty_min_pct / duty_max_pct  45 / 55      47.68 / 48.72                   met
-ff_cold_high_rchigh                tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.98 / 51.39                   met
+fs_cold_high                       tx (drain)    vd_max_v                     max 10       9.40 (phi 72, code 0)           met
+fs_hot_high                        tx (drain)    vd_max_v                     max 10       8.48 (phi 60, code 0)           met
+ff_cold_high_rchigh                tx (drain)    vd_max_v                     max 10       8.67 (phi 60, code 15)          met
+ff_cold_high                       tx (drain)    vmim_max_v                   max 5        4.38 (phi 60, code 15)          met
+sf_cold_high                       tx (drain)    vmim_max_v                   max 5        4.56 (phi 72, code 0)           met
+sf_hot_high                        tx (drain)    vmim_max_v                   max 5        4.10 (phi 60, code 0)           met
+fs_cold_high                       tx (drain)    vmim_max_v                   max 5        4.44 (phi 72, code 0)           met
+fs_hot_high                        tx (drain)    vmim_max_v                   max 5        3.92 (phi 60, code 0)           met
+ff_cold_high_rchigh                tx (drain)    vmim_max_v                   max 5        4.24 (phi 60, code 15)          met
+ff_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.84 / 50.93                   met
+sf_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      51.49 / 52.49                   met
+sf_hot_high                        tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.21 / 49.91                   met
+fs_cold_high                       tx (drain)    duty_min_pct / duty_max_pct  45 / 55      49.21 / 49.98                   met
+fs_hot_high                        tx (drain)    duty_min_pct / duty_max_pct  45 / 55      47.52 / 48.49                   met
+ff_cold_high_rchigh                tx (drain)    duty_min_pct / duty_max_pct  45 / 55      50.07 / 51.41                   met
 ff_cold_high                       core_duty     duty_pct                     45 to 55     50.90                           met
 ff_cold_high, VDD33 2.97 V         core_duty     duty_pct                     45 to 55     52.34                           met
 ff_hot_low                         core_duty     duty_pct                     45 to 55     52.07                           met
@@ -166,62 +166,62 @@ ss_cold_low_rclow                  core_duty     duty_pct                     45
 ss_cold_low_rclow, VDD33 3.63 V    core_duty     duty_pct                     45 to 55     51.26                           met
 ss_hot_low_rclow                   core_duty     duty_pct                     45 to 55     52.58                           met
 ss_hot_low_rclow, VDD33 3.63 V     core_duty     duty_pct                     45 to 55     51.40                           met
-ff_cold_high                       limiter       t_start_ns                   max 300      106.0                           met
-ff_hot_low                         limiter       t_start_ns                   max 300      156.7                           met
-sf_cold_high                       limiter       t_start_ns                   max 300      92.2                            met
-sf_cold_low                        limiter       t_start_ns                   max 300      145.2                           met
-sf_hot_high                        limiter       t_start_ns                   max 300      122.1                           met
-sf_hot_low                         limiter       t_start_ns                   max 300      214.3                           met
-fs_cold_high                       limiter       t_start_ns                   max 300      112.9                           met
-fs_cold_low                        limiter       t_start_ns                   max 300      184.4                           met
-fs_hot_high                        limiter       t_start_ns                   max 300      156.7                           met
-fs_hot_low                         limiter       t_start_ns                   max 300      283.5                           met
-ff_cold_high_rchigh                limiter       t_start_ns                   max 300      179.8                           met
-ff_hot_high_rchigh                 limiter       t_start_ns                   max 300      242.0                           met
-ss_cold_low_rclow                  limiter       t_start_ns                   max 300      92.2                            met
-ss_hot_low_rclow                   limiter       t_start_ns                   max 300      133.7                           met
-ff_cold_high                       limiter_loop  pm_deg                       min 45       96.9                            met
-ff_hot_low                         limiter_loop  pm_deg                       min 45       96.4                            met
-sf_cold_high                       limiter_loop  pm_deg                       min 45       94.9                            met
-sf_cold_low                        limiter_loop  pm_deg                       min 45       95.7                            met
-sf_hot_high                        limiter_loop  pm_deg                       min 45       95.4                            met
-sf_hot_low                         limiter_loop  pm_deg                       min 45       94.8                            met
-fs_cold_high                       limiter_loop  pm_deg                       min 45       94.7                            met
-fs_cold_low                        limiter_loop  pm_deg                       min 45       94.9                            met
-fs_hot_high                        limiter_loop  pm_deg                       min 45       95.4                            met
-fs_hot_low                         limiter_loop  pm_deg                       min 45       94.7                            met
-ff_cold_high_rchigh                limiter_loop  pm_deg                       min 45       96.9                            met
-ff_hot_high_rchigh                 limiter_loop  pm_deg                       min 45       97.0                            met
-ss_cold_low_rclow                  limiter_loop  pm_deg                       min 45       98.0                            met
-ss_hot_low_rclow                   limiter_loop  pm_deg                       min 45       92.3                            met
-ff_cold_high                       wake          t_wake_us                    max 0.5      0.053                           met
-ff_hot_low                         wake          t_wake_us                    max 0.5      0.074                           met
-sf_cold_high                       wake          t_wake_us                    max 0.5      0.044                           met
-sf_cold_low                        wake          t_wake_us                    max 0.5      0.082                           met
-sf_hot_high                        wake          t_wake_us                    max 0.5      0.063                           met
-sf_hot_low                         wake          t_wake_us                    max 0.5      0.116                           met
-fs_cold_high                       wake          t_wake_us                    max 0.5      0.052                           met
-fs_cold_low                        wake          t_wake_us                    max 0.5      0.096                           met
-fs_hot_high                        wake          t_wake_us                    max 0.5      0.075                           met
-fs_hot_low                         wake          t_wake_us                    max 0.5      0.140                           met
-ff_cold_high_rchigh                wake          t_wake_us                    max 0.5      0.095                           met
-ff_hot_high_rchigh                 wake          t_wake_us                    max 0.5      0.120                           met
-ss_cold_low_rclow                  wake          t_wake_us                    max 0.5      0.045                           met
-ss_hot_low_rclow                   wake          t_wake_us                    max 0.5      0.079                           met
-ff_cold_high                       wake          vd_max_v                     max 10       8.71                            met
-ff_hot_low                         wake          vd_max_v                     max 10       6.76                            met
-sf_cold_high                       wake          vd_max_v                     max 10       8.73                            met
-sf_cold_low                        wake          vd_max_v                     max 10       6.26                            met
+ff_cold_high                       limiter       t_start_ns                   max 300      27.7                            met
+ff_hot_low                         limiter       t_start_ns                   max 300      43.8                            met
+sf_cold_high                       limiter       t_start_ns                   max 300      25.4                            met
+sf_cold_low                        limiter       t_start_ns                   max 300      39.2                            met
+sf_hot_high                        limiter       t_start_ns                   max 300      32.3                            met
+sf_hot_low                         limiter       t_start_ns                   max 300      57.6                            met
+fs_cold_high                       limiter       t_start_ns                   max 300      30.0                            met
+fs_cold_low                        limiter       t_start_ns                   max 300      50.7                            met
+fs_hot_high                        limiter       t_start_ns                   max 300      41.5                            met
+fs_hot_low                         limiter       t_start_ns                   max 300      78.4                            met
+ff_cold_high_rchigh                limiter       t_start_ns                   max 300      48.4                            met
+ff_hot_high_rchigh                 limiter       t_start_ns                   max 300      64.5                            met
+ss_cold_low_rclow                  limiter       t_start_ns                   max 300      25.4                            met
+ss_hot_low_rclow                   limiter       t_start_ns                   max 300      36.9                            met
+ff_cold_high                       limiter_loop  pm_deg                       min 45       98.4                            met
+ff_hot_low                         limiter_loop  pm_deg                       min 45       98.3                            met
+sf_cold_high                       limiter_loop  pm_deg                       min 45       96.5                            met
+sf_cold_low                        limiter_loop  pm_deg                       min 45       106.1                           met
+sf_hot_high                        limiter_loop  pm_deg                       min 45       96.9                            met
+sf_hot_low                         limiter_loop  pm_deg                       min 45       96.4                            met
+fs_cold_high                       limiter_loop  pm_deg                       min 45       96.1                            met
+fs_cold_low                        limiter_loop  pm_deg                       min 45       101.4                           met
+fs_hot_high                        limiter_loop  pm_deg                       min 45       96.8                            met
+fs_hot_low                         limiter_loop  pm_deg                       min 45       96.2                            met
+ff_cold_high_rchigh                limiter_loop  pm_deg                       min 45       98.1                            met
+ff_hot_high_rchigh                 limiter_loop  pm_deg                       min 45       98.2                            met
+ss_cold_low_rclow                  limiter_loop  pm_deg                       min 45       158.3                           met
+ss_hot_low_rclow                   limiter_loop  pm_deg                       min 45       95.6                            met
+ff_cold_high                       wake          t_wake_us                    max 0.5      0.020                           met
+ff_hot_low                         wake          t_wake_us                    max 0.5      0.030                           met
+sf_cold_high                       wake          t_wake_us                    max 0.5      0.018                           met
+sf_cold_low                        wake          t_wake_us                    max 0.5      0.025                           met
+sf_hot_high                        wake          t_wake_us                    max 0.5      0.027                           met
+sf_hot_low                         wake          t_wake_us                    max 0.5      0.037                           met
+fs_cold_high                       wake          t_wake_us                    max 0.5      0.020                           met
+fs_cold_low                        wake          t_wake_us                    max 0.5      0.030                           met
+fs_hot_high                        wake          t_wake_us                    max 0.5      0.030                           met
+fs_hot_low                         wake          t_wake_us                    max 0.5      0.045                           met
+ff_cold_high_rchigh                wake          t_wake_us                    max 0.5      0.025                           met
+ff_hot_high_rchigh                 wake          t_wake_us                    max 0.5      0.035                           met
+ss_cold_low_rclow                  wake          t_wake_us                    max 0.5      0.025                           met
+ss_hot_low_rclow                   wake          t_wake_us                    max 0.5      0.037                           met
+ff_cold_high                       wake          vd_max_v                     max 10       8.64                            met
+ff_hot_low                         wake          vd_max_v                     max 10       6.72                            met
+sf_cold_high                       wake          vd_max_v                     max 10       8.72                            met
+sf_cold_low                        wake          vd_max_v                     max 10       6.15                            met
 sf_hot_high                        wake          vd_max_v                     max 10       8.33                            met
-sf_hot_low                         wake          vd_max_v                     max 10       6.00                            met
-fs_cold_high                       wake          vd_max_v                     max 10       8.69                            met
-fs_cold_low                        wake          vd_max_v                     max 10       6.21                            met
-fs_hot_high                        wake          vd_max_v                     max 10       8.27                            met
-fs_hot_low                         wake          vd_max_v                     max 10       5.96                            met
-ff_cold_high_rchigh                wake          vd_max_v                     max 10       7.81                            met
-ff_hot_high_rchigh                 wake          vd_max_v                     max 10       7.51                            met
-ss_cold_low_rclow                  wake          vd_max_v                     max 10       7.08                            met
-ss_hot_low_rclow                   wake          vd_max_v                     max 10       6.65                            met
+sf_hot_low                         wake          vd_max_v                     max 10       5.99                            met
+fs_cold_high                       wake          vd_max_v                     max 10       8.57                            met
+fs_cold_low                        wake          vd_max_v                     max 10       6.07                            met
+fs_hot_high                        wake          vd_max_v                     max 10       8.25                            met
+fs_hot_low                         wake          vd_max_v                     max 10       5.84                            met
+ff_cold_high_rchigh                wake          vd_max_v                     max 10       7.64                            met
+ff_hot_high_rchigh                 wake          vd_max_v                     max 10       7.37                            met
+ss_cold_low_rclow                  wake          vd_max_v                     max 10       6.84                            met
+ss_hot_low_rclow                   wake          vd_max_v                     max 10       6.53                            met
 ff_cold_high                       off           i_off_ua                     max 10       0.00166                         met
 ff_hot_low                         off           i_off_ua                     max 10       0.273                           met
 sf_cold_high                       off           i_off_ua                     max 10       0.00166                         met
@@ -255,68 +255,63 @@ ss_hot_low_rclow                   supply        i_pa_ua / i_33_ua / i_18_ua  4 
 4. Findings
 ===========
 
-Every case meets its limit except one settling figure. The cases nearest
-their limits are these:
+Every case meets its limit. The cases nearest their limits are these:
 
-- At ff_cold_high the drain peaks at 9.10 V at code 0 and 60 degrees and
-  9.07 V at 72 degrees, where the design review (finding R3-4) recorded
-  10.07 and 10.04 V before the fixed shunt and the driver duty were retuned
-  for the extracted core. The highest of its four points is 9.26 V at code
-  15 and 60 degrees.
-- The highest drain peak of all the crossings is 9.75 V at sf_cold_high,
-  code 0 and 72 degrees, 0.25 V under the limit. fs_cold_high follows at
-  9.48 V. The crossings of slow and fast devices at -40 C thus stress the
-  drain more than ff_cold_high does.
-- At sf_cold_low (phi 0, code 8) the drain efficiency still changes by
-  -0.235 points between the two 20-period windows after 150 ns, against the
-  0.2 points of the settle_de row. Output power (14.27 dBm) and efficiency
-  (57.1 percent) meet their limits there with a wide margin. The cause was
-  not found from these runs (failure note 17), and the row stands in
-  ``signoff/pending``. At the drain points, where no row judges it,
-  the same figure reaches -0.201 at ff_cold_high_rchigh (code 15, 72
-  degrees).
-- Limiter start-up at fs_hot_low takes 283.5 ns against 300 ns.
-- The least output power is 13.43 dBm at fs_hot_low.
+- The highest drain peak of all the crossings is 9.79 V at sf_cold_high,
+  code 0 and 72 degrees, 0.21 V under the limit. fs_cold_high follows at
+  9.40 V. The crossings of slow and fast devices at -40 C thus stress the
+  drain more than ff_cold_high does, where the highest of the four points
+  is 9.22 V at code 15 and 60 degrees (the design review's finding R3-4
+  recorded 10.07 V there before the retune for the extracted core).
+- The least output power is 13.38 dBm at fs_hot_low.
+- At sf_cold_low (phi 0, code 8) the drain efficiency changes by -0.070
+  points between the two 20-period windows after 100 ns. With the first
+  limiter feedback resistor it changed by -0.235 points after 150 ns, which
+  missed the 0.2 points of the settle_de row (failure note 17). At the
+  drain points, where no row judges it, the same figure reaches -0.133 at
+  ff_cold_high_rchigh (code 15, 72 degrees).
+- Limiter start-up is 78 ns at fs_hot_low, the slowest crossing, against
+  300 ns. It was 283.5 ns with the first limiter feedback resistor.
 
-No figure of switch-gate duty comes within 1 point of 45 or 55 percent.
+No figure of switch-gate duty comes within 2 points of 45 or 55 percent.
 
 5. Runs
 =======
 
-The runs were made with ``signoff sim`` on the tree that has the fixed
-shunt MIMs at 25 um and the driver's M13 at 7 um, with the layout built by
-``make netlists layout``. Each ran from a scratch configuration holding the
-locked corners, the crossings, and the benches and library of
-``signoff/demphi.toml`` or ``signoff/pa_core.toml``. Their folders, under
+The limiter's feedback resistor was cut to a quarter after the first set of
+runs (failure note 17), so every bench that the limiter reaches was run
+again on the changed tree: tx, limiter, limiter_loop and wake at the same
+crossings and points as before, in one ``signoff run`` of a scratch
+configuration that holds the fourteen crossings as corners, the benches and
+library of ``signoff/demphi.toml``, and one row a bench to choose the points
+(``build/me/crossed_all.toml``, not kept). The tx, limiter, limiter_loop and
+wake figures of section 3 come from that run, whose 72 simulations took
+21 min 42 s of wall time and 91 CPU-minutes beside other jobs.
+
+The core_duty, off and supply figures come from the first set of runs and
+were not repeated. core_duty simulates ``pa_core`` alone, and with EN low
+or VDD at 0 V the limiter's header is off, so its feedback resistor carries
+no current in off and supply. The first runs used the tree with the fixed
+shunt MIMs at 25 um and the driver's M13 at 7 um, as now, with the layout
+built by ``make netlists layout``. Their folders, under
 ``build/crossed_worker/``, are listed in the next table.
 
 ===================  ============================================  =========
 Folder               Bench and crossings                           pa_core
 ===================  ============================================  =========
-limiter_core         limiter, every crossing                       merged
-limiter_loop_core    limiter_loop, every crossing                  merged
 core_duty_retuned    core_duty, every crossing                     Magic
 core_duty_skew_low   core_duty, low-supply crossings, VDD33 3.63   Magic
 core_duty_skew_high  core_duty, high-supply crossings, VDD33 2.97  Magic
 off                  off, every crossing                           Magic
 supply               supply, every crossing                        Magic
-tx_ff_cold_high      tx, ff_cold_high, drain points                Magic
-tx_drain             tx, other high-supply crossings, drain        merged
-                     points
-tx_power             tx, low-supply crossings, phi 0, code 8       merged
-wake_first           wake, nine crossings                          merged
-wake_rest            wake, the other five crossings                merged
-run                  ``signoff run signoff/crossed.toml``          merged
 ===================  ============================================  =========
 
-"Magic" is the extraction that signoff makes from the GDS, and "merged" is
-the same extraction with its parallel fingers merged
-(``build/layout/pa_core.merged.spice``), which ``signoff/demphi.toml``
-simulates. The ``run`` folder repeats the four ff_cold_high drain points on
-the merged netlist within 0.5 mV of ``tx_ff_cold_high``. The limiter
-benches load the limiter with the drawn core. Earlier runs of the same two
-benches with a schematic level shifter as the load gave the same phase
-margins and start-up times within 2.3 ns.
+"Magic" is the extraction that signoff makes from the GDS. The runs of
+section 3 otherwise use the same extraction with its parallel fingers
+merged (``build/layout/pa_core.merged.spice``), which
+``signoff/demphi.toml`` simulates; on the first tree both gave the four
+ff_cold_high drain points within 0.5 mV. The limiter benches load the
+limiter with the drawn core.
 
 6. Cases not run
 ================
@@ -336,8 +331,8 @@ These cases were not simulated:
 ============================
 
 ``signoff/crossed.toml`` holds, as its own corners, the crossings where a
-row binds, and only those rows. ``make test`` runs it after the other
-configurations. Its rows are given in the next table.
+row binds or once missed, and only those rows. ``make test`` runs it beside
+the other configurations. Its rows are given in the next table.
 
 ====================  ============  ==============================  ============
 Row                   Crossing      Points                          Limit
@@ -348,7 +343,5 @@ settle_de_sf_cold     sf_cold_low   phi 0, code 8                   -0.2 to 0.2
 limiter_start_fs_hot  fs_hot_low    EN rising at 20 ns              max 300 ns
 ====================  ============  ==============================  ============
 
-On this machine, with ``-j 3`` beside other jobs, the whole run took
-7 min 25 s of wall time and 19.2 CPU-minutes (seven runs: six of tx and
-one of limiter). It meets three rows and misses settle_de_sf_cold, which
-stands in ``signoff/pending``, so its verdict is SIGNOFF OPEN.
+In the ``make test`` run that the README names, all four rows are met and
+the verdict is SIGNOFF PASS.

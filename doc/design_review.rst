@@ -191,7 +191,7 @@ the README gives the whole run).
    * - R3-4
      - serious
      - ff at -40 C with every supply high reached 10.07 V.
-     - The same retune: 9.26 V there, and 9.75 V at the worst crossing,
+     - The same retune: 9.22 V there, and 9.79 V at the worst crossing,
        sf at -40 C with every supply high. Both are kept as rows.
      - ``signoff/crossed.toml`` and ``doc/crossed_corners.rst``.
    * - R3-5
