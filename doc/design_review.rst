@@ -216,9 +216,13 @@ the README gives the whole run).
      - moderate
      - CI must stay within 30 minutes on 8 cores once the core is
        extracted.
-     - Not met. The extracted core is simulated with its parallel fingers
-       merged, which halves each run (failure note 16), but the clean-clone
-       CI still took 57 min 53 s and 370 CPU-minutes.
+     - Met. The extracted core is simulated with its parallel fingers
+       merged, which halves each run (failure note 16). The limiter's
+       self-bias settles four times faster, so the EN-high benches settle
+       for 100 ns, and the three configurations run side by side (failure
+       note 18, section 5). The clean-clone CI of commit 31dc20d took
+       25 min 32 s and 182 CPU-minutes, against 57 min 53 s and 370
+       CPU-minutes before.
      - The CI row of the README.
 
 4. Changes from the plan

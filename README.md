@@ -44,11 +44,9 @@ table. Every coil and capacitor is taken at Q = 30.
 
 ## 2 Results
 
-The figures of `signoff/demphi.toml` below come from the `.ci/run` of a
-clean clone at commit dd6b4bf (`make test`), and those of
-`signoff/pa_core.toml` and `signoff/crossed.toml` from their own
-`signoff run` on clean clones of the later commits that mend their
-configurations (section 3). The drawn core
+Every figure below comes from the `.ci/run` of a clean clone at commit
+31dc20d (`make test`, which runs `signoff/demphi.toml`,
+`signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
 schematic" although every switch, bank and driver in them is extracted.
@@ -58,21 +56,21 @@ logic are not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Peak output, phi = 0 | at least 13 dBm | 13.54 dBm (15.07 at tt, 15.85 at ff_hot) | ss_hot | met |
-| Drain efficiency, phi = 0 | at least 40 % | 55.4 % | ss_hot | met |
-| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 34.98 % (40.51 at tt) | ss_cold, code 15 | met |
-| Drain efficiency, 60 degrees, mid-code (stretch) | none | 33.7 to 40.6 % | ss_cold to ff_hot | printed |
-| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 19.93 % (25.9 at tt) | ss_cold | printed, 0.07 points short |
-| Trimmed code less its better neighbour | at least -0.5 points | +0.15 points | ss_cold | met |
-| Total supply power, phi = 0 | at most 130 mW | 80.7 mW | tt | met |
-| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 8.80 V | ff_hot, code 15, 72 degrees | met |
-| Enable to output within 1 dB | at most 0.5 us | 0.133 us | ss_hot | met |
+| Peak output, phi = 0 | at least 13 dBm | 13.52 dBm (15.06 at tt, 15.85 at ff_hot) | ss_hot | met |
+| Drain efficiency, phi = 0 | at least 40 % | 55.5 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 35.27 % (40.75 at tt) | ss_cold, code 15 | met |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 34.0 to 40.7 % | ss_cold to ff_hot | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.11 % (26.06 at tt) | ss_cold | met |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.16 points | ss_cold | met |
+| Total supply power, phi = 0 | at most 130 mW | 80.5 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 8.80 V | ff_hot, code 0, 72 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.045 us | ss_hot | met |
 | Power-down current | at most 10 uA | 0.33 uA | ff_hot | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.39 dB (0.32 at ss_hot) | tt | met |
-| Limiter loop phase margin | at least 45 degrees | 92.9 degrees | ss_hot | met |
-| Limiter start-up | at most 300 ns | 226 ns | ss_hot | met |
-| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.037 to +0.035 dB | tt, 10 seeds | met |
-| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.56 to +2.20 degrees | tt, 10 seeds | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.41 dB (0.31 at ss_hot) | tt | met |
+| Limiter loop phase margin | at least 45 degrees | 94.9 degrees | ss_hot | met |
+| Limiter start-up | at most 300 ns | 62 ns | ss_hot | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.039 to +0.037 dB | tt, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.53 to +2.18 degrees | tt, 10 seeds | met |
 | Model against transistors | at most 0.5 dB | | | pending: no model yet |
 | Trim logic bench, slack and routing | | | | pending: no logic yet |
 
@@ -88,29 +86,35 @@ The project's own rows, from the same run, are given in the next table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.65 dB | ff_hot, code 15 |
-| Switch-gate duty, both branches | 45 to 55 % | 48.4 to 52.7 % | ff_hot, ss_cold |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.6 to 51.8 % | ss_cold |
-| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.33 V | ff_hot, weak carriers |
-| Drain voltage after each mode change | at most 10 V | 8.33 V | ff_hot, weak carriers |
+| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.66 dB | ff_hot, code 15 |
+| Switch-gate duty, both branches | 45 to 55 % | 48.3 to 52.5 % | ff_hot, ss_cold |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.5 to 51.6 % | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
+| Drain voltage after each mode change | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
+| Switch-gate duty with one carrier idle, last 20 periods | 0 % | 0 % | every corner |
+| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.0 to 51.7 % | ss_hot, ss_cold |
+| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 50.9 to 51.0 % | ss_cold |
 | Drain voltage during wake-up | at most 10 V | 8.34 V | ff_hot |
+| Change of the wake run's settled reference | within 0.05 dB | 0.00005 dB | tt |
 | Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.076 and 0.0003 uA | ff_hot, ss_hot |
-| Voltage across any drain-side MIM | at most 5 V | 4.04 V | ff_hot |
-| DC level of the load | within 10 mV | 0.009 mV | ss_hot |
-| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.012 dB, -0.12 points | ss_cold |
+| Voltage across any drain-side MIM | at most 5 V | 4.08 V | ff_hot |
+| DC level of the load | within 10 mV | 0.007 mV | ss_cold |
+| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.006 dB, -0.046 points | ss_cold |
 | Phase between branches without mismatch | within 0.5 degrees | -0.004 degrees | tt |
 | Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 50.9 to 52.6 % | ss_hot |
-| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.26 V | code 15, 60 degrees |
-| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.75 V | code 0, 72 degrees |
-| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 283 ns | |
-| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | -0.235 points | missed, pending |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.22 V | code 15, 60 degrees |
+| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.79 V | code 0, 72 degrees |
+| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 78 ns | |
+| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | -0.070 points | |
 
 `signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
 netgen's LVS on the drawn core (48 636 um2), and its planted fault, a
-missing via on the switch gate, is caught by LVS. At phi = 0 the drains
-peak near 7.4 V at tt. When EN falls or the carriers stop with a switch
-on, the feed current rises to about 0.3 A for a few tens of nanoseconds
-while the gate ramps down.
+missing via on the switch gate, is caught by LVS. The two planted faults
+of `signoff/demphi.toml` (branch B's limiter on RFA, and `bias_en` reading
+`alive_a` on both of its alive inputs) fail `track_tt` and
+`modes_idle_stop`. At phi = 0 the drains peak near 7.4 V at tt. When EN
+falls or the carriers stop with a switch on, the feed current rises to
+about 0.3 A for a few tens of nanoseconds while the gate ramps down.
 
 ## 3 Use
 
@@ -145,19 +149,14 @@ Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | 4 min | 2.5 min |
-| `make trim-spice` for one corner, four runs at a time | 15 to 25 min | about 40 min |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME, to the end of `signoff/pa_core.toml` | 57 min 53 s | 370 CPU-minutes |
-| `signoff run signoff/crossed.toml` alone, three runs at a time | 5 min 45 s | 14 CPU-minutes |
+| One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | about 1 min | about 1 min |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME | 25 min 32 s | 182 CPU-minutes |
 
-CI takes about an hour, twice the 30 minutes aimed at, and on a machine of
-two cores it would take over three hours. The extracted core doubled the
-time of each run until its parallel fingers were merged, and the 60 runs of
-`modes`, the 41 of `tx` and the 20 of `trimmed` still take most of it.
-The CI run above stopped at the planted fault of `signoff/pa_core.toml`,
-whose build then remade the merged extraction and failed before LVS could
-catch it. The fault's build now remakes the GDS alone, and
-`signoff run signoff/pa_core.toml` then passed with the fault caught.
+The three sign-off configurations run side by side in `make test`, and
+`signoff/demphi.toml` takes nearly all of the time. Its 69 `modes` runs,
+41 `tx` runs and 20 `trimmed` runs of the whole macro take most of it, and
+its two planted faults add 4 min 16 s at the end. On a machine of two cores
+the same CPU time would take about an hour and a half.
 
 ## 4 Pins
 
