@@ -27,8 +27,8 @@ def measure():
     end = time[-1]
     if end - 2 * args.periods * period < t_en:
         raise waves.DataError(f"fewer than {2 * args.periods} carrier periods after enable")
-    settled = abs(waves.phasor(time, load, end - args.periods * period, end, args.f0))
-    before = abs(waves.phasor(time, load, end - 2 * args.periods * period, end - args.periods * period, args.f0))
+    before, settled = (abs(waves.phasor(time, load, *window, args.f0))
+                       for window in waves.windows(end - args.periods * period, args.periods, args.f0))
     if min(settled, before) < 1e-3:
         raise waves.DataError(f"settled load amplitude is {min(settled, before) * 1e3:.4g} mV, below 1 mV")
 
