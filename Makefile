@@ -13,7 +13,7 @@ SIGNOFFS := demphi pa_core crossed
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim trim-spice trim-table signoff test clean $(SIGNOFFS:%=signoff-%)
+.PHONY: all netlists layout layout-png sim trim trim-spice trim-table model-curves plots signoff test clean $(SIGNOFFS:%=signoff-%)
 
 all: netlists
 
@@ -69,6 +69,19 @@ signoff: netlists layout
 # Trim
 # ===========================================================================
 
+CORNERS := tt ss_cold ss_hot ff_hot
+
+# Production trim: block runs at each corner, then sixteen codes at 60
+# degrees on the model. Writes the corner's model parameters and its code.
+trim: netlists layout
+	for corner in $(CORNERS); do \
+	    rm -f build/trim_model/params_$$corner.txt build/trim_model/sweep_$$corner.csv; \
+	    signoff sim $(CONFIG) trim_model --corner $$corner --out build/trim_model/run_$$corner || exit 1; \
+	    cp build/trim_model/params_$$corner.txt model/params/$$corner.txt; \
+	    python3 trim/codes.py update --corner $$corner --sweep build/trim_model/sweep_$$corner.csv \
+	        --generator "make trim (benches/trim_model.py)" || exit 1; \
+	done
+
 # Sixteen codes at 60 degrees on the transistors, one corner at a time
 trim-spice: netlists layout
 	signoff sim $(CONFIG) trim_sweep --corner $(CORNER) --out build/trim/$(CORNER)
@@ -80,6 +93,18 @@ trim-table:
 	python3 trim/codes.py table $(foreach corner,tt ss_cold ss_hot ff_hot,$(corner)=build/trim/sweep_$(corner).csv) \
 	    --output doc/trim_sweep.rst --generator "make trim-table (trim/codes.py table)" \
 	    --intro "The table gives the drain efficiency at 60 degrees, in percent, of each trim code at each locked corner, from the last make trim-spice runs on the extracted pa_core. The most efficient code of each corner is marked."
+
+# ===========================================================================
+# Model records and plots
+# ===========================================================================
+
+# Output and efficiency against phi at every code, and wake-up, from the
+# committed parameters of each corner
+model-curves:
+	python3 model/curves.py --output build/curves $(CORNERS)
+
+plots: model-curves
+	python3 doc/plots.py --curves build/curves --output doc
 
 # ===========================================================================
 # Tests

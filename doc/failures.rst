@@ -305,3 +305,28 @@ Fix: with the faster self-bias, the EN-high benches settle for 100 ns
 (147.5 ns runs), the idle-carrier runs end at 200 ns and the weak-carrier
 run at 250 ns, and ``make test`` runs the three configurations side by
 side.
+
+19. Model output high at ss_hot
+===============================
+
+The first model took its switch as a channel conductance against carrier
+phase, measured with the drain held at 0.2 V. Against the transistors at
+the trimmed code it gave 0.16 to 0.30 dB too much output at tt and
+0.47 to 0.64 dB at ss_hot, against the 0.5 dB of model_error, and 1 to 2.5
+points too little efficiency (``signoff sim`` of ``model`` at tt, ss_hot,
+ss_cold and ff_hot).
+
+Cause: the drain is not at 0 V when the switch turns on. At phi = 0 and
+ss_hot the transistor drain still stands near 3 V at turn-on, and the
+switch then runs in saturation with its gate near 1.5 V, passing far less
+current than a conductance taken at 0.2 V predicts. The falling drain also
+holds the gate back through the gate-drain capacitance, which a held drain
+hides. The model discharged the shunt capacitance too early, swung 0.4 V
+higher and drew 18 % more supply current.
+
+Fix: the switch current is a table against gate and drain voltage from a
+DC sweep of the drawn core with its gate forced (``model/iv.sp``), and the
+gate waveform is taken from one branch driving its phi = 0 load through
+the pad, arm and tee (``model/switch.sp``). The worst output error fell to
+0.29 dB at ss_hot and the efficiency error to 1.5 points. A branch in load
+with a held-drain conductance alone, tried first, gave 0.59 dB at ss_hot.

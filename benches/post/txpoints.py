@@ -21,28 +21,39 @@ def _environment(name):
     return Path(value)
 
 
-def _deck(header, netlist, phi, code):
-    """The tx deck with the corner's models and cells, run at one point.
+def corner_deck(deck, header, netlist, title, values):
+    """A deck with the corner's models and cells, and its parameters set.
 
     The corner's own .param lines are repeated after the deck's defaults,
     because the last definition of a parameter wins.
     """
-    lines = DECK.read_text().splitlines()[1:]
-    body = "\n".join(re.sub(r'^\.include\s+"([^"]+)"', lambda m: f'.include "{(DECK.parent / m[1]).resolve()}"', line)
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()[1:]
+    body = "\n".join(re.sub(r'^\.include\s+"([^"]+)"', lambda m: f'.include "{(deck.parent / m[1]).resolve()}"', line)
                      for line in lines if line.strip().lower() != ".end")
     corner = [line for line in header.read_text().splitlines() if line.startswith(".param")]
-    return "\n".join([f"* tx at phi {phi}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
-                      body, *corner, f".param phi={phi} code={code}", ".end", ""])
+    settings = [f".param {' '.join(f'{name}={value}' for name, value in values.items())}"] if values else []
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      body, *corner, *settings, ".end", ""])
 
 
-def _run(folder, text):
+def _deck(header, netlist, phi, code):
+    return corner_deck(DECK, header, netlist, f"tx at phi {phi}, code {code}", {"phi": phi, "code": code})
+
+
+def simulate(folder, name, text):
+    """Runs one deck in its own folder with ngspice, and fails on any error."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tx.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "tx.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     errors = [line for line in done.stdout.splitlines() if re.match(r"\s*Error\b", line)]
     if done.returncode or errors:
         raise waves.DataError(f"ngspice failed in {folder}: {errors[0] if errors else f'exit {done.returncode}'}")
+
+
+def _run(folder, text):
+    simulate(folder, "tx.sp", text)
 
 
 def measure(points):
