@@ -329,3 +329,26 @@ phases as parallel runs, which were not built.
        fails when any of them fails.
      - ``make test``.
 
+
+6. Model and trim search as built
+=================================
+
+The model and the trim search follow section 8 of the plan, so they were
+not reviewed again. The choices that the plan leaves open are listed
+below.
+
+- The model's switch is a current table against gate and drain voltage
+  with a gate waveform from a branch in its phi = 0 load, because a
+  conductance taken at a held drain gave 0.64 dB too much output at
+  ss_hot (failure note 19).
+- The model starts the switch once the limiter's duty cycle has settled,
+  and a project row (model_wake) holds its enable-to-output time to the
+  specification's 0.5 us. A planted fault, a limiter feedback resistor ten
+  times too long, fails it at ss_hot.
+- The production trim (``make trim``) is also a bench (``trim_model``), so
+  CI runs it at every corner and holds the model's efficiency at its own
+  code to the specification's 30 % (model_trim_de_60).
+- The trim search waits 64 cycles (2 us) after each code change, well
+  beyond the 150 ns that the output network needs, then adds four readings
+  of the metric. A tie keeps the lower code. A planted fault that samples
+  one cycle early fails ``logic_bench``.

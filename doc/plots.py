@@ -54,7 +54,7 @@ def against_code(curves, output):
         rows.sort(key=lambda row: int(row["code"]))
         axes.plot([int(row["code"]) for row in rows], [float(row["de_pct"]) for row in rows], "o-",
                   markersize=3, label=corner)
-    axes.set(xlabel="trim code", ylabel="drain efficiency at 60 degrees (%)")
+    axes.set(xlabel="trim code", ylabel="drain efficiency at 60 degrees (%)", xticks=range(0, 16, 3))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.savefig(output / "model_code.png", **STYLE)

@@ -15,4 +15,7 @@ work=$(cd "$work" && pwd)
 rm -rf "$work"/{logs,objects,reports,results}
 
 cd "$work"
+
+# A make above this one, as in make test, must not pass its -j and -k down
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"

@@ -16,9 +16,9 @@ module demphi_model;
     localparam int SHAPE = 128;            // gate points per period
     localparam int VOLTS = 11;             // drain capacitance points
     localparam int GATES  = 38;            // switch table, gate voltages
-    localparam int DRAINS = 101;           // switch table, drain voltages
+    localparam int DRAINS = 51;            // switch table, drain voltages
     localparam int STEPS = 256;            // time steps per carrier period
-    localparam int SETTLE_PERIODS  = 60;
+    localparam int SETTLE_PERIODS  = 30;
     localparam int MEASURE_PERIODS = 20;
     localparam real PI = 3.14159265358979;
 

@@ -22,10 +22,10 @@ MODEL    = ROOT / "model"
 SHAPE    = 128                  # gate points per period
 PERIODS  = 10                   # periods folded into the gate waveform
 T_RF     = 1e-9                 # carrier start in switch.sp
-IV_VD    = (0.0, 10.0, 0.1)     # drain sweep of iv.sp, V
+IV_VD    = (0.0, 10.0, 0.2)     # drain sweep of iv.sp, V
 IV_VG    = (0.0, 3.7, 0.1)      # gate sweep of iv.sp, V
 VOLTS    = (0, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10)
-START_STOPS = (400e-9, 1.2e-6)  # the longer run only when the limiter is slow
+START_STOPS = (400e-9, 800e-9)  # the longer run only when the limiter is slow
 
 # Drain junction to the substrate, an estimate: the switch drain diode
 # conducts past about 0.6 V below ground and is stiff beyond.
@@ -144,7 +144,7 @@ def switch_current(folder):
     if not np.allclose(table[:, 0].reshape(len(gates), len(drains)), drains, atol=1e-6):
         raise waves.DataError(f"{path}: drain sweep out of order")
     if not current[-1, 1] > 0.01:
-        raise waves.DataError(f"{path}: the switch carries {current[-1, 1]:.3g} A fully on at 0.1 V")
+        raise waves.DataError(f"{path}: the switch carries {current[-1, 1]:.3g} A fully on at {drains[1]:g} V")
     return current
 
 
@@ -256,7 +256,7 @@ def summary(params):
     gate = params["gate_v"]
     level = (gate.max() + gate.min()) / 2
     return {
-        "ron_ohm":       0.1 / params["switch_i"][-1][1],
+        "ron_ohm":       IV_VD[2] / params["switch_i"][round(gate.max() / IV_VG[2])][1],
         "gate_duty_pct": 100 * float((gate > level).mean()),
         "t_start_ns":    params["t_start"] * 1e9,
         "cdrain_a_pf":   params["drain_c"][0][8][list(VOLTS).index(2)] * 1e12,

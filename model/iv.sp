@@ -12,7 +12,7 @@ vgate    gate   0  0
 vdrain   d      0  0
 xcore    0 0 0 0 0 0 0 0 gate d v_33 0 alive pa_core
 
-.dc vdrain 0 10 0.1 vgate 0 3.7 0.1
+.dc vdrain 0 10 0.2 vgate 0 3.7 0.1
 
 .control
 set wr_singlescale

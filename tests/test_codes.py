@@ -130,6 +130,13 @@ def test_best_is_not_the_lowest(tmp_path):
     assert codes.best(sweep(tmp_path, values)) == (9, 36.0)
 
 
+@pytest.mark.parametrize("first, second", [(3, 11), (11, 3)])
+def test_best_tie_keeps_the_lower_code(tmp_path, first, second):
+    values = [35.0] * 16
+    values[first] = values[second] = 41.0
+    assert codes.best(sweep(tmp_path, values)) == (min(first, second), 41.0)
+
+
 @pytest.mark.parametrize("text", [
     "",
     "code,pout\n" + "".join(f"{code},1\n" for code in range(16)),

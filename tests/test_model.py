@@ -159,7 +159,7 @@ def test_switch_current_shape(tmp_path):
     (tmp_path / "iv.dat").write_text("v-sweep i_drain\n" + "\n".join(rows) + "\n")
     current = fit.switch_current(tmp_path)
     assert current.shape == (len(gates), len(drains))
-    assert current[-1, 1] == pytest.approx(0.2 * gates[-1] * 0.1)
+    assert current[-1, 1] == pytest.approx(0.2 * gates[-1] * drains[1])
 
     (tmp_path / "iv.dat").write_text("v-sweep i_drain\n" + "\n".join(rows[:-1]) + "\n")
     with pytest.raises(waves.DataError):

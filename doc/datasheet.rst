@@ -1,0 +1,308 @@
+=========================================================
+Demphi 433.92 MHz Chireix outphasing output stage
+=========================================================
+
+1. Description
+==============
+
+Demphi is the output stage of a 433.92 MHz outphasing transmitter for
+tire-pressure and keyless-entry chips, drawn on SKY130. Two class-E
+branches switch 2.2 V drains from constant-envelope carriers at +phi and
+-phi, and an off-chip non-isolating Chireix combiner adds their outputs
+into 50 ohm. The output amplitude follows cos(phi), so 6 dB back-off is
+phi = 60 degrees. Fixed compensation reactances at the combiner's tee
+inputs and a 4-bit trim of the drain capacitor banks set the efficiency at
+back-off. The stage reaches its full output within 0.045 us after EN rises,
+stops both switches when either carrier is lost, and draws 0.33 uA at most with
+EN low.
+
+Each branch is a self-biased CMOS limiter at 1.8 V, a cross-coupled level
+shifter and tapered driver at 3.3 V, and a g5v0d10v5 switch with a
+binary-weighted bank of MIM capacitors on its drain. A bias and enable
+cell shifts EN and TRIM to 3.3 V, gives branch B the complement of the
+trim code, and grounds both switch gates unless EN is high and both
+carriers are present.
+
+.. code-block:: text
+
+               VDD 1.8 V      VDD33 3.3 V                                 on chip | off chip
+   RFA --| limiter |--| level shifter |--| driver |--gA--| switch, bank |--DA--pad--+--Ld--VDDPA
+                                              | alive_a                               +--L0 C0--tee--+
+   RFB --| limiter |--| level shifter |--| driver |--gB--| switch, bank |--DB--pad--+--Ld--VDDPA     |-- 50 ohm
+                                              | alive_b                               +--L0 C0--tee--+
+   EN, TRIM[3:0] --| bias_en: enable, TA = TRIM, TB = ~TRIM, gate clamps |             Cc on A, Lc on B
+
+2. Pins
+=======
+
+The macro's pins are given in the next table.
+
+============  =========  ============  ==============================================================
+Pin           Direction  Domain        Function
+============  =========  ============  ==============================================================
+RFA, RFB      in         1.8 V         carriers at +phi and -phi, 0 dBm from 50 ohm, AC coupled
+EN            in         1.8 V logic   high enables both branches
+TRIM[3:0]     in         1.8 V logic   static code k: branch A holds k bank units, branch B 16 - k
+DA, DB        out        up to 10 V    switch drains, through the kit's analog pad without ESD diodes
+VDD           supply                   1.8 V limiters and logic levels
+VDD33         supply                   3.3 V level shifters and drivers
+VSS           supply                   common ground
+============  =========  ============  ==============================================================
+
+DA and DB carry no ESD diode of the kit, because a diode up to any I/O
+supply would clamp the 8 to 9 V drain swing. Their protection is the
+customer's, off chip.
+
+3. Electrical characteristics
+=============================
+
+Supplies are VDD 1.8 V, VDD33 3.3 V and VDDPA 2.2 V, each within 10 %,
+from -40 to 125 C. The four corners are tt (27 C, nominal), ss_cold
+(-40 C, supplies -10 %, high R and C), ss_hot (125 C, supplies -10 %,
+high R and C) and ff_hot (125 C, supplies +10 %, low R and C). Drain
+efficiency is the fundamental output power in the 50 ohm load over the
+power drawn from VDDPA.
+
+Every row of the specification is given in the next table with its limit,
+its worst figure, the corner of that figure and its source. "Extracted"
+means the transistor circuit with the drawn core (shifter, driver, switch
+and bank) simulated from its extracted layout and the limiters and
+bias_en from their schematics. Figures come from the ``.ci/run`` of a
+clean clone at commit @CI_COMMIT@.
+
+======================================================  ================  ====================  ===========================  ==========
+Row                                                     Limit             Worst                 Corner                       Source
+======================================================  ================  ====================  ===========================  ==========
+Peak output, phi = 0                                    at least 13 dBm   13.52 dBm             ss_hot (15.06 at tt)         extracted
+Drain efficiency, phi = 0                               at least 40 %     55.5 %                ss_hot                       extracted
+Drain efficiency, 60 degrees, trimmed code              at least 30 %     35.27 %               ss_cold, code 15             extracted
+Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.04 %               ss_cold (39.31 at tt)        extracted
+Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.11 %               ss_cold (26.06 at tt)        extracted
+Trimmed code less its better neighbour                  at least -0.5     +0.16 points          ss_cold                      extracted
+Total supply power, phi = 0                             at most 130 mW    80.5 mW               tt                           extracted
+Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      8.80 V                ff_hot, code 0, 72 degrees   extracted
+Enable to output within 1 dB                            at most 0.5 us    0.045 us              ss_hot                       extracted
+Power-down current, all supplies                        at most 10 uA     0.33 uA               ff_hot                       extracted
+Tracking error against cos(phi), tt                     at most 1 dB      0.41 dB               tt                           extracted
+Tracking error against cos(phi), every corner           at most 1 dB      0.41 dB               tt                           extracted
+Limiter loop phase margin                               at least 45 deg   94.9 deg              ss_hot                       schematic
+Limiter start-up                                        at most 300 ns    62 ns                 ss_hot                       extracted
+Gain imbalance, mean and 3 sigma                        within 0.5 dB     -0.039 to +0.037 dB   tt, 10 seeds                 extracted
+Phase imbalance, mean and 3 sigma                       within 3 deg      -2.53 to +2.18 deg    tt, 10 seeds                 extracted
+Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    @MODEL_ERROR@         @MODEL_ERROR_CORNER@         model
+Trim search testbench failures                          0                 @LOGIC_FAILURES@      no corner                    RTL
+Trim search setup slack, slow and fast                  at least 0 ns     @SETUP@               @SETUP_CORNER@               routed
+Trim search hold slack, slow and fast                   at least 0 ns     @HOLD@                @HOLD_CORNER@                routed
+Trim search routing, DRC and antenna violations         0                 @VIOLATIONS@          no corner                    routed
+======================================================  ================  ====================  ===========================  ==========
+
+The rows marked stretch are printed and gate nothing. Mismatch rows are
+the mean plus or minus three sigma of ten fixed seeds at tt.
+
+The project adds rows of its own, which are given in the next table with
+figures from the same run.
+
+=====================================================================  ==============  ======================  =====================
+Row                                                                    Limit           Worst                   Corner
+=====================================================================  ==============  ======================  =====================
+Tracking at the trimmed code                                           at most 1 dB    0.66 dB                 ff_hot, code 15
+Switch-gate duty, both branches                                        45 to 55 %      48.3 to 52.5 %          ff_hot, ss_cold
+Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      51.5 to 51.6 %          ss_cold
+Drain voltage through enable and carrier changes                       at most 10 V    8.39 V                  ff_hot, RFA lost
+Switch-gate duty with one carrier idle, last 20 periods                0 %             0 %                     every corner
+Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.0 to 51.7 %          ss_hot, ss_cold
+Drain voltage during wake-up                                           at most 10 V    8.34 V                  ff_hot
+Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.076, 0.0003 uA  ff_hot, ss_hot
+Voltage across any drain-side MIM                                      at most 5 V     4.08 V                  ff_hot
+Settling between windows (output, efficiency)                          0.05 dB, 0.2    0.006 dB, -0.046        ss_cold
+Model enable-to-output time (model)                                    at most 0.5 us  @MODEL_WAKE@            @MODEL_WAKE_CORNER@
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   @MODEL_DE60@            @MODEL_DE60_CORNER@
+=====================================================================  ==============  ======================  =====================
+
+The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
+at 50.9 to 52.6 %, and the crossed corners of ``signoff/crossed.toml`` hold
+the drain to 9.79 V at sf, -40 C with every supply high
+(``doc/crossed_corners.rst``).
+
+4. Typical curves
+=================
+
+The curves below come from the real-number model (section 9) with the
+committed parameters of each corner (``model/params``), made by
+``make plots``. Output power and drain efficiency against phi at each
+corner's trimmed code are shown in the next figure, with cos(phi) drawn
+from the tt output at phi = 0.
+
+.. image:: model_phi.png
+
+Drain efficiency at 60 degrees against the trim code is shown in the next
+figure. It rises with every code at every corner, so the trimmed code is
+15 everywhere (section 6).
+
+.. image:: model_code.png
+
+The output amplitude of each carrier period after EN rises, at phi = 0 and
+the trimmed code, is shown in the next figure. The model starts the switch
+only once the limiter's duty cycle has settled, so it is later than the
+transistors by the limiter's first few uneven periods.
+
+.. image:: model_wake.png
+
+5. Application circuit
+======================
+
+The off-chip network of each branch is given in the next table. Every coil
+and capacitor is taken at Q = 30 at 433.92 MHz, and the load is 50 ohm.
+
+============================  ================================  =====================================
+Part                          Value                             Role
+============================  ================================  =====================================
+Ld, each branch               44.5 nH                           DC feed from VDDPA
+L0, C0, each branch           147.6 nH, 0.9115 pF               series resonator and DC block
+Tee, each branch              51.87 nH, 2.5936 pF, 51.87 nH     quarter-wave inverter, Z0 = 141.4 ohm
+Cc at branch A's tee input    0.4368 pF                         compensation, 0.55 of ideal-source
+Lc at branch B's tee input    308.0 nH                          compensation, 0.55 of ideal-source
+============================  ================================  =====================================
+
+The two tee outputs join at the load. The compensation is 0.55 of the
+value that cancels the tee-input susceptance at 60 degrees for ideal
+voltage sources, because a class-E branch raises its fundamental as its
+load resistance grows, and the full value puts the 60-degree output about
+1.7 dB above cos(phi).
+
+The package and board assumptions of every figure in this datasheet are
+given in the next table.
+
+===============================  ============================================
+Item                             Assumption
+===============================  ============================================
+Drain pads                       kit analog pad without ESD, 0.15 pF to VSS
+Bond wire, each drain            1.0 nH, 0.1 ohm
+Bond wires, RFA, RFB, VDD, VDD33 one each, 1.0 nH, 0.1 ohm
+VSS                              four down-bonds, 0.25 nH and 0.025 ohm in all
+Carrier sources                  0.632 V peak behind 50 ohm
+===============================  ============================================
+
+6. Trim
+=======
+
+Code k gives branch A k bank units and branch B 16 - k, counting B's
+offset unit, so the compensation steps symmetrically about code 8. The
+production trim is ``make trim``. At each corner it runs the model's block
+simulations, fits the model, steps the sixteen codes at phi = 60 degrees
+on the model, and writes the most efficient code to ``trim/codes.csv``
+and the parameters to ``model/params``. The ``trimmed`` bench then
+confirms the code on the transistors.
+
+The trimmed codes are given in the next table, with the model's efficiency
+at the code and the transistor sweep of ``make trim-spice``
+(``doc/trim_sweep.rst``).
+
+=========  ==========  =================  ===========================
+Corner     Model code  Model, 60 degrees  Transistor sweep code
+=========  ==========  =================  ===========================
+tt         15          40.88 %            15 (40.75 %)
+ss_cold    15          36.68 %            15 (35.27 %)
+ss_hot     15          36.90 %            15 (35.65 %)
+ff_hot     15          41.74 %            15 (42.15 %)
+=========  ==========  =================  ===========================
+
+The model and the transistor sweep agree at every corner. Efficiency at 60
+degrees rises with every code, because the bank adds compensation and the
+tracking rows hold the fixed compensation well below the efficiency
+optimum, so the trimmed code sits at the top of the range (section 10).
+
+On chip, the trim search logic (``rtl/trim_search.sv``) performs the same
+search at 32 MHz from an efficiency metric of 10 bits. Its ports are given
+in the next table.
+
+==========  =========  ==================================================================
+Port        Direction  Function
+==========  =========  ==================================================================
+clk         in         32 MHz clock
+rst_n       in         asynchronous reset, active low
+start       in         a rising edge starts a search from code 0, also during a search
+metric      in         efficiency metric, 10 bits, sampled SAMPLES times per code
+trim        out        TRIM[3:0]: the code under test while busy, then the best code
+busy        out        high during a search
+done        out        high once the best code is driven, until the next start
+==========  =========  ==================================================================
+
+After each code change the logic waits SETTLE_CYCLES (64, 2 us), then adds
+SAMPLES (4) readings. A code replaces the best only with a strictly larger
+sum, so a tie keeps the lower code. Reset drives code 8 with busy and done
+low. A search takes 1088 cycles (34 us). The results of its testbench and
+of the stock OpenROAD flow on sky130hd are given in the next table.
+
+@LOGIC_TABLE@
+
+7. Enable and power-down
+========================
+
+With EN low, bias_en holds both switch gates at ground, the drivers are
+disabled and the limiters' headers are off, so the macro draws only
+leakage (0.33 uA at ff_hot with the shifter latches in either state).
+When EN rises, each limiter's self-bias settles through its feedback
+resistor, each driver starts once its shifter output toggles, and the
+output is within 1 dB of its settled level within 0.045 us (ss_hot).
+
+Each driver reports its carrier alive while its shifter output toggles.
+bias_en enables the drivers only while both carriers are alive, so a lost
+or idle carrier on either input stops both switches within a few carrier
+periods. Neither switch is then left on with its feed current rising. With
+VDD absent and VDD33 and VDDPA present, the gate clamps hold both switches
+off.
+
+8. Drawn core
+=============
+
+One branch's core (level shifter, driver, switch and bank) is drawn by
+``layout/pa_core.tcl`` in Magic, 48 636 um2, clean in Magic's DRC, the
+kit's KLayout DRC and netgen's LVS (``signoff/pa_core.toml``). Both
+branches use it, and every bench simulates its extracted netlist.
+
+.. image:: pa_core_layout.png
+
+9. Model
+========
+
+``model/demphi_model.sv`` is a real-number SystemVerilog model of both
+branches and the combiner, stepped at 256 points per carrier period. Each
+switch passes a current taken from a table against gate and drain voltage,
+driven by a gate waveform over one carrier period. Each drain carries its
+capacitance against voltage and trim code and the pad, and each arm its
+bond wire, feed coil and resonator, with every board part at Q = 30. The
+limiter's wake-up delays the start of switching after EN.
+
+Its parameters come from four block runs at each corner, made by
+``model/fit.py`` through the sign-off tool's netlists: the switch current
+of the drawn core with its gate forced (``model/iv.sp``), the gate of one
+branch driving its phi = 0 load (``model/switch.sp``), the drain
+admittance of both cores at every code (``model/drain.sp``), and the
+limiter's wake-up (``model/start.sp``). The network values are read from
+``spice/combiner.spice`` and ``spice/package.spice``.
+
+The ``model`` bench compares the model with the transistors at phi = 0,
+30 and 60 degrees at each corner's trimmed code. Its figures are given in
+the next table.
+
+@MODEL_TABLE@
+
+10. Not met and not built
+=========================
+
+The items below are unmet or outside the macro.
+
+- The trimmed code is 15, the top of the range, at every corner, so the
+  project's row trim_interior is unmet. It stands out of reach after its
+  analysis and three recorded attempts (``doc/failures.rst``, note 15).
+  The range still covers the spread, because efficiency at 60 degrees
+  rises with the code at every corner and every limit is met at code 15.
+- The efficiency metric that the trim search samples needs a power
+  detector and a converter on the chip. Neither is part of this macro,
+  and the testbench takes the metric from the model.
+- The trim search's slack comes from the flow's own parasitic extraction
+  with the platform's nominal rules, not from extraction at the slow and
+  fast RC corners.
+- DA and DB have no ESD protection on chip (section 2).
+- ngspice devices are silent in transient, and no noise figure is given.

@@ -120,7 +120,9 @@ about 0.3 A for a few tens of nanoseconds while the gate ramps down.
 
 The project needs the `signoff` tool (installed on this machine at
 /opt/signoff), ngspice, xschem, Magic, netgen and KLayout, the SKY130 PDK
-under `$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest. Only a
+under `$PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, and Python 3 with
+numpy, PyYAML and pytest. `make plots` also needs matplotlib. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until every
 row of the specification is met, the run ends in `SIGNOFF OPEN`, and
 `signoff/pending` lists what is still open and why.
@@ -139,8 +141,11 @@ The other targets are given in the next table.
 |---|---|
 | `make layout` | draws `pa_core` in Magic, extracts it and merges its parallel fingers for the benches |
 | `make layout-png` | writes `doc/pa_core_layout.png` |
+| `make trim` | production trim: at each corner, block runs, the model's fit and its sixteen codes at 60 degrees; writes `trim/codes.csv` and `model/params/` |
 | `make trim-spice CORNER=tt` | sweeps the sixteen trim codes at 60 degrees on the transistors and writes that corner's row of `trim/codes.csv` |
-| `make trim-table` | writes `doc/trim_sweep.rst` from the last sweeps |
+| `make trim-table` | writes `doc/trim_sweep.rst` from the last transistor sweeps |
+| `make model-curves` | output and efficiency against phi from 0 to 80 degrees at every code, and wake-up, on the model at each corner |
+| `make plots` | the datasheet's curves, `doc/model_*.png`, from `make model-curves` |
 
 The benches use the extracted core's flat net names (`xbank_sw_b3`), so
 they do not run with `signoff sim --schematic`.
@@ -184,5 +189,9 @@ down-bonds (0.25 nH in all) and one bond wire of 1 nH on each other pin.
 | `benches/` | ngspice decks, command benches, post scripts in `benches/post/` |
 | `signoff/` | configurations (`demphi`, `pa_core`, `crossed`), the locked limits, the pending list |
 | `trim/` | trim codes per corner, their reader and table writer |
-| `tests/` | tests of the measurement and netlist code, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossed corners, trim sweep table, layout picture |
+| `model/` | real-number SystemVerilog model, its block-run decks and fit, committed parameters of each corner, curve records |
+| `rtl/` | trim search logic |
+| `tb/` | self-checking Icarus testbench of the trim search on the model |
+| `flow/` | stock OpenROAD flow settings, constraints and run script for the trim search |
+| `tests/` | tests of the measurement and netlist code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plots, design review, design failures, crossed corners, trim sweep table, layout picture |
