@@ -89,11 +89,11 @@ Limiter loop phase margin                               at least 45 deg   94.9 d
 Limiter start-up                                        at most 300 ns    62 ns                 ss_hot                       extracted
 Gain imbalance, mean and 3 sigma                        within 0.5 dB     -0.039 to +0.037 dB   tt, 10 seeds                 extracted
 Phase imbalance, mean and 3 sigma                       within 3 deg      -2.53 to +2.18 deg    tt, 10 seeds                 extracted
-Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    @MODEL_ERROR@         @MODEL_ERROR_CORNER@         model
-Trim search testbench failures                          0                 @LOGIC_FAILURES@      no corner                    RTL
-Trim search setup slack, slow and fast                  at least 0 ns     @SETUP@               @SETUP_CORNER@               routed
-Trim search hold slack, slow and fast                   at least 0 ns     @HOLD@                @HOLD_CORNER@                routed
-Trim search routing, DRC and antenna violations         0                 @VIOLATIONS@          no corner                    routed
+Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.28 dB               ss_hot, 60 degrees                   model
+Trim search testbench failures                          0                 0                     no corner                    RTL
+Trim search setup slack, slow and fast                  at least 0 ns     14.15 ns              slow (ss, 100 C, 1.60 V)                   routed
+Trim search hold slack, slow and fast                   at least 0 ns     0.244 ns              fast (ff, -40 C, 1.95 V)                    routed
+Trim search routing, DRC and antenna violations         0                 0                     no corner                    routed
 ======================================================  ================  ====================  ===========================  ==========
 
 The rows marked stretch are printed and gate nothing. Mismatch rows are
@@ -115,8 +115,8 @@ Drain voltage during wake-up                                           at most 1
 Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.076, 0.0003 uA  ff_hot, ss_hot
 Voltage across any drain-side MIM                                      at most 5 V     4.08 V                  ff_hot
 Settling between windows (output, efficiency)                          0.05 dB, 0.2    0.006 dB, -0.046        ss_cold
-Model enable-to-output time (model)                                    at most 0.5 us  @MODEL_WAKE@            @MODEL_WAKE_CORNER@
-Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   @MODEL_DE60@            @MODEL_DE60_CORNER@
+Model enable-to-output time (model)                                    at most 0.5 us  0.065 us                ss_hot              
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.68 %                 ss_cold             
 =====================================================================  ==============  ======================  =====================
 
 The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
@@ -234,7 +234,24 @@ sum, so a tie keeps the lower code. Reset drives code 8 with busy and done
 low. A search takes 1088 cycles (34 us). The results of its testbench and
 of the stock OpenROAD flow on sky130hd are given in the next table.
 
-@LOGIC_TABLE@
+==================================================  ============================================
+Item                                                Result
+==================================================  ============================================
+Testbench on the model at the four corners          0 failures (``logic_bench``)
+Edge cases: best code 0 or 15, ties, flat, noisy    each passes
+Reset test, no unknown output                       passes
+Worst setup slack, slow corner, 5 % derate          14.15 ns at 32 MHz
+Worst hold slack, fast corner, 5 % derate           0.244 ns
+Routing, DRC and antenna violations                 0
+Die, cell area, utilisation                         81.7 um square, 2 944 um2, 49 %
+==================================================  ============================================
+
+The testbench quantises the model's efficiency at 60 degrees to the metric
+as round(1023 x efficiency), holds the previous code's metric for 48
+cycles after each code change, and checks the pick against the model's
+most efficient code. Its noisy case adds +-3 LSB of seeded noise and
+accepts a code within 6 LSB of the best. The flow times the routed block
+with the flow's own extracted parasitics, one Liberty corner at a time.
 
 7. Enable and power-down
 ========================
@@ -286,7 +303,20 @@ The ``model`` bench compares the model with the transistors at phi = 0,
 30 and 60 degrees at each corner's trimmed code. Its figures are given in
 the next table.
 
-@MODEL_TABLE@
+=========  ===============  ================  ================  =================  =================
+Corner     Error at 0 deg   Error at 30 deg   Error at 60 deg   Model output, 0    Efficiency error
+=========  ===============  ================  ================  =================  =================
+tt         +0.15 dB         +0.15 dB          -0.01 dB          15.20 dBm          +0.83 points
+ss_cold    +0.17 dB         +0.26 dB          +0.14 dB          14.27 dBm          +1.41 points
+ss_hot     +0.22 dB         +0.18 dB          +0.28 dB          13.73 dBm          +1.25 points
+ff_hot     +0.18 dB         +0.10 dB          0.00 dB           16.01 dBm          -0.41 points
+=========  ===============  ================  ================  =================  =================
+
+An error is the model's output over the transistors' at the trimmed code,
+and the efficiency error is the largest difference of the three angles in
+points. The model's fitted switch has an on-resistance of 4.6 ohm at tt
+and 7.0 ohm at ss_hot at its gate's high level, and its limiter wakes 39
+to 62 ns after EN.
 
 10. Not met and not built
 =========================

@@ -277,7 +277,7 @@ phases as parallel runs, which were not built.
        switch gates still, and a planted fault (``bias_en`` reading
        ``alive_a`` twice) fails it.
      - ``modes`` scenarios 11 to 14 at every corner (modes_vd_max,
-       modes_vd_event, modes_idle_stop); fault
+       modes_vd_event, modes_idle_stop_a, modes_idle_stop_b); fault
        ``tests/faults/alive_b_unread.patch``.
    * - R4-2
      - serious
@@ -348,6 +348,10 @@ below.
 - The production trim (``make trim``) is also a bench (``trim_model``), so
   CI runs it at every corner and holds the model's efficiency at its own
   code to the specification's 30 % (model_trim_de_60).
+- The idle-carrier row is split by the idle carrier (modes_idle_stop_a
+  for RFA, modes_idle_stop_b for RFB), and the planted fault that reads
+  ``alive_a`` twice aims at the second, which it fails. CI then reruns
+  eight runs for that fault rather than sixteen.
 - The trim search waits 64 cycles (2 us) after each code change, well
   beyond the 150 ns that the output network needs, then adds four readings
   of the metric. A tie keeps the lower code. A planted fault that samples

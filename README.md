@@ -51,8 +51,9 @@ Every figure below comes from the `.ci/run` of a clean clone at commit
 `bias_en` from their schematics, so signoff labels these rows "on the
 schematic" although every switch, bank and driver in them is extracted.
 "Worst" is the worst value over the four locked corners, or over the ten
-mismatch seeds at tt where the row says so. The model and the trim search
-logic are not built yet.
+mismatch seeds at tt where the row says so. Model rows compare the
+real-number model with the transistors, and logic rows judge the trim
+search's RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -71,16 +72,20 @@ logic are not built yet.
 | Limiter start-up | at most 300 ns | 62 ns | ss_hot | met |
 | Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.039 to +0.037 dB | tt, 10 seeds | met |
 | Phase imbalance, mean and 3 sigma | within 3 degrees | -2.53 to +2.18 degrees | tt, 10 seeds | met |
-| Model against transistors | at most 0.5 dB | | | pending: no model yet |
-| Trim logic bench, slack and routing | | | | pending: no logic yet |
+| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.28 dB | ss_hot, 60 degrees | met |
+| Trim search testbench failures | 0 | 0 | no corner | met |
+| Trim search setup slack, slow and fast, 5 % derate | at least 0 | 14.15 ns | slow | met |
+| Trim search hold slack, slow and fast, 5 % derate | at least 0 | 0.244 ns | fast | met |
+| Trim search routing, DRC and antenna violations | 0 | 0 | | met |
 
-The trimmed code is 15, the top of the range, at every corner
-(`trim/codes.csv`, from `make trim-spice` on the extracted core, and
-`doc/trim_sweep.rst`). Efficiency at 60 degrees rises with every code,
-because the bank adds compensation and the tracking rows cap the fixed
-compensation well below the efficiency optimum. The project's row
-`trim_interior` therefore stands unmet and out of reach, with its analysis
-in `doc/failures.rst` (note 15).
+The trimmed code is 15, the top of the range, at every corner. `make trim`
+picks it on the model (`trim/codes.csv`), and the transistor sweep of
+`make trim-spice` (`doc/trim_sweep.rst`) agrees at every corner.
+Efficiency at 60 degrees rises with every code, because the bank adds
+compensation and the tracking rows cap the fixed compensation well below
+the efficiency optimum. The project's row `trim_interior` therefore stands
+unmet and out of reach, with its analysis in `doc/failures.rst` (note 15).
+The datasheet is `doc/datasheet.rst`.
 
 The project's own rows, from the same run, are given in the next table.
 
@@ -91,11 +96,13 @@ The project's own rows, from the same run, are given in the next table.
 | Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.5 to 51.6 % | ss_cold |
 | Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
 | Drain voltage after each mode change | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
-| Switch-gate duty with one carrier idle, last 20 periods | 0 % | 0 % | every corner |
+| Switch-gate duty with RFA or RFB idle, last 20 periods (two rows) | 0 % | 0 % | every corner |
 | Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.0 to 51.7 % | ss_hot, ss_cold |
 | Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 50.9 to 51.0 % | ss_cold |
 | Drain voltage during wake-up | at most 10 V | 8.34 V | ff_hot |
 | Change of the wake run's settled reference | within 0.05 dB | 0.00005 dB | tt |
+| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.065 us | ss_hot |
+| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.68 % | ss_cold |
 | Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.076 and 0.0003 uA | ff_hot, ss_hot |
 | Voltage across any drain-side MIM | at most 5 V | 4.08 V | ff_hot |
 | DC level of the load | within 10 mV | 0.007 mV | ss_cold |
@@ -109,10 +116,12 @@ The project's own rows, from the same run, are given in the next table.
 
 `signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
 netgen's LVS on the drawn core (48 636 um2), and its planted fault, a
-missing via on the switch gate, is caught by LVS. The two planted faults
-of `signoff/demphi.toml` (branch B's limiter on RFA, and `bias_en` reading
-`alive_a` on both of its alive inputs) fail `track_tt` and
-`modes_idle_stop`. At phi = 0 the drains peak near 7.4 V at tt. When EN
+missing via on the switch gate, is caught by LVS. The four planted faults
+of `signoff/demphi.toml` are each caught: branch B's limiter on RFA fails
+`track_tt`, `bias_en` reading `alive_a` on both of its alive inputs fails
+`modes_idle_stop_b`, a limiter feedback resistor drawn 350 um long instead
+of 35 um fails `model_wake` at ss_hot (0.558 us), and a trim search that
+samples one cycle early fails `logic_bench` (7 failures). At phi = 0 the drains peak near 7.4 V at tt. When EN
 falls or the carriers stop with a switch on, the feed current rises to
 about 0.3 A for a few tens of nanoseconds while the gate ramps down.
 
