@@ -12,9 +12,9 @@ branches switch 2.2 V drains from constant-envelope carriers at +phi and
 into 50 ohm. The output amplitude follows cos(phi), so 6 dB back-off is
 phi = 60 degrees. Fixed compensation reactances at the combiner's tee
 inputs and a 4-bit trim of the drain capacitor banks set the efficiency at
-back-off. The stage reaches its full output within 0.045 us after EN rises,
-stops both switches when either carrier is lost, and draws 0.33 uA at most with
-EN low.
+back-off. The output is within 1 dB of its settled level 0.045 us after
+EN rises, both switches stop when either carrier is lost, and the macro
+draws 0.33 uA at most with EN low.
 
 Each branch is a self-biased CMOS limiter at 1.8 V, a cross-coupled level
 shifter and tapered driver at 3.3 V, and a g5v0d10v5 switch with a
@@ -68,7 +68,7 @@ its worst figure, the corner of that figure and its source. "Extracted"
 means the transistor circuit with the drawn core (shifter, driver, switch
 and bank) simulated from its extracted layout and the limiters and
 bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit @CI_COMMIT@.
+clean clone at commit 6a758b7.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source
@@ -195,7 +195,8 @@ and the parameters to ``model/params``. The ``trimmed`` bench then
 confirms the code on the transistors.
 
 The trimmed codes are given in the next table, with the model's efficiency
-at the code and the transistor sweep of ``make trim-spice``
+at the code from the ``make trim`` run whose parameters are committed, and
+the pick of the last ``make trim-spice`` sweeps on the extracted core
 (``doc/trim_sweep.rst``).
 
 =========  ==========  =================  ===========================

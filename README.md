@@ -45,7 +45,7 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-31dc20d (`make test`, which runs `signoff/demphi.toml`,
+6a758b7 (`make test`, which runs `signoff/demphi.toml`,
 `signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
@@ -164,13 +164,16 @@ Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
 | Run | Wall time | CPU time |
 |---|---|---|
 | One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | about 1 min | about 1 min |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME | 25 min 32 s | 182 CPU-minutes |
+| `make trim`, four corners one after another | 4 min 19 s | 8 CPU-minutes |
+| `make model-curves`, four corners of 272 points | 4 min | 22 CPU-minutes |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME | 27 min 4 s | 194 CPU-minutes |
 
 The three sign-off configurations run side by side in `make test`, and
-`signoff/demphi.toml` takes nearly all of the time. Its 69 `modes` runs,
-41 `tx` runs and 20 `trimmed` runs of the whole macro take most of it, and
-its two planted faults add 4 min 16 s at the end. On a machine of two cores
-the same CPU time would take about an hour and a half.
+`signoff/demphi.toml` takes nearly all of the time. Its 68 `modes` runs,
+41 `tx` runs and 20 `trimmed` runs of the whole macro take most of it, the
+`model` bench adds 12 more with its block runs, and its four planted
+faults add 4 min 45 s at the end. On a machine of two cores the same CPU
+time would take about an hour and forty minutes.
 
 ## 4 Pins
 
