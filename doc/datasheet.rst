@@ -173,15 +173,15 @@ load resistance grows, and the full value puts the 60-degree output about
 The package and board assumptions of every figure in this datasheet are
 given in the next table.
 
-===============================  ============================================
-Item                             Assumption
-===============================  ============================================
-Drain pads                       kit analog pad without ESD, 0.15 pF to VSS
-Bond wire, each drain            1.0 nH, 0.1 ohm
-Bond wires, RFA, RFB, VDD, VDD33 one each, 1.0 nH, 0.1 ohm
-VSS                              four down-bonds, 0.25 nH and 0.025 ohm in all
-Carrier sources                  0.632 V peak behind 50 ohm
-===============================  ============================================
+==================================  ==============================================
+Item                                Assumption
+==================================  ==============================================
+Drain pads                          kit analog pad without ESD, 0.15 pF to VSS
+Bond wire, each drain               1.0 nH, 0.1 ohm
+Bond wires, RFA, RFB, VDD, VDD33    one each, 1.0 nH, 0.1 ohm
+VSS                                 four down-bonds, 0.25 nH and 0.025 ohm in all
+Carrier sources                     0.632 V peak behind 50 ohm
+==================================  ==============================================
 
 6. Trim
 =======
