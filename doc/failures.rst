@@ -330,3 +330,20 @@ gate waveform is taken from one branch driving its phi = 0 load through
 the pad, arm and tee (``model/switch.sp``). The worst output error fell to
 0.29 dB at ss_hot and the efficiency error to 1.5 points. A branch in load
 with a held-drain conductance alone, tried first, gave 0.59 dB at ss_hot.
+
+20. Trim search flow under make test
+====================================
+
+The first clean-clone CI with the trim search (commit 860e97a) ended with
+logic_setup, logic_hold and logic_route unmeasured. The flow had stopped
+in synthesis, reading an empty ``mem.json``, although the same flow run by
+hand was clean three times.
+
+Cause: ``make test`` runs the sign-off configurations with ``-k -j 3``,
+and make passes those flags down through ``MAKEFLAGS``. The flow's own
+make therefore ran its steps in parallel, and one step read the memory
+report while another was still writing it.
+
+Fix: ``flow/run.sh`` clears ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``
+before it starts the flow. The next two clean-clone CI runs measured all
+three rows (14.15 ns setup and 0.244 ns hold slack, no violation).
