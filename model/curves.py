@@ -11,7 +11,6 @@ import simulate
 
 ROOT    = Path(__file__).resolve().parents[1]
 ANGLES  = range(0, 81, 5)
-CODES   = range(16)
 WORKERS = 6
 
 sys.path.insert(0, str(ROOT / "trim"))
@@ -20,7 +19,7 @@ import codes  # noqa: E402
 
 def sweep(params, folder):
     """Output in dBm and efficiency in percent at every phi and code."""
-    points = [(phi, code) for code in CODES for phi in ANGLES]
+    points = [(phi, code) for code in codes.CODES for phi in ANGLES]
     chunks = [points[index::WORKERS] for index in range(WORKERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(simulate.steady, folder / f"part{index}", params, chunk)

@@ -331,11 +331,16 @@ module demphi_model;
         meter_count += 1;
     endtask
 
-    task automatic meter_read(output real pout_w, output real pdc_w);
-        real amplitude;
+    // Fundamental amplitude of the load voltage over whole periods
+    function automatic real meter_amplitude;
         if (meter_count == 0 || meter_count % STEPS != 0)
             $fatal(1, "model: the power meter holds %0d samples, not whole periods", meter_count);
-        amplitude = 2.0 * $sqrt(meter_cos * meter_cos + meter_sin * meter_sin) / meter_count;
+        return 2.0 * $sqrt(meter_cos * meter_cos + meter_sin * meter_sin) / meter_count;
+    endfunction
+
+    task automatic meter_read(output real pout_w, output real pdc_w);
+        real amplitude;
+        amplitude = meter_amplitude();
         pout_w = amplitude * amplitude / (2 * rload);
         pdc_w  = vddpa * meter_feed / meter_count;
         if (!(pdc_w > 0)) $fatal(1, "model: the drain supply delivers %g W", pdc_w);
@@ -366,33 +371,30 @@ module demphi_model;
     task automatic wake(input real phi_deg, input integer code, input integer periods,
                         input integer trace, output real t_wake_s);
         integer n, period, first_period;
-        real    dt, t, angle, sum_cos, sum_sin;
+        real    dt, t, change_db;
         real    amplitude [];
-        real    last;
 
         if (!loaded) $fatal(1, "model: wake() before load()");
         dt = 1.0 / (f0 * STEPS);
         amplitude = new[periods];
         rest();
         for (period = 0; period < periods; period++) begin
-            sum_cos = 0; sum_sin = 0;
+            meter_clear();
             for (n = 0; n < STEPS; n++) begin
                 t = (period * STEPS + n) * dt;
                 step(t, dt, phi_deg, code, t >= t_start);
-                angle    = 2 * PI * n / STEPS;
-                sum_cos += v_out * $cos(angle);
-                sum_sin += v_out * $sin(angle);
+                meter_add(v_out, i_f[0] + i_f[1], n);
             end
-            amplitude[period] = 2.0 * $sqrt(sum_cos * sum_cos + sum_sin * sum_sin) / STEPS;
+            amplitude[period] = meter_amplitude();
             if (trace) $fdisplay(trace, "%0.6e %0.6e", (period + 1) / f0, amplitude[period]);
         end
 
-        last = amplitude[periods - 1];
         first_period = 0;
-        for (period = 0; period < periods; period++)
-            if (!(amplitude[period] > 0) || 20 * $log10(amplitude[period] / last) > 1.0
-                || 20 * $log10(amplitude[period] / last) < -1.0)
+        for (period = 0; period < periods; period++) begin
+            change_db = 20 * $log10(amplitude[period] / amplitude[periods - 1]);
+            if (!(amplitude[period] > 0) || change_db > 1.0 || change_db < -1.0)
                 first_period = period + 1;
+        end
         t_wake_s = first_period / f0;
     endtask
 

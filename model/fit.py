@@ -2,7 +2,6 @@
 # fit.py   Model parameters from block runs at one corner
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -88,13 +87,6 @@ def network():
 # Block runs
 # ===========================================================================
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise waves.DataError(f"{name} is not set: run this through signoff")
-    return value
-
-
 def _drain_control():
     lines = [".control", "let vdd = @vsup18[dc]"]
     for code in range(16):
@@ -102,10 +94,10 @@ def _drain_control():
             lines.append(f"alter vtrim{bit} dc = {(code >> bit) & 1} * vdd")
         for volts in VOLTS:
             lines += [f"alter vdraina dc = {volts}", f"alter vdrainb dc = {volts}",
-                      "ac lin 1 433.92e6 433.92e6",
+                      f"ac lin 1 {waves.F0} {waves.F0}",
                       "let ya = -i(vdraina)", "let yb = -i(vdrainb)",
-                      "let ga = real(ya)", "let ca = imag(ya) / (2 * pi * 433.92e6)",
-                      "let gb = real(yb)", "let cb = imag(yb) / (2 * pi * 433.92e6)",
+                      "let ga = real(ya)", f"let ca = imag(ya) / (2 * pi * {waves.F0})",
+                      "let gb = real(yb)", f"let cb = imag(yb) / (2 * pi * {waves.F0})",
                       f'echo "drain {code} {volts} $&ga $&ca $&gb $&cb"']
     return lines + [".endc"]
 
@@ -178,23 +170,21 @@ def wake_start(folder, header, netlist):
         record = waves.read(folder / "start.dat", ("en", "out", "v_18"))
         try:
             return limiter.start_time(record, waves.F0, waves.PERIODS)[0]
-        except waves.DataError as error:
+        except waves.DataError:
             if stop == START_STOPS[-1]:
                 raise
-            last = error
-    raise last
 
 
 def corner_and_folder():
     """The corner of this run and its own folder, as signoff sets them."""
-    return _environment("SIGNOFF_CORNER"), Path(_environment("SIGNOFF_DIR"))
+    return txpoints.environment("SIGNOFF_CORNER"), Path(txpoints.environment("SIGNOFF_DIR"))
 
 
 def characterise(folder):
-    """Every model parameter at this corner, running its three block runs side by side."""
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    vddpa = float(_environment("SIGNOFF_VDDPA"))
+    """Every model parameter at this corner, running its four block runs side by side."""
+    header = Path(txpoints.environment("SIGNOFF_HEADER"))
+    netlist = Path(txpoints.environment("SIGNOFF_NETLIST"))
+    vddpa = float(txpoints.environment("SIGNOFF_VDDPA"))
     folder = Path(folder)
 
     def switch():

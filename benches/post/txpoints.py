@@ -14,11 +14,12 @@ DECK = ROOT / "benches" / "tx.sp"
 WORKERS = 4
 
 
-def _environment(name):
+def environment(name):
+    """A setting that signoff gives a bench, which must be there."""
     value = os.environ.get(name)
     if not value:
         raise waves.DataError(f"{name} is not set: run this through signoff")
-    return Path(value)
+    return value
 
 
 def corner_deck(deck, header, netlist, title, values):
@@ -58,9 +59,9 @@ def _run(folder, text):
 
 def measure(points):
     """Drain efficiency in percent and load amplitude in volts at each (phi, code)."""
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    base = _environment("SIGNOFF_DIR")
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    base = Path(environment("SIGNOFF_DIR"))
     folders = {point: base / f"phi{point[0]}_code{point[1]}" for point in points}
 
     with ThreadPoolExecutor(WORKERS) as pool:
