@@ -301,8 +301,8 @@ limiter's wake-up (``model/start.sp``). The network values are read from
 ``spice/combiner.spice`` and ``spice/package.spice``.
 
 The ``model`` bench compares the model with the transistors at phi = 0,
-30 and 60 degrees at each corner's trimmed code. Its figures are given in
-the next table.
+30 and 60 degrees at each corner's trimmed code. Its figures, from the
+same clean-clone CI run as section 3, are given in the next table.
 
 =========  ===============  ================  ================  =================  =================
 Corner     Error at 0 deg   Error at 30 deg   Error at 60 deg   Model output, 0    Efficiency error

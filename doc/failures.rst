@@ -347,3 +347,25 @@ report while another was still writing it.
 Fix: ``flow/run.sh`` clears ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``
 before it starts the flow. The next two clean-clone CI runs measured all
 three rows (14.15 ns setup and 0.244 ns hold slack, no violation).
+
+21. CI near its time with the model
+===================================
+
+The model and the trim search brought CI close to the 30 minutes on
+8 cores again: the clean-clone CI of commit a358eac took 29 min 7 s.
+
+Cause: the ``model`` bench runs its four block runs and the model at
+every corner, and the planted faults run side by side only at the end of
+``signoff/demphi.toml``, so the longest fault run sets its tail. The
+idle-carrier fault was judged by one row over all four idle-carrier
+scenarios, so its copy ran all four.
+
+Fix: in a358eac the model settles for 30 carrier periods, not 60, its
+switch table steps the drain by 0.2 V, not 0.1 V, and the limiter's
+longer wake-up run stops at 800 ns, not 1.2 us. After the change the
+model's worst output error was 0.28 dB at ss_hot in the CI of a358eac.
+In 6a758b7 the idle-carrier row is split by carrier
+(``modes_idle_stop_a`` and ``modes_idle_stop_b``), and the fault that
+leaves RFB's alive signal unread is judged by ``modes_idle_stop_b``
+alone. The clean-clone CI of 6a758b7 took 27 min 4 s and 194
+CPU-minutes.
