@@ -68,7 +68,7 @@ its worst figure, the corner of that figure and its source. "Extracted"
 means the transistor circuit with the drawn core (shifter, driver, switch
 and bank) simulated from its extracted layout and the limiters and
 bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit 6a758b7.
+clean clone at commit 33784eb.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source

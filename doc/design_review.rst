@@ -222,7 +222,9 @@ the README gives the whole run).
        for 100 ns, and the three configurations run side by side (failure
        note 18, section 5). The clean-clone CI of commit 31dc20d took
        25 min 32 s and 182 CPU-minutes, against 57 min 53 s and 370
-       CPU-minutes before.
+       CPU-minutes before. With the model and the trim search it took
+       27 min 4 s (6a758b7), and 63 min 15 s for the same simulations on
+       a day the machine ran 1.75 times slower (33784eb, failure note 21).
      - The CI row of the README.
 
 4. Changes from the plan

@@ -369,3 +369,10 @@ In 6a758b7 the idle-carrier row is split by carrier
 leaves RFB's alive signal unread is judged by ``modes_idle_stop_b``
 alone. The clean-clone CI of 6a758b7 took 27 min 4 s and 194
 CPU-minutes.
+
+Not mended: the clean-clone CI of 33784eb, which ran the same simulations
+and printed the same figures, took 63 min 15 s and 465 CPU-minutes in a
+later session, when the machine ran ``make trim`` 1.75 times slower than
+before (7 min 34 s against 4 min 19 s). The margin under 30 minutes is
+therefore about a tenth on this machine at its faster speed and none at
+its slower one.

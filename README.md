@@ -45,7 +45,7 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-6a758b7 (`make test`, which runs `signoff/demphi.toml`,
+33784eb (`make test`, which runs `signoff/demphi.toml`,
 `signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
@@ -166,14 +166,25 @@ Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
 | One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | about 1 min | about 1 min |
 | `make trim`, four corners one after another | 4 min 19 s | 8 CPU-minutes |
 | `make model-curves`, four corners of 272 points | 4 min | 22 CPU-minutes |
-| Whole CI, `.ci/run` on a clean clone with an empty HOME | 27 min 4 s | 194 CPU-minutes |
+| Whole CI, `.ci/run` on a clean clone with an empty HOME, commit 6a758b7 | 27 min 4 s | 194 CPU-minutes |
+| Whole CI, the same on commit 33784eb, on a slower day of the machine | 63 min 15 s | 465 CPU-minutes |
+
+The last two CI runs did the same simulations and printed the same
+figures; after 6a758b7 only the docs and, without a change of its output,
+the model's code changed. The run of 33784eb exceeds the 30 minutes on 8
+cores that CI must keep. The machine ran slower that day: `make trim`, run
+alone on it right after that CI, took 7 min 34 s and 14 CPU-minutes
+against the 4 min 19 s and 8 CPU-minutes of the table, and a fixed Python
+loop took from 4.5 to 7.2 s in runs a minute apart. The other rows of the
+table were measured in earlier sessions.
 
 The three sign-off configurations run side by side in `make test`, and
 `signoff/demphi.toml` takes nearly all of the time. Its 68 `modes` runs,
 41 `tx` runs and 20 `trimmed` runs of the whole macro take most of it, the
 `model` bench adds 12 more with its block runs, and its four planted
-faults add 4 min 45 s at the end. On a machine of two cores the same CPU
-time would take about an hour and forty minutes.
+faults add 4 min 45 s at the end (10 min 2 s in the slower run). On a
+machine of two cores the same CPU time would take about an hour and forty
+minutes.
 
 ## 4 Pins
 
