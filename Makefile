@@ -23,11 +23,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# xschem exits 1 with no netlist where HOME has no .xschem folder. A leaf
+# also depends on the sub-cells it places, so every sheet is a prerequisite.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) -o $(@D) $<
-	@test -s $@
+	$(XSCHEM) -o $(@D) $< || { rm -f $@; exit 1; }
+	@test -s $@ || { rm -f $@; exit 1; }
 
 # ===========================================================================
 # Layout

@@ -4,14 +4,187 @@ K {}
 V {}
 S {}
 E {}
-T {Demphi limiter: AC-coupled self-biased inverter, deskewed complementary outputs, power-down by en} -400 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=rf}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=en}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
-C {opin.sym} -300 160 0 0 {name=p5 lab=out}
-C {opin.sym} -300 200 0 0 {name=p6 lab=outb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MENN
+L 4 -40 -500 826 -500 {}
+T {limiter.sch   AC-coupled self-biased limiter, power-down by en} -40 -490 0 0 0.35 0.35 {}
+L 4 -40 -445 826 -445 {}
+T {with stage 1, sets duty
+across corners} 1240 -160 0 0 0.2 0.2 {}
+T {stage 2 NMOS} 1240 -20 0 0 0.2 0.2 {}
+T {out-side splitter} 1600 -160 0 0 0.2 0.2 {}
+T {out-side splitter} 1600 -20 0 0 0.2 0.2 {}
+T {deskew pair between
+split nodes} 1960 -160 0 0 0.2 0.2 {}
+T {deskew pair between
+split nodes} 1960 -20 0 0 0.2 0.2 {}
+T {out driver, equal edges} 2320 -160 0 0 0.2 0.2 {}
+T {out driver into the shifter} 2320 -20 0 0 0.2 0.2 {}
+T {outb side from o1, weaker
+so one stage matches two} 1600 400 0 0 0.2 0.2 {}
+T {outb side from o1, weaker
+so one stage matches two} 1600 540 0 0 0.2 0.2 {}
+T {deskew pair between
+split nodes} 1960 400 0 0 0.2 0.2 {}
+T {deskew pair between
+split nodes} 1960 540 0 0 0.2 0.2 {}
+T {outb driver, equal edges} 2320 400 0 0 0.2 0.2 {}
+T {outb driver into the shifter} 2320 540 0 0 0.2 0.2 {}
+T {own hvt header for stage 1,
+so the chain current does
+not load its supply} 880 -330 0 0 0.2 0.2 {}
+T {x4 hvt: header for stage 2 on,
+low leakage off} 1240 -330 0 0 0.2 0.2 {}
+T {parks the bias node low when
+off, so duty rises from 0} 440 -20 0 0 0.2 0.2 {}
+T {holds out low when off} 2680 -20 0 0 0.2 0.2 {}
+T {holds outb low when off} 2680 540 0 0 0.2 0.2 {}
+T {en inverter pull-up,
+always on vdd} 360 400 0 0 0.2 0.2 {}
+T {en inverter, long L
+for low leakage} 360 540 0 0 0.2 0.2 {}
+T {high P/N ratio lifts the
+trip point at ss_cold} 880 -160 0 0 0.2 0.2 {}
+T {stage 1 NMOS} 880 -20 0 0 0.2 0.2 {}
+T {1.47 pF, far above the gate load
+with RFB about 47 ns at ss_hot} 40 40 0 0 0.2 0.2 {}
+T {24 kohm, 28 kohm at ss_hot
+self-bias tau about 47 ns, settled
+well inside the 100 ns benches} 700 200 0 1 0.2 0.2 {}
+N 0 -70 110 -70 {}
+N 170 -70 240 -70 {}
+N 240 -70 340 -70 {}
+N 340 -70 740 -70 {}
+N 340 -30 340 -70 {}
+N 340 0 370 0 {}
+N 340 30 340 80 {}
+N 780 -310 810 -310 {}
+N 780 -280 780 -220 {}
+N 780 -220 780 -170 {}
+N 780 -110 780 -70 {}
+N 780 -70 780 -30 {}
+N 740 -140 740 -70 {}
+N 740 -70 740 0 {}
+N 780 -140 810 -140 {}
+N 780 0 810 0 {}
+N 780 30 780 80 {}
+N 740 0 740 220 {}
+N 740 220 760 220 {}
+N 820 220 860 220 {}
+N 790 240 790 280 {}
+N 780 -70 860 -70 {}
+N 860 -70 860 220 {}
+N 860 220 860 490 {}
+N 0 -380 780 -380 {}
+N 780 -380 1140 -380 {}
+N 780 -340 780 -380 {}
+N 1140 -340 1140 -380 {}
+N 1140 -310 1170 -310 {}
+N 1140 -280 1140 -220 {}
+N 1140 -110 1140 -70 {}
+N 1140 -70 1140 -30 {}
+N 1100 -140 1100 -70 {}
+N 1100 -70 1100 0 {}
+N 1140 -140 1170 -140 {}
+N 1140 0 1170 0 {}
+N 1140 -170 1140 -220 {}
+N 1140 30 1140 100 {}
+N 860 -70 1100 -70 {}
+N 1500 -110 1500 -70 {}
+N 1500 -70 1500 -30 {}
+N 1460 -140 1460 -70 {}
+N 1460 -70 1460 0 {}
+N 1500 -140 1530 -140 {}
+N 1500 0 1530 0 {}
+N 1500 -170 1500 -220 {}
+N 1500 30 1500 100 {}
+N 1140 -70 1300 -70 {}
+N 1300 -70 1460 -70 {}
+N 1860 -110 1860 -70 {}
+N 1860 -70 1860 -30 {}
+N 1860 -140 1890 -140 {}
+N 1860 0 1890 0 {}
+N 1860 -170 1860 -220 {}
+N 1860 30 1860 100 {}
+N 2220 -110 2220 -70 {}
+N 2220 -70 2220 -30 {}
+N 2180 -140 2180 -70 {}
+N 2180 -70 2180 0 {}
+N 2220 -140 2250 -140 {}
+N 2220 0 2250 0 {}
+N 2220 -170 2220 -220 {}
+N 2220 30 2220 100 {}
+N 1500 -70 1860 -70 {}
+N 1860 -70 2000 -70 {}
+N 2000 -70 2180 -70 {}
+N 2220 -70 2580 -70 {}
+N 2580 -70 2880 -70 {}
+N 2580 -30 2580 -70 {}
+N 2580 0 2610 0 {}
+N 1140 -220 1500 -220 {}
+N 1500 -220 1860 -220 {}
+N 1860 -220 2220 -220 {}
+N 1060 100 1140 100 {}
+N 1140 100 1500 100 {}
+N 1500 100 1860 100 {}
+N 1860 100 2220 100 {}
+N 2220 100 2580 100 {}
+N 2580 30 2580 100 {}
+N 1500 450 1500 490 {}
+N 1500 490 1500 530 {}
+N 1460 420 1460 490 {}
+N 1460 490 1460 560 {}
+N 1500 420 1530 420 {}
+N 1500 560 1530 560 {}
+N 1500 390 1500 340 {}
+N 1500 590 1500 660 {}
+N 860 490 1460 490 {}
+N 1860 450 1860 490 {}
+N 1860 490 1860 530 {}
+N 1860 420 1890 420 {}
+N 1860 560 1890 560 {}
+N 1860 390 1860 340 {}
+N 1860 590 1860 660 {}
+N 2220 450 2220 490 {}
+N 2220 490 2220 530 {}
+N 2180 420 2180 490 {}
+N 2180 490 2180 560 {}
+N 2220 420 2250 420 {}
+N 2220 560 2250 560 {}
+N 2220 390 2220 340 {}
+N 2220 590 2220 660 {}
+N 1500 490 1860 490 {}
+N 1860 490 2000 490 {}
+N 2000 490 2180 490 {}
+N 2220 490 2580 490 {}
+N 2580 490 2880 490 {}
+N 2580 530 2580 490 {}
+N 2580 560 2610 560 {}
+N 1420 340 1500 340 {}
+N 1500 340 1860 340 {}
+N 1860 340 2220 340 {}
+N 0 660 260 660 {}
+N 260 660 1500 660 {}
+N 1500 660 1860 660 {}
+N 1860 660 2220 660 {}
+N 2220 660 2580 660 {}
+N 2580 590 2580 660 {}
+N 0 490 220 490 {}
+N 220 420 220 490 {}
+N 220 490 220 560 {}
+N 260 450 260 490 {}
+N 260 490 260 530 {}
+N 260 490 340 490 {}
+N 260 420 290 420 {}
+N 260 560 290 560 {}
+N 260 390 260 340 {}
+N 260 590 260 660 {}
+C {ipin.sym} 0 -70 0 0 {name=p1 lab=rf}
+C {ipin.sym} 0 490 0 0 {name=p2 lab=en}
+C {iopin.sym} 0 -380 2 0 {name=p3 lab=vdd}
+C {iopin.sym} 0 660 2 0 {name=p4 lab=vss}
+C {opin.sym} 2880 -70 0 0 {name=p5 lab=out}
+C {opin.sym} 2880 490 0 0 {name=p6 lab=outb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -70 3 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MCG
 L=0.5
 W=0.42
 nf=1
@@ -25,47 +198,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MENP
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 280 30 2 0 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 280 -30 2 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 0 2 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 0 0 0 {name=MHD
-L=0.15
-W=10
-nf=1
-mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 540 30 2 0 {name=l9 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 540 -30 2 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 0 0 0 {name=MHD1
+C {lab_wire.sym} 240 -70 0 0 {name=l1 sig_type=std_logic lab=g}
+C {lab_pin.sym} 300 0 0 0 {name=l2 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 370 0 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 80 2 0 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -310 0 0 {name=MHD1
 L=0.15
 W=10
 nf=1
@@ -79,41 +216,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 30 2 0 {name=l13 sig_type=std_logic lab=vdi1}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 800 -30 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 3 0 {name=l17 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 1040 30 1 0 {name=l18 sig_type=std_logic lab=g}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RFB
-W=0.5
-L=35
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1300 -30 3 0 {name=l19 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1300 30 1 0 {name=l20 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1280 0 2 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1N
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 170 2 0 {name=l22 sig_type=std_logic lab=o1}
-C {lab_pin.sym} -20 200 0 0 {name=l23 sig_type=std_logic lab=g}
-C {lab_pin.sym} 20 230 2 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 2 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=M1P
+C {lab_pin.sym} 740 -310 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 810 -310 2 0 {name=l6 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -140 0 0 {name=M1P
 L=0.15
 W=8
 nf=1
@@ -127,11 +232,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 230 2 0 {name=l26 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 240 200 0 0 {name=l27 sig_type=std_logic lab=g}
-C {lab_pin.sym} 280 170 2 0 {name=l28 sig_type=std_logic lab=vdi1}
-C {lab_pin.sym} 280 200 2 0 {name=l29 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M2N
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M1N
 L=0.15
 W=2
 nf=1
@@ -145,11 +246,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 170 2 0 {name=l30 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 500 200 0 0 {name=l31 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 540 230 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 200 2 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=M2P
+C {lab_wire.sym} 780 -220 0 0 {name=l7 sig_type=std_logic lab=vdi1}
+C {lab_pin.sym} 810 -140 2 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 810 0 2 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 80 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 790 220 1 1 {name=RFB
+W=0.5
+L=35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 790 280 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 860 -70 0 0 {name=l12 sig_type=std_logic lab=o1}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 -310 0 0 {name=MHD
+L=0.15
+W=10
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -310 0 0 {name=l13 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1170 -310 2 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1140 -220 0 0 {name=l15 sig_type=std_logic lab=vdi}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -140 0 0 {name=M2P
 L=0.15
 W=3.5
 nf=1
@@ -163,11 +289,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 230 2 0 {name=l34 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 760 200 0 0 {name=l35 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 800 170 2 0 {name=l36 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 800 200 2 0 {name=l37 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=M3N
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M2N
 L=0.15
 W=2
 nf=1
@@ -181,11 +303,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 170 2 0 {name=l38 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1020 200 0 0 {name=l39 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1060 230 2 0 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 200 2 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M3P
+C {lab_pin.sym} 1170 -140 2 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1170 0 2 0 {name=l17 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -140 0 0 {name=M3P
 L=0.15
 W=6
 nf=1
@@ -199,13 +319,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 230 2 0 {name=l42 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1280 200 0 0 {name=l43 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1320 170 2 0 {name=l44 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 1320 200 2 0 {name=l45 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M8N
+C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=M3N
 L=0.15
-W=1.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,11 +333,90 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 370 2 0 {name=l46 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -20 400 0 0 {name=l47 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 20 430 2 0 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 400 2 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=M8P
+C {lab_pin.sym} 1530 -140 2 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1530 0 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 -70 0 0 {name=l20 sig_type=std_logic lab=o2}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -140 0 0 {name=M5P
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 0 0 0 {name=M5N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -140 0 0 {name=l21 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1820 0 0 0 {name=l22 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1890 -140 2 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1890 0 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -140 0 0 {name=M6P
+L=0.15
+W=9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M6N
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 -140 2 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2250 0 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2000 -70 0 0 {name=l27 sig_type=std_logic lab=p1}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 0 0 0 {name=MCO
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 0 0 0 {name=l28 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2610 0 2 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 100 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=M8P
 L=0.15
 W=4.5
 nf=1
@@ -235,11 +430,37 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 430 2 0 {name=l50 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 240 400 0 0 {name=l51 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 280 370 2 0 {name=l52 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 280 400 2 0 {name=l53 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=M4N
+C {sky130_fd_pr/nfet_01v8.sym} 1480 560 0 0 {name=M8N
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1530 420 2 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1530 560 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 420 0 0 {name=M4P
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 560 0 0 {name=M4N
 L=0.15
 W=1
 nf=1
@@ -253,13 +474,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 370 2 0 {name=l54 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 500 400 0 0 {name=l55 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 540 430 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 400 2 0 {name=l57 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=M4P
+C {lab_pin.sym} 1820 420 0 0 {name=l33 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1820 560 0 0 {name=l34 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1890 420 2 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1890 560 2 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 420 0 0 {name=M7P
 L=0.15
-W=3
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,11 +492,41 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 430 2 0 {name=l58 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 760 400 0 0 {name=l59 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 800 370 2 0 {name=l60 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 800 400 2 0 {name=l61 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M5N
+C {sky130_fd_pr/nfet_01v8.sym} 2200 560 0 0 {name=M7N
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 420 2 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2250 560 2 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2000 490 0 0 {name=l39 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 560 0 0 {name=MCOB
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 560 0 0 {name=l40 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2610 560 2 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 340 0 0 {name=l42 sig_type=std_logic lab=vdi}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=MENP
 L=0.15
 W=1
 nf=1
@@ -286,104 +537,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 370 2 0 {name=l62 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1020 400 0 0 {name=l63 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1060 430 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 400 2 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=M5P
-L=0.15
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 430 2 0 {name=l66 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1280 400 0 0 {name=l67 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1320 370 2 0 {name=l68 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 1320 400 2 0 {name=l69 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6N
-L=0.15
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 570 2 0 {name=l70 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 600 0 0 {name=l71 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 20 630 2 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 2 0 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M6P
-L=0.15
-W=9
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 280 630 2 0 {name=l74 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 600 0 0 {name=l75 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 280 570 2 0 {name=l76 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 280 600 2 0 {name=l77 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=M7N
-L=0.15
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 540 570 2 0 {name=l78 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 500 600 0 0 {name=l79 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 540 630 2 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 600 2 0 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=M7P
-L=0.15
-W=9
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 800 630 2 0 {name=l82 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 760 600 0 0 {name=l83 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 800 570 2 0 {name=l84 sig_type=std_logic lab=vdi}
-C {lab_pin.sym} 800 600 2 0 {name=l85 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MCG
+C {sky130_fd_pr/nfet_01v8.sym} 240 560 0 0 {name=MENN
 L=0.5
 W=0.42
 nf=1
@@ -397,68 +554,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 570 2 0 {name=l86 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1020 600 0 0 {name=l87 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 630 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 600 2 0 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MCO
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 570 2 0 {name=l90 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1280 600 0 0 {name=l91 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 630 2 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 600 2 0 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MCOB
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 770 2 0 {name=l94 sig_type=std_logic lab=outb}
-C {lab_pin.sym} -20 800 0 0 {name=l95 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 830 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 2 0 {name=l97 sig_type=std_logic lab=vss}
-T {W=0.42 L=0.5: en inverter, long for low leakage} -40 45 0 0 0.15 0.15 {}
-T {W=1: en inverter pull-up, always on vdd} 220 45 0 0 0.15 0.15 {}
-T {W=10 x4 hvt: header for stage 2 on, low leakage off} 480 45 0 0 0.15 0.15 {}
-T {W=10 hvt: own header for stage 1, so the chain current does not load its supply} 740 45 0 0 0.15 0.15 {}
-T {27x27: 1.47 pF, far above the gate load; with R_fb about 47 ns at ss_hot} 1000 45 0 0 0.15 0.15 {}
-T {W=0.5 L=35: 24 kohm, 28 kohm at ss_hot; self-bias tau about 47 ns, settled well inside the 100 ns benches} 1260 45 0 0 0.15 0.15 {}
-T {W=2: stage 1 NMOS} -40 245 0 0 0.15 0.15 {}
-T {W=8: high P/N ratio lifts the trip point at ss_cold} 220 245 0 0 0.15 0.15 {}
-T {W=2: stage 2 NMOS} 480 245 0 0 0.15 0.15 {}
-T {W=3.5: with stage 1, sets duty across corners} 740 245 0 0 0.15 0.15 {}
-T {W=2: out-side splitter} 1000 245 0 0 0.15 0.15 {}
-T {W=6: out-side splitter} 1260 245 0 0 0.15 0.15 {}
-T {W=1.5: outb side from o1, weaker so one stage matches two} -40 445 0 0 0.15 0.15 {}
-T {W=4.5: outb side from o1, weaker so one stage matches two} 220 445 0 0 0.15 0.15 {}
-T {W=1: deskew pair between split nodes} 480 445 0 0 0.15 0.15 {}
-T {W=3: deskew pair between split nodes} 740 445 0 0 0.15 0.15 {}
-T {W=1: deskew pair between split nodes} 1000 445 0 0 0.15 0.15 {}
-T {W=3: deskew pair between split nodes} 1260 445 0 0 0.15 0.15 {}
-T {W=3: out driver into the shifter} -40 645 0 0 0.15 0.15 {}
-T {W=9: out driver, equal edges} 220 645 0 0 0.15 0.15 {}
-T {W=3: outb driver into the shifter} 480 645 0 0 0.15 0.15 {}
-T {W=9: outb driver, equal edges} 740 645 0 0 0.15 0.15 {}
-T {W=0.42 L=0.5: parks the bias node low when off, so duty rises from 0} 1000 645 0 0 0.15 0.15 {}
-T {W=0.5: holds out low when off} 1260 645 0 0 0.15 0.15 {}
-T {W=0.5: holds outb low when off} -40 845 0 0 0.15 0.15 {}
+C {lab_pin.sym} 340 490 2 0 {name=l43 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 290 420 2 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 290 560 2 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 340 2 0 {name=l46 sig_type=std_logic lab=vdd}
