@@ -13,7 +13,7 @@ SIGNOFFS := demphi pa_core crossed
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim trim trim-spice trim-table model-curves plots signoff test clean $(SIGNOFFS:%=signoff-%)
+.PHONY: all netlists layout layout-png sim trim trim-spice trim-table mismatch-sigma mismatch-blocks model-curves plots signoff test clean $(SIGNOFFS:%=signoff-%)
 
 all: netlists
 
@@ -94,6 +94,22 @@ trim-table:
 	python3 trim/codes.py table $(foreach corner,tt ss_cold ss_hot ff_hot,$(corner)=build/trim/sweep_$(corner).csv) \
 	    --output doc/trim_sweep.rst --generator "make trim-table (trim/codes.py table)" \
 	    --intro "The table gives the drain efficiency at 60 degrees, in percent, of each trim code at each locked corner, from the last make trim-spice runs on the extracted pa_core. The most efficient code of each corner is marked."
+
+# ===========================================================================
+# Branch matching records
+# ===========================================================================
+
+SAMPLES ?= 40
+BLOCKS  := limiter,shifter,driver,switch,bias_en
+
+# Phase and gain imbalance over many seeds at one corner, extracted core
+mismatch-sigma: netlists layout
+	signoff sim $(CONFIG) imbalance --corner $(CORNER) --samples $(SAMPLES) --out build/mismatch/sigma_$(CORNER)
+
+# Each block's share: mismatch in one block at a time, on the schematic
+mismatch-blocks: netlists layout
+	signoff sim $(CONFIG) imbalance_block --schematic --corner $(CORNER) --samples $(SAMPLES) \
+	    --at block=$(BLOCKS) --out build/mismatch/blocks_$(CORNER)
 
 # ===========================================================================
 # Model records and plots

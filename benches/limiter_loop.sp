@@ -19,7 +19,7 @@ Lbrk xlim.o1 brk 1e9
 Cbrk brk tst 1
 Vtst tst 0 dc 0 ac 1
 * Replica of R_fb (same device and size as XRFB in limiter.sch; keep in step) gives 1/R_fb at this corner.
-Xrrep rrep 0 0 sky130_fd_pr__res_high_po W=0.5 L=35 mult=1 m=1
+Xrrep rrep 0 0 sky130_fd_pr__res_high_po W=0.5 L=8.75 mult=1 m=1
 Vrrep rrep 0 1
 * Adds (v(brk) - v(o1)) / R_fb into g: R_fb then feeds g from brk, not from o1. No current at DC.
 Bbrk 0 xlim.g I=-(v(brk)-v(xlim.o1))*i(vrrep)

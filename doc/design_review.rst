@@ -358,3 +358,105 @@ below.
   beyond the 150 ns that the output network needs, then adds four readings
   of the metric. A tie keeps the lower code. A planted fault that samples
   one cycle early fails ``logic_bench``.
+
+
+7. Third review and the plan for the drawn macro
+================================================
+
+The landed design of commit 61fcbcf was reviewed again from the
+specification, the plan and the landed files, with cases run one bench at
+a time (R5-1 to R5-7). The plan for matching, readable schematics and the
+drawn macro was then reviewed by one reviewer with no part in it, by
+reading and hand calculation (M-1 to M-5). The table gives each finding's
+outcome. Findings marked as later work belong to the drawing of the whole
+macro or to the application work after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R5-1
+     - serious
+     - Phase imbalance, mean and 3 sigma of 10 seeds, -4.30 to +3.50
+       degrees at ss_cold and -3.98 to +3.33 at ss_hot, against 3 degrees.
+     - Mismatch in one block at a time put 84 % of the variance in the
+       limiter, whose first stage turns its offset into time at the
+       carrier's slope. The limiter's first stage, the shifter and the
+       driver's turn-off devices were enlarged (``doc/matching.rst``).
+     - gain_imbalance and phase_imbalance at tt, ss_cold and ss_hot, 10
+       seeds each; ``make mismatch-sigma`` and ``make mismatch-blocks``.
+   * - R5-2
+     - serious
+     - The extracted core loses 2.5 to 5.3 points of efficiency at 60
+       degrees against the schematic core.
+     - Later work, with the drawn macro, before its top wiring is added.
+     - de_60_trim, de_72_trim and model_error on the extracted macro.
+   * - R5-3
+     - moderate
+     - Every leaf schematic was a grid of devices joined by labels.
+     - The six leaves are drawn as circuits, with the bank unit, the trim
+       slice of bias_en and the driver's toggle watch as sub-cells. Each
+       netlist equals its predecessor (``doc/schematics.rst``).
+     - ``xschem/compare_leaves.sh 61fcbcf``; LVS of ``pa_core``.
+   * - R5-4
+     - moderate
+     - Output departs from cos(phi) by +1.04 dB at 66 degrees at code 15.
+     - Later work: a power-setting table from the model.
+     - The datasheet's power-control table.
+   * - R5-5
+     - moderate
+     - CI took 61 min 32 s and 449 CPU-minutes.
+     - The faster self-bias allows a 75 ns settle in every EN-high bench,
+       the wake run ends at 300 ns, the ``modes`` scenarios wait less
+       before their events, and the limiter and model wake-up runs are
+       halved. No row, corner, sample, scenario or fault was removed.
+     - The README's CI row, against 61fcbcf on the same machine and day.
+   * - R5-6
+     - minor
+     - The crossed drain row at sf, -40 C, high supplies stood 2 % from
+       10 V.
+     - Its margin is kept when the top wiring is added, in later work.
+     - vd_max_sf_cold in ``signoff/crossed.toml``.
+   * - R5-7
+     - moderate
+     - Second harmonic of -13.2 dBm at 90 degrees and ff_hot.
+     - Later work: harmonic figures and a filter in the application
+       circuit.
+     - Harmonics printed by ``tx``; the datasheet's application circuit.
+   * - M-1
+     - serious
+     - Circuit faults patch files that become LVS references once the
+       top is drawn.
+     - Later work, with the drawn top. The limiter fault is remade for the
+       redrawn limiter and still patches the simulated schematic.
+     - The ``[[fault]]`` entries, each caught.
+   * - M-2
+     - serious
+     - No run sees the resistance of the VSS, drain and supply straps.
+     - Later work: a resistance row on a resistive extraction of the top.
+     - The top cell's resistance row.
+   * - M-3
+     - serious
+     - Cutting only the named duplicates leaves CI near its old time.
+     - The limiter's self-bias time constant fell from about 47 to about
+       22 ns at ss_hot (feedback resistor a quarter, coupling MIM doubled),
+       which sets the shorter settle of every EN-high bench.
+     - The README's CI row, with both commits and the ratio.
+   * - M-4
+     - serious
+     - Ten seeds scatter mean and 3 sigma by about 0.7 sigma, so a design
+       at 2.5 degrees fails one draw in five.
+     - The branch phase sigma is held to 0.7 degree on 40 seeds at
+       ss_cold; it is 0.538 degree.
+     - ``make mismatch-sigma CORNER=ss_cold`` (``doc/matching.rst``).
+   * - M-5
+     - serious
+     - The top cell would be checked only by a configuration of kind
+       models.
+     - Later work: a configuration of kind analog for the top cell.
+     - Its DRC, LVS, LEF, rebuilt and fault checks.

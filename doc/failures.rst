@@ -376,3 +376,99 @@ later session, when the machine ran ``make trim`` 1.75 times slower than
 before (7 min 34 s against 4 min 19 s). The margin under 30 minutes is
 therefore about a tenth on this machine at its faster speed and none at
 its slower one.
+
+22. Phase imbalance at the slow corners
+=======================================
+
+Run at the slow corners, the 10-seed phase imbalance of commit 61fcbcf
+reached -4.30 to +3.50 degrees (mean and 3 sigma) at ss_cold and -3.98 to
++3.33 at ss_hot, against 3 degrees. The locked rows had run at tt only.
+
+Cause: the class-E output phase follows the switch's turn-off edge, so
+every threshold offset on the path from the carrier's falling crossing to
+the gate of M16 moves it. The limiter's first stage (W=2 and 8 um at
+L=0.15) carried 84 % of the variance: its offset shifts the carrier
+crossings at a slope of 1.72 V/ns (``doc/matching.rst``).
+
+Fix: the first stage nine times wider, the rest of the limiter three
+times, the shifter twice, and the driver's M2, M11 and M13 longer and
+wider. Over 40 seeds at ss_cold the phase sigma is 0.538 degree, against
+1.30 before.
+
+23. Long-channel first stage starved at ss_cold
+===============================================
+
+The first attempt at a larger limiter input stage kept its area up with
+length (W=12 and 48 um at L=0.9, then W=9 and 36 um at L=0.3). Its loop
+gain fell below one at ss_cold, so ``limiter_loop`` found no unity-gain
+frequency, and the limiter's output duty rose to 55 to 59 %.
+
+Cause: at -40 C and 1.62 V the longer devices have too little overdrive
+at the self-bias point to drive the 6 kohm feedback resistor, and their
+trip point falls below the next stages' thresholds.
+
+Fix: the first stage keeps L=0.15 and gains area by width only (W=18 and
+72 um). Its loop has 93 to 101 degrees of phase margin at the four
+corners.
+
+24. Gate duty raised by the matching changes
+============================================
+
+With the wider shifter and the longer driver devices, the switch-gate duty
+at phi = 0 rose by 3 to 5 points, to 55.5 % at ss_cold against 55 %
+(row duty_high).
+
+Cause: the longer M2, M11 and M13 load their own inputs four times more at
+the same drive, so the turn-off path is slower than the turn-on path.
+
+Fix: M13 at W=20, L=1 (five fingers' worth of the first design's 10 um),
+which turns M16 on earlier. The duty is 48.2 % at ss_hot to 51.2 % at
+ss_cold.
+
+25. High-voltage n-well spacing in the wider driver
+===================================================
+
+Magic's DRC found three nwell.8 errors (HV n-well spacing below 2 um) in
+the redrawn driver, and a 10 um finger of M13 made the PMOS row too tall
+for the ramp resistors.
+
+Cause: the logic rows step each column past the wider of its two devices.
+A PMOS behind a column whose NMOS is wider (the longer M11) stood 2.49 um
+from its neighbour's ring, so their wells neither merged nor kept 2 um.
+
+Fix: ``logic_columns`` moves a PMOS on until its ring is 3 um from the last
+one wherever the gap would fall between the merged and the legal spacing,
+and M13 is drawn in four fingers.
+
+26. Drain spike after a frozen carrier with the faster self-bias
+================================================================
+
+With the matching changes and the quarter-size feedback resistor,
+``modes`` at ff_hot gave 14.14 V on DB in scenario 15 (RFA frozen at its
+positive peak), 11.06 V in scenario 16 and 10.21 V in scenario 8, against
+10 V. The same scenarios gave 8.39 V at most before.
+
+Cause: a frozen carrier leaves the limiter's gate node high, and the
+self-bias pulls it back through the trip point in about 0.7 of its time
+constant, now about 15 ns. That one late edge made both toggle watches
+report life for a few nanoseconds, en33 rose, and the drivers pulled both
+gates low at once while the soft stop was still carrying about 0.3 A of
+feed current.
+
+Fix: en33 now rises only after both carriers have run for 15 to 40 ns
+(``bias_en``: MA4 at W=0.42, L=2 and a 98 fF MIM on en33_b), while it still
+falls within a few nanoseconds. Scenario 15 gives 8.49 V and scenario 8
+8.04 V at ff_hot; the wake-up at ss_hot grows from 35 to 46 ns.
+
+27. Limiter fault no longer caught
+==================================
+
+With the feedback resistor at 8.75 um, the planted slip of one digit
+(87.5 um) would raise the self-bias time constant only to about 220 ns.
+The old slip to 470 ns gave a model wake-up of 0.558 us, so by the same
+ratio this one would stay near 0.3 us, inside the 0.5 us of model_wake
+(an estimate; the slip was not run).
+
+Fix: the planted slip drops the decimal point (875 um), a hundredfold
+resistor, and the model's limiter block run takes a third, 4 us run when
+the first two end unsettled. The design was not made slower to catch it.

@@ -121,7 +121,10 @@ N 2400 1110 2400 1280 {}
 N 2400 1280 2400 1400 {}
 N 2400 1280 2560 1280 {}
 N 2400 1400 2960 1400 {}
-N 2440 170 2560 170 {}
+N 2440 170 2480 170 {}
+N 2480 170 2560 170 {}
+N 2480 170 2480 200 {}
+N 2480 260 2480 290 {}
 N 2440 1080 2600 1080 {}
 N 2500 640 2500 680 {}
 N 2500 680 2500 720 {}
@@ -195,7 +198,7 @@ T {Carrier gate} 1960 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1980 80 0 0 {name=MA1 W=1 L=0.5 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2160 80 0 0 {name=MA2 W=1 L=0.5 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2340 80 0 0 {name=MA3 W=1 L=0.5 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1980 320 0 0 {name=MA4 W=2 L=0.5 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1980 320 0 0 {name=MA4 W=0.42 L=2 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1980 480 0 0 {name=MA5 W=2 L=0.5 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1980 640 0 0 {name=MA6 W=2 L=0.5 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 200 0 1 {name=l12 sig_type=std_logic lab=en_level}
@@ -211,7 +214,10 @@ T {W=1: small load
 on alive_a} 2210 115 0 0 0.2 0.2 {}
 T {W=1: small load
 on alive_b} 2390 115 0 0 0.2 0.2 {}
-T {W=2: series triple} 2030 355 0 0 0.2 0.2 {}
+T {W=0.42 L=2: with CEN, en33 rises
+15 to 40 ns after both carriers run,
+so one late edge after a carrier
+loss cannot end the soft stop} 2040 372 0 0 0.2 0.2 {}
 T {W=2: series triple} 2030 515 0 0 0.2 0.2 {}
 T {W=2: series triple} 2030 675 0 0 0.2 0.2 {}
 T {en33 also falls when either
@@ -297,3 +303,7 @@ C {opin.sym} 2960 1160 0 0 {name=p63 lab=ofa}
 C {opin.sym} 2960 1400 0 0 {name=p64 lab=ofb}
 C {opin.sym} 2960 600 0 0 {name=p65 lab=ga}
 C {opin.sym} 2960 640 0 0 {name=p66 lab=gb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 230 0 0 {name=CEN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2480 290 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {7x7: 98 fF,
+bottom plate on vss} 2330 300 0 0 0.2 0.2 {}

@@ -7,8 +7,8 @@ E {}
 L 4 -400 -940 414 -940 {}
 T {driver.sch   Class-E switch-gate driver with toggle enable} -400 -930 0 0 0.35 0.35 {}
 L 4 -400 -885 414 -885 {}
-T {W=7, equal in_b
-rise and fall} -280 -625 0 0 0.2 0.2 {}
+T {W=14 L=1: equal in_b rise and
+fall; long for branch matching} -280 -625 0 0 0.2 0.2 {}
 T {W=3, in pin load
 near 15 fF} -280 -495 0 0 0.2 0.2 {}
 T {W=16, series pair,
@@ -29,11 +29,11 @@ T {W=5, push rise,
 M16 release} 750 -245 0 0 0.2 0.2 {}
 T {W=5, holds push
 high on stop} 1050 -245 0 0 0.2 0.2 {}
-T {W=7, series pair} 750 -115 0 0 0.2 0.2 {}
+T {W=14 L=1, series pair,
+long for branch matching} 750 -115 0 0 0.2 0.2 {}
 T {W=7, series pair} 750 -15 0 0 0.2 0.2 {}
-T {W=7, M16 turn-on,
-trims duty, set for
-the drawn gate wiring} 1350 -245 0 0 0.2 0.2 {}
+T {W=20 L=1: M16 turn-on, trims
+duty; long for branch matching} 1350 -245 0 0 0.2 0.2 {}
 T {W=16, fast
 turn-off of M16} 1350 -115 0 0 0.2 0.2 {}
 T {W=64, 200 ps fall
@@ -228,10 +228,10 @@ N 1020 420 1020 660 {lab=vss}
 N 1420 510 1420 660 {lab=vss}
 N 1920 420 1920 660 {lab=vss}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -610 0 0 {name=M2
-W=7
-L=0.5
+W=14
+L=1
 body=vdd33
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -348,10 +348,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 620 -100 0 0 {name=M11
-W=7
-L=0.5
+W=14
+L=1
 body=vss
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -372,10 +372,10 @@ C {lab_wire.sym} 640 -50 0 0 {name=l10 sig_type=std_logic lab=nstack}
 C {lab_pin.sym} 900 -230 0 0 {name=l11 sig_type=std_logic lab=run}
 C {lab_pin.sym} 600 0 0 0 {name=l12 sig_type=std_logic lab=run}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1220 -230 0 0 {name=M13
-W=7
-L=0.5
+W=20
+L=1
 body=vdd33
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

@@ -9,7 +9,8 @@ T {limiter.sch   AC-coupled self-biased limiter, power-down by en} -40 -490 0 0 
 L 4 -40 -445 826 -445 {}
 T {with stage 1, sets duty
 across corners} 1240 -160 0 0 0.2 0.2 {}
-T {stage 2 NMOS} 1240 -20 0 0 0.2 0.2 {}
+T {stage 2 NMOS, three times
+the first cut, as the chain} 1240 -20 0 0 0.2 0.2 {}
 T {out-side splitter} 1600 -160 0 0 0.2 0.2 {}
 T {out-side splitter} 1600 -20 0 0 0.2 0.2 {}
 T {deskew pair between
@@ -28,11 +29,11 @@ T {deskew pair between
 split nodes} 1960 540 0 0 0.2 0.2 {}
 T {outb driver, equal edges} 2320 400 0 0 0.2 0.2 {}
 T {outb driver into the shifter} 2320 540 0 0 0.2 0.2 {}
-T {own hvt header for stage 1,
+T {x8 hvt: own header for stage 1,
 so the chain current does
 not load its supply} 880 -330 0 0 0.2 0.2 {}
-T {x4 hvt: header for stage 2 on,
-low leakage off} 1240 -330 0 0 0.2 0.2 {}
+T {x12 hvt: header for the chain
+on, low leakage off} 1240 -330 0 0 0.2 0.2 {}
 T {parks the bias node low when
 off, so duty rises from 0} 440 -20 0 0 0.2 0.2 {}
 T {holds out low when off} 2680 -20 0 0 0.2 0.2 {}
@@ -41,14 +42,16 @@ T {en inverter pull-up,
 always on vdd} 360 400 0 0 0.2 0.2 {}
 T {en inverter, long L
 for low leakage} 360 540 0 0 0.2 0.2 {}
-T {high P/N ratio lifts the
-trip point at ss_cold} 880 -160 0 0 0.2 0.2 {}
-T {stage 1 NMOS} 880 -20 0 0 0.2 0.2 {}
-T {1.47 pF, far above the gate load
-with RFB about 47 ns at ss_hot} 40 40 0 0 0.2 0.2 {}
-T {24 kohm, 28 kohm at ss_hot
-self-bias tau about 47 ns, settled
-well inside the 100 ns benches} 700 200 0 1 0.2 0.2 {}
+T {W=72: offset sets branch phase,
+0.08 deg/mV at the carrier slope;
+P/N of 4 lifts the trip point} 880 -160 0 0 0.2 0.2 {}
+T {W=18: nine times the first
+cut, for branch matching} 880 -20 0 0 0.2 0.2 {}
+T {2 x 1.47 pF, far above the
+stage 1 gate load} 40 40 0 0 0.2 0.2 {}
+T {6 kohm, 7 kohm at ss_hot,
+self-bias tau about 22 ns,
+settled inside the 75 ns benches} 700 200 0 1 0.2 0.2 {}
 N 0 -70 110 -70 {}
 N 170 -70 240 -70 {}
 N 240 -70 340 -70 {}
@@ -183,7 +186,7 @@ C {iopin.sym} 0 -380 2 0 {name=p3 lab=vdd}
 C {iopin.sym} 0 660 2 0 {name=p4 lab=vss}
 C {opin.sym} 2880 -70 0 0 {name=p5 lab=out}
 C {opin.sym} 2880 490 0 0 {name=p6 lab=outb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -70 3 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -70 3 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MCG
 L=0.5
 W=0.42
@@ -206,7 +209,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -310 0 0 {name=MHD1
 L=0.15
 W=10
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -220,7 +223,7 @@ C {lab_pin.sym} 740 -310 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 810 -310 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -140 0 0 {name=M1P
 L=0.15
-W=8
+W=72
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,7 +237,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M1N
 L=0.15
-W=2
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,7 +255,7 @@ C {lab_pin.sym} 810 0 2 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 80 2 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 790 220 1 1 {name=RFB
 W=0.5
-L=35
+L=8.75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -262,7 +265,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 -310 0 0 {name=MHD
 L=0.15
 W=10
 nf=1
-mult=4
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -277,7 +280,7 @@ C {lab_pin.sym} 1170 -310 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 1140 -220 0 0 {name=l15 sig_type=std_logic lab=vdi}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -140 0 0 {name=M2P
 L=0.15
-W=3.5
+W=10.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +294,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M2N
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -307,7 +310,7 @@ C {lab_pin.sym} 1170 -140 2 0 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1170 0 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -140 0 0 {name=M3P
 L=0.15
-W=6
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,7 +324,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=M3N
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -338,7 +341,7 @@ C {lab_pin.sym} 1530 0 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1300 -70 0 0 {name=l20 sig_type=std_logic lab=o2}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -140 0 0 {name=M5P
 L=0.15
-W=3
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,7 +355,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1840 0 0 0 {name=M5N
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,7 +373,7 @@ C {lab_pin.sym} 1890 -140 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1890 0 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -140 0 0 {name=M6P
 L=0.15
-W=9
+W=27
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,7 +387,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M6N
 L=0.15
-W=3
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,7 +421,7 @@ C {lab_pin.sym} 2610 0 2 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 100 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=M8P
 L=0.15
-W=4.5
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -432,7 +435,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1480 560 0 0 {name=M8N
 L=0.15
-W=1.5
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -448,7 +451,7 @@ C {lab_pin.sym} 1530 420 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1530 560 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 420 0 0 {name=M4P
 L=0.15
-W=3
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -462,7 +465,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1840 560 0 0 {name=M4N
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -480,7 +483,7 @@ C {lab_pin.sym} 1890 420 2 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1890 560 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 420 0 0 {name=M7P
 L=0.15
-W=9
+W=27
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -494,7 +497,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2200 560 0 0 {name=M7N
 L=0.15
-W=3
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

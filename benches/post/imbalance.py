@@ -7,15 +7,12 @@ import math
 import waves
 
 
-def measure():
-    parser = waves.options("Branch gain and phase imbalance from imbalance.dat.")
-    args = waves.parse(parser)
-
-    record = waves.read(args.dir / "imbalance.dat", ("load_a", "load_b"))
+def figures(record, start=waves.START, periods=waves.PERIODS, f0=waves.F0):
+    """Gain in dB and phase in degrees of branch A against branch B."""
     time = record["time"]
-    _, window = waves.windows(args.start, args.periods, args.f0)
-    a = waves.carrier(time, record["load_a"], *window, args.f0)
-    b = waves.carrier(time, record["load_b"], *window, args.f0)
+    _, window = waves.windows(start, periods, f0)
+    a = waves.carrier(time, record["load_a"], *window, f0)
+    b = waves.carrier(time, record["load_b"], *window, f0)
 
     # phase wrapped to (-180, 180]
     phase = math.degrees(cmath.phase(a) - cmath.phase(b))
@@ -23,6 +20,13 @@ def measure():
         "gain_db":   20 * math.log10(abs(a) / abs(b)),
         "phase_deg": 180 - (180 - phase) % 360,
     }
+
+
+def measure():
+    parser = waves.options("Branch gain and phase imbalance from imbalance.dat.")
+    args = waves.parse(parser)
+    record = waves.read(args.dir / "imbalance.dat", ("load_a", "load_b"))
+    return figures(record, args.start, args.periods, args.f0)
 
 
 if __name__ == "__main__":

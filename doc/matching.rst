@@ -1,0 +1,157 @@
+===============================
+Demphi branch matching
+===============================
+
+1. Mechanism
+============
+
+The two branches meet in the combiner, so any difference in delay between
+them turns into phase imbalance at the load. The class-E stage sets its
+output phase at the switch's turn-off, so what counts is the timing of one
+edge: the falling crossing of the carrier at the limiter input, through
+``outb`` rising, the shifter's input NMOS ``MNB``, the latch node ``a``,
+the shifter output falling, the driver's ``M2``, ``M11`` and ``M13``, and
+the gate of ``M16``. Threshold mismatch of a device on this path moves the
+turn-off edge, and so does any offset that changes the duty cycle, because
+the turn-on edge barely moves the output.
+
+The first limiter stage sets the largest share. The carrier reaches the
+gate node ``g`` with a slope of 1.72 V/ns, and the self-bias turns an offset
+of the first inverter into a shift of both crossings. A millivolt of
+offset at ``M1P`` moved the output phase by 0.1 degree, about 0.6 ps.
+
+2. Share of each block, before
+==============================
+
+The kit models threshold mismatch only, as ``sw_mm_vth0 / sqrt(W L m)``.
+The table gives the phase imbalance at ss_cold with mismatch in one block
+at a time, 20 seeds each, on the schematic core (``make mismatch-blocks
+CORNER=ss_cold SAMPLES=20`` on commit 61fcbcf's circuit). With every block
+at once the same run gave a sigma of 1.14 degrees over 20 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Phase sigma (deg)
+     - Share of the variance
+   * - limiter
+     - 1.24
+     - 84 %
+   * - level shifter
+     - 0.391
+     - 8.4 %
+   * - driver
+     - 0.368
+     - 7.4 %
+   * - switch and bank
+     - 0.0085
+     - below 0.01 %
+   * - bias_en
+     - 0.00002
+     - below 0.01 %
+
+The devices were then ranked by a linear study: a gate offset of one
+sigma on a single device of branch A, every other device nominal, at
+ss_cold on the schematic core. The next table lists the largest shifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Sigma of Vth (mV)
+     - Phase shift (deg)
+   * - limiter
+     - M1P (stage 1, W=8)
+     - 5.35
+     - 0.52
+   * - limiter
+     - M7P (outb driver)
+     - 5.04
+     - 0.19
+   * - limiter
+     - M1N (stage 1, W=2)
+     - 6.13
+     - 0.19
+   * - limiter
+     - M8N (outb splitter)
+     - 7.08
+     - 0.15
+   * - level shifter
+     - MNB (input, W=16)
+     - 2.90
+     - 0.19
+   * - level shifter
+     - MPA (latch, W=4)
+     - 8.49
+     - 0.19
+   * - driver
+     - M13 (M16 turn-on, W=7)
+     - 6.41
+     - 0.17
+   * - driver
+     - M2 (input inverter, W=7)
+     - 6.41
+     - 0.10
+
+3. Changes
+==========
+
+Each stage on the turn-off path was made larger, scaling its width with
+its load or its length with its width, so that its delay and the duty
+cycle stay close to the first design.
+The limiter's first stage is nine times wider at the same length, because a
+longer channel starved it at ss_cold (loop gain below one). The coupling
+MIM was doubled and the feedback resistor cut to a quarter, which halves
+the self-bias time constant. The next table lists the sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Before
+     - After
+   * - limiter
+     - M1N, M1P
+     - W=2, 8, L=0.15
+     - W=18, 72, L=0.15
+   * - limiter
+     - M2 to M8 (stage 2, splitter, deskew, outputs)
+     - first cut
+     - three times the width
+   * - limiter
+     - MHD1, MHD headers
+     - x1, x4 of W=10
+     - x8, x12 of W=10
+   * - limiter
+     - CC, RFB
+     - 1.47 pF, 24 kohm
+     - 2.94 pF, 6 kohm
+   * - level shifter
+     - every device but the weak pull-up and pull-down
+     - first cut
+     - twice the width
+   * - driver
+     - M2, M11
+     - W=7, L=0.5
+     - W=14, L=1
+   * - driver
+     - M13
+     - W=7, L=0.5
+     - W=20, L=1
+
+The wider shifter and the longer driver devices slowed the turn-off edge
+and raised the switch-gate duty by 3 to 5 points (55.5 % at ss_cold). M13
+at W=20, L=1 restores it (48.2 % at ss_hot to 51.2 % at ss_cold at phi = 0
+and code 8). The drawn core grew from 48 636 to 50 836 um2.
+
+4. Result
+=========
+
+``make mismatch-sigma CORNER=ss_cold`` (40 seeds, extracted core) gives a
+phase imbalance sigma of 0.538 degree with a mean of +0.145 degree, so the
+mean and 3 sigma lie between -1.47 and +1.76 degrees. The gain imbalance
+over the same seeds lies between -0.058 and +0.049 dB. The sign-off rows
+run 10 seeds at tt, ss_cold and ss_hot; their figures are in the datasheet.
