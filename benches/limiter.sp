@@ -21,7 +21,7 @@ Xlim rf en v_18 0 out outb limiter
 Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive pa_core
 
 .save v(en) v(out) v(v_18)
-.tran 10p 600n
+.tran 10p 300n
 
 .control
 run

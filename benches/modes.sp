@@ -2,14 +2,14 @@
 * ---------------------------------------------------------------------------
 * modes.sp   One scenario a run, chosen by the parameter scenario
 * ---------------------------------------------------------------------------
-*   0 to 7   EN falls 60 ns after a settled start, at eighths of a period
-*   8, 9     EN at 20 ns, carriers 200 ns later, frozen after 30 cycles at
+*   0 to 7   EN falls 40 ns after a settled start, at eighths of a period
+*   8, 9     EN at 20 ns, carriers 100 ns later, frozen after 30 cycles at
 *            their positive (8) or negative (9) peaks
 *   10       EN at 20 ns with carriers at half amplitude
 *   11, 12   EN at 20 ns, RFA idle at 0 V, RFB running, codes 0 and 15
 *   13, 14   EN at 20 ns, RFB idle at 0 V, RFA running, codes 0 and 15
 *   15, 16   settled start at code 15, then RFA (15) or RFB (16) alone
-*            frozen at its positive peak after 30 cycles, the other running
+*            frozen at its positive peak after 20 cycles, the other running
 *
 * vd_max_v is the peak over the whole run and vd_event_v the peak from
 * t_event on: EN falling (0 to 7), a carrier freezing (8, 9, 15, 16), or EN
@@ -24,14 +24,14 @@
 .param idle_b={scenario > 12.5 && scenario < 14.5 ? 1 : 0}
 .param code={scenario > 14.5 ? 15 : (scenario > 10.5 ? (scenario == 12 || scenario == 14 ? 15 : 0) : 8)}
 .param en_start={scenario < 7.5 || scenario > 14.5 ? 1 : 0}
-.param t_off={scenario < 7.5 ? 60n + scenario/8/f0 : 1}
-.param t_rf={scenario > 7.5 && scenario < 9.5 ? 220n : 1n}
+.param t_off={scenario < 7.5 ? 40n + scenario/8/f0 : 1}
+.param t_rf={scenario > 7.5 && scenario < 9.5 ? 120n : 1n}
 .param both={scenario > 7.5 && scenario < 9.5 ? 30 : 1e9}
-.param cycles_a={scenario == 15 ? 30 : both} cycles_b={scenario == 16 ? 30 : both}
+.param cycles_a={scenario == 15 ? 20 : both} cycles_b={scenario == 16 ? 20 : both}
 .param level={scenario > 8.5 && scenario < 9.5 ? -1 : 1}
 .param amp={scenario > 9.5 && scenario < 10.5 ? 0.316 : 0.632}
 .param amp_a={amp*(1 - idle_a)} amp_b={amp*(1 - idle_b)}
-.param t_stop={scenario < 7.5 ? 140n : (scenario < 9.5 ? 360n : (scenario < 14.5 ? (scenario < 10.5 ? 250n : 200n) : 150n))}
+.param t_stop={scenario < 7.5 ? 120n : (scenario < 9.5 ? 260n : (scenario < 14.5 ? (scenario < 10.5 ? 200n : 150n) : 130n))}
 
 .include "board.inc"
 .include "../spice/combiner.spice"

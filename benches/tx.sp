@@ -34,7 +34,7 @@ rload    out 0 50
 + v(xdut.xa.xcore.xbank_top_b3) v(xdut.xb.xcore.xbank_top_b3) v(xdut.xa.xcore.xbank_low_b3) v(xdut.xb.xcore.xbank_low_b3)
 + v(xdut.xa.xcore.xbank_top_ofs) v(xdut.xb.xcore.xbank_top_ofs) v(xdut.xa.xcore.xbank_low_ofs) v(xdut.xb.xcore.xbank_low_ofs)
 
-.tran 4p 147.5n 0 20p
+.tran 4p 122.5n 0 20p
 
 .control
 set wr_singlescale

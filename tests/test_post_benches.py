@@ -20,7 +20,7 @@ import waves  # noqa: E402
 
 F0     = 433.92e6
 T      = 1 / F0
-START  = 101e-9
+START  = 76e-9
 END    = START + 20 * T         # end of the measured window
 
 
@@ -182,7 +182,7 @@ def test_tx_long_gate_duty(tmp_path):
     assert figures("tx", tmp_path)["duty_a_pct"] == pytest.approx(70, abs=0.3)
 
 
-@pytest.mark.parametrize("spike", [("drain_bank0", 0), ("v(Drain_A)", 3000)])
+@pytest.mark.parametrize("spike", [("drain_bank0", 0), ("v(Drain_A)", 2000)])
 def test_tx_drain_maximum(tmp_path, spike):
     make_tx(tmp_path, spike=spike)
     assert figures("tx", tmp_path)["vd_max_v"] == pytest.approx(7.5)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 F0      = 433.92e6      # carrier, Hz
-START   = 101e-9        # carrier start 1 ns, settling 100 ns
+START   = 76e-9         # carrier start 1 ns, settling 75 ns
 PERIODS = 20
 
 # A window may overrun the data by this much, because the deck's stop time
