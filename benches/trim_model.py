@@ -40,7 +40,10 @@ def measure():
     except simulate.ModelError as error:
         raise waves.DataError(str(error))
 
-    return {"code": code, "de_60_pct": efficiency, "t_wake_us": t_wake * 1e6, **fit.summary(params)}
+    # 1 where the limiter had not settled by the end of its longest block run
+    bounded = int((folder / "blocks" / "start" / "bound.txt").exists())
+    return {"code": code, "de_60_pct": efficiency, "t_wake_us": t_wake * 1e6,
+            "t_wake_bound": bounded, **fit.summary(params)}
 
 
 if __name__ == "__main__":

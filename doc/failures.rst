@@ -470,5 +470,10 @@ ratio this one would stay near 0.3 us, inside the 0.5 us of model_wake
 (an estimate; the slip was not run).
 
 Fix: the planted slip drops the decimal point (875 um), a hundredfold
-resistor, and the model's limiter block run takes a third, 4 us run when
-the first two end unsettled. The design was not made slower to catch it.
+resistor. Its limiter has not settled by the end of the model's longer
+block run (800 ns), which used to stop the bench with an error. That run's
+end is now taken as a lower bound of the limiter's wake-up, noted in the
+run folder and printed as t_wake_bound, so the model's wake-up is a lower
+bound above the 0.5 us limit and model_wake fails with a figure. A third,
+4 us run was tried first and took over 10 minutes a corner. The design was
+not made slower to catch the slip.

@@ -24,7 +24,7 @@ T_RF     = 1e-9                 # carrier start in switch.sp
 IV_VD    = (0.0, 10.0, 0.2)     # drain sweep of iv.sp, V
 IV_VG    = (0.0, 3.7, 0.1)      # gate sweep of iv.sp, V
 VOLTS    = (0, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10)
-START_STOPS = (200e-9, 800e-9, 4e-6)  # longer runs only when the limiter is slow
+START_STOPS = (200e-9, 800e-9)  # the longer run only when the limiter is slow
 
 # Drain junction to the substrate, an estimate: the switch drain diode
 # conducts past about 0.6 V below ground and is stiff beyond.
@@ -162,7 +162,12 @@ def drain_table(folder):
 
 
 def wake_start(folder, header, netlist):
-    """EN to settled limiter duty, with a longer run only if the first ends unsettled."""
+    """EN to settled limiter duty, with a longer run only if the first ends unsettled.
+
+    A limiter still unsettled at the end of the longest run woke no sooner
+    than that end, which is returned as a lower bound and noted in
+    bound.txt, so the model's wake-up is a lower bound too.
+    """
     for stop in START_STOPS:
         text = txpoints.corner_deck(MODEL / "start.sp", header, netlist, "model: limiter wake-up",
                                     {"t_stop": f"{stop:.6g}"})
@@ -170,9 +175,12 @@ def wake_start(folder, header, netlist):
         record = waves.read(folder / "start.dat", ("en", "out", "v_18"))
         try:
             return limiter.start_time(record, waves.F0, waves.PERIODS)[0]
-        except waves.DataError:
-            if stop == START_STOPS[-1]:
-                raise
+        except limiter.Unsettled as error:
+            if stop != START_STOPS[-1]:
+                continue
+            bound = record["time"][-1] - waves.enable_time(record["time"], record["en"])
+            (Path(folder) / "bound.txt").write_text(f"limiter unsettled after {bound * 1e9:.1f} ns: {error}\n")
+            return bound
 
 
 def corner_and_folder():

@@ -282,6 +282,21 @@ def test_limiter_never_toggles(tmp_path):
     assert_fails("limiter", tmp_path, "never toggles")
 
 
+@pytest.mark.parametrize("shape", [{"final": 0.7}, {"toggles": False}])
+def test_limiter_unsettled_is_told_apart(tmp_path, shape):
+    # the model's wake-up block run takes an unsettled limiter as a bound,
+    # and every other fault of the record must still stop it
+    limiter = importlib.import_module("limiter")
+    make_limiter(tmp_path, **shape)
+    record = waves.read(tmp_path / "limiter.dat", ("en", "out", "v_18"))
+    with pytest.raises(limiter.Unsettled):
+        limiter.start_time(record, F0, 20)
+    short = {name: values[:40] for name, values in record.items()}
+    with pytest.raises(waves.DataError) as error:
+        limiter.start_time(short, F0, 20)
+    assert not isinstance(error.value, limiter.Unsettled)
+
+
 # ===========================================================================
 # imbalance
 # ===========================================================================

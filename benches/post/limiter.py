@@ -11,6 +11,10 @@ DUTY_LOW  = 45.0        # %
 DUTY_HIGH = 55.0        # %
 
 
+class Unsettled(waves.DataError):
+    """The limiter has not reached a settled duty by the end of the record."""
+
+
 def start_time(record, f0, periods):
     """Time from EN to the end of the last period whose duty lies outside 45 to 55 %."""
     time, out = record["time"], record["out"]
@@ -26,11 +30,11 @@ def start_time(record, f0, periods):
     if not level > 0:
         raise waves.DataError("v_18 does not average above zero")
     if len(waves.within(waves.crossings(time, out, level), t_en, end)) == 0:
-        raise waves.DataError("out never toggles after enable")
+        raise Unsettled("out never toggles after enable")
     duty_end = 100 * waves.duty(time, out, level, *last)
     if not DUTY_LOW <= duty_end <= DUTY_HIGH:
-        raise waves.DataError(f"out never settles: duty is {duty_end:.4g} % "
-                              f"over the last {periods} periods")
+        raise Unsettled(f"out never settles: duty is {duty_end:.4g} % "
+                        f"over the last {periods} periods")
 
     # duty in whole periods from enable
     count = math.floor((end - t_en) / period + 1e-6)

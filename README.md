@@ -26,8 +26,11 @@ The six leaves are xschem schematics in `xschem/`; `pa_core`, `branch`
 and `demphi` are SPICE in `spice/`, as are the bench-only `package` and
 `combiner`. One branch's core (`pa_core`: level shifter, driver, switch and
 bank) is drawn by `layout/pa_core.tcl`, and every bench simulates its
-extracted netlist. The drawn core is shown below (48 636 um2, made by
-`make layout-png`).
+extracted netlist. The drawn core is shown below (50 836 um2, made by
+`make layout-png`). The leaf schematics are drawn as circuits, with the
+bank unit, the trim slice of `bias_en` and the driver's toggle watch as
+sub-cells (`doc/schematics.rst`), and the branches are sized for phase
+matching at the slow corners (`doc/matching.rst`).
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -154,6 +157,9 @@ The other targets are given in the next table.
 | `make trim-spice CORNER=tt` | sweeps the sixteen trim codes at 60 degrees on the transistors and writes that corner's row of `trim/codes.csv` |
 | `make trim-table` | writes `doc/trim_sweep.rst` from the last transistor sweeps |
 | `make model-curves` | output and efficiency against phi from 0 to 80 degrees at every code, and wake-up, on the model at each corner |
+| `make mismatch-sigma CORNER=ss_cold` | phase and gain imbalance over 40 seeds (`SAMPLES`) at one corner, extracted core |
+| `make mismatch-blocks CORNER=ss_cold SAMPLES=20` | the same with mismatch in one block at a time, on the schematic core |
+| `xschem/compare_leaves.sh REVISION` | netlists the six leaves of a revision and of the work tree and compares each pair with netgen |
 | `make plots` | the datasheet's curves, `doc/model_*.png`, from `make model-curves` |
 
 The benches use the extracted core's flat net names (`xbank_sw_b3`), so
@@ -206,7 +212,7 @@ down-bonds (0.25 nH in all) and one bond wire of 1 nH on each other pin.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols |
+| `xschem/` | leaf schematics, their sub-cells and symbols, and the leaf comparison script |
 | `spice/` | pa_core, branch, demphi, package, combiner |
 | `layout/` | Magic script of the drawn core, finger merging for the benches, picture script |
 | `benches/` | ngspice decks, command benches, post scripts in `benches/post/` |
@@ -217,4 +223,4 @@ down-bonds (0.25 nH in all) and one bond wire of 1 nH on each other pin.
 | `tb/` | self-checking Icarus testbench of the trim search on the model |
 | `flow/` | stock OpenROAD flow settings, constraints and run script for the trim search |
 | `tests/` | tests of the measurement and netlist code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its plots, design review, design failures, crossed corners, trim sweep table, layout picture |
+| `doc/` | datasheet and its plots, design review, design failures, branch matching, leaf schematics, crossed corners, trim sweep table, layout picture |
