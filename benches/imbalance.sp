@@ -30,7 +30,7 @@ rloadb   out_b  0  100
 
 .save v(out_a) v(out_b)
 
-.tran 4p 122.5n 0 20p
+.tran 4p 104.5n 0 20p
 
 .control
 set wr_singlescale

@@ -36,11 +36,13 @@ def measure():
         raise waves.DataError(str(error))
     points = [(phi, code) for phi in ANGLES]
 
-    # Model from this corner's block runs
-    params = fit.characterise(folder / "blocks")
-    fit.write(folder / "params.txt", params, f"block runs of the model bench at corner {corner}")
+    # The delivered model: this corner's committed parameters from make trim.
+    # trim_model fits them afresh from the block runs and judges that fit.
+    params = ROOT / "model" / "params" / f"{corner}.txt"
+    if not params.is_file():
+        raise waves.DataError(f"{params.relative_to(ROOT)}: no committed model parameters for corner {corner}")
     try:
-        model = simulate.steady(folder / "model", folder / "params.txt", points)
+        model = simulate.steady(folder / "model", params, points)
     except simulate.ModelError as error:
         raise waves.DataError(str(error))
     model = {(int(phi), code): value for (phi, code), value in model.items()}
@@ -51,6 +53,9 @@ def measure():
     found = errors(model, de, amplitude)
     figures = {"pout_error_db": max(abs(found[point][0]) for point in points),
                "de_error_pct":  max((found[point][1] for point in points), key=abs)}
+
+    # The transistors' own tracking at the trimmed code
+    figures.update({f"transistor_{name}": value for name, value in txpoints.tracking(amplitude, code).items()})
     for phi in ANGLES:
         pout, pdc = model[phi, code]
         figures[f"pout_{phi}_dbm"] = waves.dbm(pout)

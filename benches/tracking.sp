@@ -25,7 +25,7 @@ rload    out 0 50
 
 .save v(out)
 
-.tran 4p 122.5n 0 20p
+.tran 4p 104.5n 0 20p
 
 .control
 set wr_singlescale

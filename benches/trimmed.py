@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# trimmed.py   Efficiency and tracking at the trimmed code
+# trimmed.py   Efficiency at and around the trimmed code
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -12,24 +12,17 @@ import txpoints
 import waves
 
 
-TRACKED = (30, 60)
-
-
 def neighbours(code):
     return [other for other in (code - 1, code + 1) if other in codes.CODES]
 
 
-def figures(de, amplitude, code):
-    """Figures from efficiency in percent and load amplitude at (phi, code) for the trimmed code."""
-    errors = {phi: waves.tracking_error_db(amplitude[phi, code], amplitude[0, code], phi) for phi in TRACKED}
+def figures(de, code):
+    """Figures from efficiency in percent at (phi, code) for the trimmed code."""
     return {
-        "code":          code,
-        "de_60_pct":     de[60, code],
-        "de_72_pct":     de[72, code],
-        "margin_pct":    de[60, code] - max(de[60, other] for other in neighbours(code)),
-        "err_30_db":     errors[30],
-        "err_60_db":     errors[60],
-        "track_err_db":  max(abs(error) for error in errors.values()),
+        "code":        code,
+        "de_60_pct":   de[60, code],
+        "de_72_pct":   de[72, code],
+        "margin_pct":  de[60, code] - max(de[60, other] for other in neighbours(code)),
     }
 
 
@@ -42,9 +35,10 @@ def measure():
     except (codes.CodesError, OSError) as error:
         raise waves.DataError(str(error))
 
-    points = [(0, code), (30, code), (60, code), (72, code), *((60, other) for other in neighbours(code))]
-    de, amplitude = txpoints.measure(points)
-    return figures(de, amplitude, code)
+    # Tracking at the trimmed code is taken by the model bench, which runs
+    # phi = 0, 30 and 60 at the same code
+    points = [(60, code), (72, code), *((60, other) for other in neighbours(code))]
+    return figures(txpoints.efficiency(points), code)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 * Demphi tx: output, efficiency and drain stress at phi and code
 * ---------------------------------------------------------------------------
-* tx.sp   Both branches into the combiner, settled, 20 periods
+* tx.sp   Both branches into the combiner, settled, 10 periods
 * ---------------------------------------------------------------------------
 .param phi=0 code=8
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6 t_rf=1n
+* One 10-period window after 80 ns of settling. The settling rows ask for
+* 127.5 ns, which holds a 20-period window on each side of 80 ns.
+.param t_stop=104.5n
 
 .include "board.inc"
 .include "carriers.inc"
@@ -34,7 +37,7 @@ rload    out 0 50
 + v(xdut.xa.xcore.xbank_top_b3) v(xdut.xb.xcore.xbank_top_b3) v(xdut.xa.xcore.xbank_low_b3) v(xdut.xb.xcore.xbank_low_b3)
 + v(xdut.xa.xcore.xbank_top_ofs) v(xdut.xb.xcore.xbank_top_ofs) v(xdut.xa.xcore.xbank_low_ofs) v(xdut.xb.xcore.xbank_low_ofs)
 
-.tran 4p 122.5n 0 20p
+.tran 4p {t_stop} 0 20p
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 * Demphi wake: enable to settled output with the carriers running
 * ---------------------------------------------------------------------------
-* wake.sp   EN rises at 20 ns from power-down, 300 ns run
+* wake.sp   EN rises at 20 ns from power-down, 200 ns run
 * ---------------------------------------------------------------------------
 .param phi=0 code=8
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
@@ -27,7 +27,7 @@ rload    out 0 50
 .save v(out) v(en) v(vss) v(da) v(db)
 + v(xdut.xa.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_ofs)
 
-.tran 5p 300n 0 20p
+.tran 5p 200n 0 20p
 
 .control
 set wr_singlescale

@@ -477,3 +477,22 @@ run folder and printed as t_wake_bound, so the model's wake-up is a lower
 bound above the 0.5 us limit and model_wake fails with a figure. A third,
 4 us run was tried first and took over 10 minutes a corner. The design was
 not made slower to catch the slip.
+
+28. Settling rows missed at ss_hot after the 75 ns settle
+=========================================================
+
+The clean-clone CI of 473ccbc gave 0.057 dB and 0.27 points between the
+two 20-period windows around 76 ns at ss_hot, against 0.05 dB and 0.2
+points (settle_pout, settle_de). The other corners held below 0.015 dB.
+
+Cause: at ss_hot the switch gates start about 25 ns after the carriers.
+The toggle watches report life after 5 ns, the en33 rise filter of note
+26 adds 10 ns, and the driver's soft start adds 11 ns more. The gate duty
+then creeps from 45.3 to 46.6 % over the next 50 ns while the soft-start
+node falls, so the window before 76 ns began inside the start-up.
+
+Fix: the settling time is 80 ns. The settling rows ask for a 127.5 ns run
+that holds a 20-period window on each side of 80 ns, and give 0.020 dB
+and -0.055 points at ss_hot. Every other EN-high run reads one 10-period
+window from 80 ns, which lies inside the checked span, and stops at
+104.5 ns.

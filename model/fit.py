@@ -24,7 +24,7 @@ T_RF     = 1e-9                 # carrier start in switch.sp
 IV_VD    = (0.0, 10.0, 0.2)     # drain sweep of iv.sp, V
 IV_VG    = (0.0, 3.7, 0.1)      # gate sweep of iv.sp, V
 VOLTS    = (0, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10)
-START_STOPS = (200e-9, 800e-9)  # the longer run only when the limiter is slow
+START_STOPS = (200e-9, 600e-9)  # the longer run only when the limiter is slow
 
 # Drain junction to the substrate, an estimate: the switch drain diode
 # conducts past about 0.6 V below ground and is stiff beyond.

@@ -20,7 +20,7 @@ import waves  # noqa: E402
 
 F0     = 433.92e6
 T      = 1 / F0
-START  = 76e-9
+START  = 81e-9
 END    = START + 20 * T         # end of the measured window
 
 
@@ -54,8 +54,8 @@ def write(path, time, columns):
     np.savetxt(path, table, fmt="% .9e", header=header, comments="")
 
 
-def make_tx(folder, spike=None, load=1.2, gate_a=0.30, mim=None):
-    time = jittered(END)
+def make_tx(folder, spike=None, load=1.2, gate_a=0.30, mim=None, end=END):
+    time = jittered(end)
     after = time >= START
     amplitude = np.where(after, load, load / 1.2)
     phase_a = (time * F0) % 1
@@ -162,6 +162,15 @@ def test_tx_power_and_efficiency(tmp_path):
     assert got["vload_dc_v"] == pytest.approx(0.05, abs=1e-3)
     assert got["settle_db"] == pytest.approx(20 * math.log10(1.2), abs=0.01)
     assert got["settle_de_pct"] == pytest.approx(100 * (14.4 / 22 - 10 / 26.4), abs=0.2)
+
+
+def test_tx_short_run_has_no_settling_figures(tmp_path):
+    # one 10-period window, as in every tx run but the settling rows' own
+    make_tx(tmp_path, end=START + 10 * T + 0.45e-9)
+    got = figures("tx", tmp_path)
+    assert got["pout_mw"] == pytest.approx(14.4, abs=0.02)
+    assert got["de_pct"] == pytest.approx(100 * 14.4 / 22, abs=0.1)
+    assert "settle_db" not in got and "settle_de_pct" not in got
 
 
 def test_tx_gate_duty_and_von(tmp_path):

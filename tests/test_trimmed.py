@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_trimmed.py   Figures of the trimmed bench from efficiencies
+# test_trimmed.py   Trimmed-code figures from efficiencies and amplitudes
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "post"), str(ROOT / "trim")]
 import trimmed  # noqa: E402
+import txpoints  # noqa: E402
 import waves  # noqa: E402
 
 
@@ -36,7 +37,7 @@ def efficiencies(code, low, high, at_72=25.0, trimmed_60=40.0):
     (37.0, 41.5, -1.5),
 ])
 def test_margin_against_the_better_neighbour(low, high, margin):
-    result = trimmed.figures(efficiencies(8, low, high), amplitudes(8), 8)
+    result = trimmed.figures(efficiencies(8, low, high), 8)
     assert result["margin_pct"] == pytest.approx(margin)
     assert (result["code"], result["de_60_pct"], result["de_72_pct"]) == (8, 40.0, 25.0)
 
@@ -44,14 +45,14 @@ def test_margin_against_the_better_neighbour(low, high, margin):
 @pytest.mark.parametrize("code, margin", [(0, 40.0 - 38.5), (15, 40.0 - 36.0)])
 def test_end_codes_have_one_neighbour(code, margin):
     assert trimmed.neighbours(code) == ([1] if code == 0 else [14])
-    assert trimmed.figures(efficiencies(code, 36.0, 38.5), amplitudes(code), code)["margin_pct"] == pytest.approx(margin)
+    assert trimmed.figures(efficiencies(code, 36.0, 38.5), code)["margin_pct"] == pytest.approx(margin)
 
 
 def test_missing_efficiency_fails():
     de = efficiencies(8, 39.0, 38.0)
     del de[72, 8]
     with pytest.raises(KeyError):
-        trimmed.figures(de, amplitudes(8), 8)
+        trimmed.figures(de, 8)
 
 
 @pytest.mark.parametrize("err_30, err_60, worst", [
@@ -61,7 +62,7 @@ def test_missing_efficiency_fails():
     (0.9, 0.3, 0.9),
 ])
 def test_tracking_at_the_trimmed_code(err_30, err_60, worst):
-    result = trimmed.figures(efficiencies(15, 41.0, 0.0), amplitudes(15, err_30, err_60), 15)
+    result = txpoints.tracking(amplitudes(15, err_30, err_60), 15)
     assert result["err_30_db"] == pytest.approx(err_30)
     assert result["err_60_db"] == pytest.approx(err_60)
     assert result["track_err_db"] == pytest.approx(worst)
@@ -77,11 +78,11 @@ def test_missing_amplitude_fails():
     amplitude = amplitudes(8)
     del amplitude[30, 8]
     with pytest.raises(KeyError):
-        trimmed.figures(efficiencies(8, 39.0, 38.0), amplitude, 8)
+        txpoints.tracking(amplitude, 8)
 
 
 def test_no_output_fails():
     amplitude = amplitudes(8)
     amplitude[0, 8] = 0.0
     with pytest.raises(waves.DataError):
-        trimmed.figures(efficiencies(8, 39.0, 38.0), amplitude, 8)
+        txpoints.tracking(amplitude, 8)

@@ -7,7 +7,7 @@ import math
 import waves
 
 
-def figures(record, start=waves.START, periods=waves.PERIODS, f0=waves.F0):
+def figures(record, start=waves.START, periods=waves.WINDOW, f0=waves.F0):
     """Gain in dB and phase in degrees of branch A against branch B."""
     time = record["time"]
     _, window = waves.windows(start, periods, f0)
@@ -23,7 +23,7 @@ def figures(record, start=waves.START, periods=waves.PERIODS, f0=waves.F0):
 
 
 def measure():
-    parser = waves.options("Branch gain and phase imbalance from imbalance.dat.")
+    parser = waves.options("Branch gain and phase imbalance from imbalance.dat.", periods=waves.WINDOW)
     args = waves.parse(parser)
     record = waves.read(args.dir / "imbalance.dat", ("load_a", "load_b"))
     return figures(record, args.start, args.periods, args.f0)

@@ -30,7 +30,8 @@ def amplitudes(path, args):
 
 
 def measure():
-    parser = waves.options("Departure of the output amplitude from cos(phi), from track_PHI.dat.")
+    parser = waves.options("Departure of the output amplitude from cos(phi), from track_PHI.dat.",
+                           periods=waves.WINDOW)
     parser.add_argument("--phis", default="0,30,60", help="phases in degrees, holding 0")
     args = waves.parse(parser)
     phis = phases(args.phis)

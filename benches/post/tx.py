@@ -20,17 +20,17 @@ def von(record, side, level, window):
 def measure():
     parser = waves.options("Output power, drain efficiency and switch figures from tx.dat.")
     parser.add_argument("--rload", type=float, default=50.0, help="load resistance, ohm")
+    parser.add_argument("--window", type=int, default=waves.WINDOW, help="carrier periods of the measured window")
     args = waves.parse(parser)
-    if not args.rload > 0:
-        parser.error("--rload must be positive")
+    if not args.rload > 0 or args.window < 1:
+        parser.error("--rload and --window must be positive")
 
     record = waves.read(args.dir / "tx.dat", COLUMNS)
     time = record["time"]
-    before, window = waves.windows(args.start, args.periods, args.f0)
+    window = waves.windows(args.start, args.window, args.f0)[1]
 
     # power and efficiency
     pout, pdc = waves.drain_power(record, *window, args.f0, args.rload)
-    pout_before, pdc_before = waves.drain_power(record, *before, args.f0, args.rload)
     supplies = sum(record[f"v_{name}"] * record[f"i_{name}"] for name in ("pa", "33", "18"))
     ptot = waves.average(time, supplies, *window)
 
@@ -61,6 +61,22 @@ def measure():
         "von_a_v":       von(record, "a", level, window),
         "von_b_v":       von(record, "b", level, window),
         "vload_dc_v":    waves.average(time, record["load"], *window),
+        **settling(record, args),
+    }
+
+
+def settling(record, args):
+    """Change of output and efficiency between the two longer windows around the start.
+
+    Only the run that the settling rows ask for (t_stop = 127.5 ns) covers
+    the second window, and the figures of every run lie inside it.
+    """
+    before, after = waves.windows(args.start, args.periods, args.f0)
+    if record["time"][-1] < after[1] - waves.SLACK:
+        return {}
+    pout, pdc = waves.drain_power(record, *after, args.f0, args.rload)
+    pout_before, pdc_before = waves.drain_power(record, *before, args.f0, args.rload)
+    return {
         "settle_db":     waves.dbm(pout) - waves.dbm(pout_before),
         "settle_de_pct": 100 * (pout / pdc - pout_before / pdc_before),
     }

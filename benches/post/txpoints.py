@@ -69,7 +69,7 @@ def measure(points):
             job.result()
 
     efficiency, amplitude = {}, {}
-    window = waves.windows(waves.START, waves.PERIODS, waves.F0)[1]
+    window = waves.windows(waves.START, waves.WINDOW, waves.F0)[1]
     for point, folder in folders.items():
         record = waves.read(folder / "tx.dat", ("load", "v_pa", "i_pa"))
         pout, pdc = waves.drain_power(record, *window, waves.F0, 50.0)
@@ -81,3 +81,10 @@ def measure(points):
 def efficiency(points):
     """Drain efficiency in percent at each (phi, code), over the tx window."""
     return measure(points)[0]
+
+
+def tracking(amplitude, code, phis=(30, 60)):
+    """Departure in dB of the load amplitude from cos(phi) at each phi, and the largest."""
+    errors = {phi: waves.tracking_error_db(amplitude[phi, code], amplitude[0, code], phi) for phi in phis}
+    return {**{f"err_{phi}_db": error for phi, error in errors.items()},
+            "track_err_db": max(abs(error) for error in errors.values())}

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 F0      = 433.92e6      # carrier, Hz
-START   = 76e-9         # carrier start 1 ns, settling 75 ns
-PERIODS = 20
+START   = 81e-9         # carrier start 1 ns, settling 80 ns
+PERIODS = 20            # each of the two windows of the settling rows
+WINDOW  = 10            # the one window of a bench with no settling row
 
 # A window may overrun the data by this much, because the deck's stop time
 # and the window end are computed in different arithmetic.
@@ -216,12 +217,12 @@ def dbm(power):
 # Command line and output
 # ===========================================================================
 
-def options(description, start=True):
+def options(description, start=True, periods=PERIODS):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="data folder (default $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0, help="carrier, Hz")
-    parser.add_argument("--periods", type=int, default=PERIODS,
+    parser.add_argument("--periods", type=int, default=periods,
                         help="carrier periods per window")
     if start:
         parser.add_argument("--start", type=float, default=START,
