@@ -31,7 +31,7 @@
 .param level={scenario > 8.5 && scenario < 9.5 ? -1 : 1}
 .param amp={scenario > 9.5 && scenario < 10.5 ? 0.316 : 0.632}
 .param amp_a={amp*(1 - idle_a)} amp_b={amp*(1 - idle_b)}
-.param t_stop={scenario < 7.5 ? 120n : (scenario < 9.5 ? 260n : (scenario < 14.5 ? (scenario < 10.5 ? 200n : 150n) : 130n))}
+.param t_stop={scenario < 7.5 ? 100n : (scenario < 9.5 ? 260n : (scenario < 14.5 ? (scenario < 10.5 ? 200n : 130n) : 130n))}
 
 .include "board.inc"
 .include "../spice/combiner.spice"

@@ -5,9 +5,10 @@
 .param phi=0 code=8
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6 t_rf=1n
-* One 10-period window after 80 ns of settling. The settling rows ask for
-* 127.5 ns, which holds a 20-period window on each side of 80 ns.
-.param t_stop=104.5n
+* One 10-period window after 80 ns of settling. The nominal point, where
+* the settling rows read, runs on to hold a 20-period window on each side
+* of 80 ns.
+.param t_stop={phi == 0 && code == 8 ? 127.5n : 104.5n}
 
 .include "board.inc"
 .include "carriers.inc"

@@ -12,9 +12,9 @@ branches switch 2.2 V drains from constant-envelope carriers at +phi and
 into 50 ohm. The output amplitude follows cos(phi), so 6 dB back-off is
 phi = 60 degrees. Fixed compensation reactances at the combiner's tee
 inputs and a 4-bit trim of the drain capacitor banks set the efficiency at
-back-off. The output is within 1 dB of its settled level 0.045 us after
+back-off. The output is within 1 dB of its settled level 0.046 us after
 EN rises, both switches stop when either carrier is lost, and the macro
-draws 0.33 uA at most with EN low.
+draws 0.38 uA at most with EN low.
 
 Each branch is a self-biased CMOS limiter at 1.8 V, a cross-coupled level
 shifter and tapered driver at 3.3 V, and a g5v0d10v5 switch with a
@@ -68,36 +68,41 @@ its worst figure, the corner of that figure and its source. "Extracted"
 means the transistor circuit with the drawn core (shifter, driver, switch
 and bank) simulated from its extracted layout and the limiters and
 bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit 33784eb.
+clean clone at commit 8b1926c.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source
 ======================================================  ================  ====================  ===========================  ==========
-Peak output, phi = 0                                    at least 13 dBm   13.52 dBm             ss_hot (15.06 at tt)         extracted
-Drain efficiency, phi = 0                               at least 40 %     55.5 %                ss_hot                       extracted
-Drain efficiency, 60 degrees, trimmed code              at least 30 %     35.27 %               ss_cold, code 15             extracted
-Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.04 %               ss_cold (39.31 at tt)        extracted
-Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.11 %               ss_cold (26.06 at tt)        extracted
-Trimmed code less its better neighbour                  at least -0.5     +0.16 points          ss_cold                      extracted
-Total supply power, phi = 0                             at most 130 mW    80.5 mW               tt                           extracted
-Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      8.80 V                ff_hot, code 0, 72 degrees   extracted
-Enable to output within 1 dB                            at most 0.5 us    0.045 us              ss_hot                       extracted
-Power-down current, all supplies                        at most 10 uA     0.33 uA               ff_hot                       extracted
-Tracking error against cos(phi), tt                     at most 1 dB      0.41 dB               tt                           extracted
-Tracking error against cos(phi), every corner           at most 1 dB      0.41 dB               tt                           extracted
-Limiter loop phase margin                               at least 45 deg   94.9 deg              ss_hot                       schematic
-Limiter start-up                                        at most 300 ns    62 ns                 ss_hot                       extracted
-Gain imbalance, mean and 3 sigma                        within 0.5 dB     -0.039 to +0.037 dB   tt, 10 seeds                 extracted
-Phase imbalance, mean and 3 sigma                       within 3 deg      -2.53 to +2.18 deg    tt, 10 seeds                 extracted
-Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.28 dB               ss_hot, 60 degrees                   model
+Peak output, phi = 0                                    at least 13 dBm   13.50 dBm             ss_hot (15.07 at tt)         extracted
+Drain efficiency, phi = 0                               at least 40 %     56.1 %                ss_hot                       extracted
+Drain efficiency, 60 degrees, trimmed code              at least 30 %     36.26 %               ss_cold, code 15             extracted
+Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.90 %               ss_cold (39.56 at tt)        extracted
+Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.77 %               ss_cold (25.84 at tt)        extracted
+Trimmed code less its better neighbour                  at least -0.5     +0.17 points          ff_hot                       extracted
+Total supply power, phi = 0                             at most 130 mW    90.0 mW               tt                           extracted
+Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.18 V                ff_hot, code 0, 60 degrees   extracted
+Enable to output within 1 dB                            at most 0.5 us    0.046 us              ss_hot                       extracted
+Power-down current, all supplies                        at most 10 uA     0.38 uA               ff_hot                       extracted
+Tracking error against cos(phi), tt                     at most 1 dB      0.45 dB               tt                           extracted
+Tracking error against cos(phi), every corner           at most 1 dB      0.50 dB               ff_hot                       extracted
+Limiter loop phase margin                               at least 45 deg   93.6 deg              ss_hot                       schematic
+Limiter start-up                                        at most 300 ns    35 ns                 ss_hot                       extracted
+Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.025 to +0.028 dB   tt, 10 seeds                 extracted
+Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.048 to +0.054 dB   ss_cold, 10 seeds            extracted
+Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.067 to +0.077 dB   ss_hot, 10 seeds             extracted
+Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -1.42 to +1.45 deg    tt, 10 seeds                 extracted
+Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -2.02 to +2.12 deg    ss_cold, 10 seeds            extracted
+Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -2.38 to +2.42 deg    ss_hot, 10 seeds             extracted
+Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.30 dB               ss_hot, 60 degrees           model
 Trim search testbench failures                          0                 0                     no corner                    RTL
-Trim search setup slack, slow and fast                  at least 0 ns     14.15 ns              slow (ss, 100 C, 1.60 V)                   routed
-Trim search hold slack, slow and fast                   at least 0 ns     0.244 ns              fast (ff, -40 C, 1.95 V)                    routed
+Trim search setup slack, slow and fast                  at least 0 ns     14.15 ns              slow (ss, 100 C, 1.60 V)     routed
+Trim search hold slack, slow and fast                   at least 0 ns     0.244 ns              fast (ff, -40 C, 1.95 V)     routed
 Trim search routing, DRC and antenna violations         0                 0                     no corner                    routed
 ======================================================  ================  ====================  ===========================  ==========
 
 The rows marked stretch are printed and gate nothing. Mismatch rows are
-the mean plus or minus three sigma of ten fixed seeds at tt.
+the mean plus or minus three sigma of the same ten fixed seeds at each of
+tt, ss_cold and ss_hot, one row each with its three corners.
 
 The project adds rows of its own, which are given in the next table with
 figures from the same run.
@@ -105,24 +110,29 @@ figures from the same run.
 =====================================================================  ==============  ======================  =====================
 Row                                                                    Limit           Worst                   Corner
 =====================================================================  ==============  ======================  =====================
-Tracking at the trimmed code                                           at most 1 dB    0.66 dB                 ff_hot, code 15
-Switch-gate duty, both branches                                        45 to 55 %      48.3 to 52.5 %          ff_hot, ss_cold
-Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      51.5 to 51.6 %          ss_cold
-Drain voltage through enable and carrier changes                       at most 10 V    8.39 V                  ff_hot, RFA lost
+Tracking at the trimmed code                                           at most 1 dB    0.72 dB                 ff_hot, code 15
+Switch-gate duty, both branches                                        45 to 55 %      48.2 to 51.2 %          ss_hot, ss_cold
+Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      48.9 to 49.0 %          ss_cold
+Drain voltage through enable and carrier changes                       at most 10 V    8.55 V                  ff_hot, half carriers
 Switch-gate duty with one carrier idle, last 20 periods                0 %             0 %                     every corner
-Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.0 to 51.7 %          ss_hot, ss_cold
-Drain voltage during wake-up                                           at most 10 V    8.34 V                  ff_hot
-Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.076, 0.0003 uA  ff_hot, ss_hot
-Voltage across any drain-side MIM                                      at most 5 V     4.08 V                  ff_hot
-Settling between windows (output, efficiency)                          0.05 dB, 0.2    0.006 dB, -0.046        ss_cold
-Model enable-to-output time (model)                                    at most 0.5 us  0.065 us                ss_hot              
-Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.68 %                 ss_cold             
+Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.0 to 51.3 %          ss_hot, ss_cold
+Drain voltage during wake-up                                           at most 10 V    8.12 V                  ff_hot
+Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.10, 0.0004 uA   ff_hot, ss_hot
+Voltage across any drain-side MIM                                      at most 5 V     4.28 V                  ff_hot
+Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.020 dB, -0.055        ss_hot
+Model enable-to-output time (model)                                    at most 0.5 us  0.037 us                ss_hot
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.82 %                 ss_hot
 =====================================================================  ==============  ======================  =====================
 
 The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
-at 50.9 to 52.6 %, and the crossed corners of ``signoff/crossed.toml`` hold
-the drain to 9.79 V at sf, -40 C with every supply high
-(``doc/crossed_corners.rst``).
+at 50.9 to 52.3 %, and the crossed corners of ``signoff/crossed.toml`` hold
+the drain to 9.74 V at ff, -40 C and 9.55 V at sf, -40 C, each with every
+supply high (``doc/crossed_corners.rst``).
+
+Every EN-high bench reads one window of 10 carrier periods after 80 ns of
+settling. The settling rows run to 127.5 ns and compare a 20-period window
+on each side of 80 ns, so the shorter window of every other run lies inside
+the span they check.
 
 4. Typical curves
 =================
@@ -259,10 +269,14 @@ with the flow's own extracted parasitics, one Liberty corner at a time.
 
 With EN low, bias_en holds both switch gates at ground, the drivers are
 disabled and the limiters' headers are off, so the macro draws only
-leakage (0.33 uA at ff_hot with the shifter latches in either state).
+leakage (0.38 uA at ff_hot with the shifter latches in either state).
 When EN rises, each limiter's self-bias settles through its feedback
-resistor, each driver starts once its shifter output toggles, and the
-output is within 1 dB of its settled level within 0.045 us (ss_hot).
+resistor, and each driver reports its carrier alive once its shifter
+output toggles. bias_en raises en33 only after both carriers have been
+alive for some nanoseconds (10 ns at ss_hot), which keeps a single late
+limiter edge after a frozen carrier from starting the drivers, and each
+driver then ramps its gate drive up through a soft start. The output is within 1 dB of its
+settled level within 0.046 us (ss_hot).
 
 Each driver reports its carrier alive while its shifter output toggles.
 bias_en enables the drivers only while both carriers are alive, so a lost
@@ -275,7 +289,7 @@ off.
 =============
 
 One branch's core (level shifter, driver, switch and bank) is drawn by
-``layout/pa_core.tcl`` in Magic, 48 636 um2, clean in Magic's DRC, the
+``layout/pa_core.tcl`` in Magic, 50 836 um2, clean in Magic's DRC, the
 kit's KLayout DRC and netgen's LVS (``signoff/pa_core.toml``). Both
 branches use it, and every bench simulates its extracted netlist.
 
@@ -300,24 +314,27 @@ admittance of both cores at every code (``model/drain.sp``), and the
 limiter's wake-up (``model/start.sp``). The network values are read from
 ``spice/combiner.spice`` and ``spice/package.spice``.
 
-The ``model`` bench compares the model with the transistors at phi = 0,
-30 and 60 degrees at each corner's trimmed code. Its figures, from the
-same clean-clone CI run as section 3, are given in the next table.
+The ``model`` bench compares the delivered model, with the committed
+parameters of each corner, with the transistors at phi = 0, 30 and 60
+degrees at that corner's trimmed code. The ``trim_model`` bench fits the
+parameters afresh from the block runs and judges that fit by its trimmed
+efficiency and its wake-up. The ``model`` bench's figures, from the same
+clean-clone CI run as section 3, are given in the next table.
 
 =========  ===============  ================  ================  =================  =================
 Corner     Error at 0 deg   Error at 30 deg   Error at 60 deg   Model output, 0    Efficiency error
 =========  ===============  ================  ================  =================  =================
-tt         +0.15 dB         +0.15 dB          -0.01 dB          15.20 dBm          +0.83 points
-ss_cold    +0.17 dB         +0.26 dB          +0.14 dB          14.27 dBm          +1.41 points
-ss_hot     +0.22 dB         +0.18 dB          +0.28 dB          13.73 dBm          +1.25 points
-ff_hot     +0.18 dB         +0.10 dB          0.00 dB           16.01 dBm          -0.41 points
+tt         +0.15 dB         +0.16 dB          -0.05 dB          15.21 dBm          +0.62 points
+ss_cold    +0.18 dB         +0.24 dB          +0.26 dB          14.20 dBm          +2.10 points
+ss_hot     +0.28 dB         +0.18 dB          +0.30 dB          13.75 dBm          -0.36 points
+ff_hot     +0.16 dB         +0.11 dB          -0.07 dB          16.08 dBm          -0.67 points
 =========  ===============  ================  ================  =================  =================
 
 An error is the model's output over the transistors' at the trimmed code,
 and the efficiency error is the largest difference of the three angles in
-points. The model's fitted switch has an on-resistance of 4.6 ohm at tt
-and 7.0 ohm at ss_hot at its gate's high level, and its limiter wakes 39
-to 62 ns after EN.
+points. The model's fitted switch has an on-resistance of 4.5 ohm at tt
+and 6.8 ohm at ss_hot at its gate's high level, and its limiter wakes 21
+to 35 ns after EN (``trim_model`` in the same run).
 
 10. Not met and not built
 =========================

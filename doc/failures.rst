@@ -476,7 +476,9 @@ end is now taken as a lower bound of the limiter's wake-up, noted in the
 run folder and printed as t_wake_bound, so the model's wake-up is a lower
 bound above the 0.5 us limit and model_wake fails with a figure. A third,
 4 us run was tried first and took over 10 minutes a corner. The design was
-not made slower to catch the slip.
+not made slower to catch the slip. The longer block run now stops at
+600 ns to shorten the fault's rerun, and the slip's wake-up is still bound
+above the limit (0.583 us at every corner).
 
 28. Settling rows missed at ss_hot after the 75 ns settle
 =========================================================
@@ -496,3 +498,25 @@ that holds a 20-period window on each side of 80 ns, and give 0.020 dB
 and -0.055 points at ss_hot. Every other EN-high run reads one 10-period
 window from 80 ns, which lies inside the checked span, and stops at
 104.5 ns.
+
+29. CI slower than before the matching changes
+==============================================
+
+The clean-clone CI of 8b1926c took 46 min 34 s, while that of 61fcbcf,
+run on the same machine the same day, took 40 min 47 s. The issue asked
+for at most 85 % of the old time.
+
+Cause: the imbalance rows now run their ten seeds at three corners, 20
+runs of the whole macro more, and each run of the resized circuit costs
+about 12 % more per simulated nanosecond. Its faster limiter and shifter
+edges doubled the time steps that ngspice rejects (879 against 402 in a
+tx run at tt).
+
+Fix: ngspice's relative tolerance is 2e-3 in every configuration, which
+removes most rejected steps (1368 to 305 in a modes run at ff_hot). On the
+tx, modes and imbalance decks it moved no figure by more than 0.005 dB,
+0.01 points, 0.005 V or 0.002 degree. The nominal tx point alone runs to
+127.5 ns for the settling rows, EN-falling scenarios of modes end 60 ns
+after EN falls (100 ns, the switches are off by then), and the idle-carrier
+scenarios end at 130 ns, so their 20-period duty window starts 64 ns after
+EN.

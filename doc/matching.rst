@@ -153,5 +153,36 @@ and code 8). The drawn core grew from 48 636 to 50 836 um2.
 ``make mismatch-sigma CORNER=ss_cold`` (40 seeds, extracted core) gives a
 phase imbalance sigma of 0.538 degree with a mean of +0.145 degree, so the
 mean and 3 sigma lie between -1.47 and +1.76 degrees. The gain imbalance
-over the same seeds lies between -0.058 and +0.049 dB. The sign-off rows
-run 10 seeds at tt, ss_cold and ss_hot; their figures are in the datasheet.
+over the same seeds lies between -0.058 and +0.049 dB.
+
+The sign-off rows run 10 fixed seeds at tt, ss_cold and ss_hot. Their figures from the clean-clone CI of commit 8b1926c are given
+in the next table, beside those of commit 61fcbcf before the changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase, before
+     - Phase, after
+     - Sigma, before
+     - Sigma, after
+   * - tt
+     - -2.53 to +2.18 deg
+     - -1.42 to +1.45 deg
+     - 0.78 deg
+     - 0.48 deg
+   * - ss_cold
+     - -4.30 to +3.50 deg
+     - -2.02 to +2.12 deg
+     - 1.30 deg
+     - 0.69 deg
+   * - ss_hot
+     - -3.98 to +3.33 deg
+     - -2.38 to +2.42 deg
+     - 1.22 deg
+     - 0.80 deg
+
+One seed (the third) gives +0.98, +1.36 and +1.74 degrees at the three
+corners, and it sets most of the 10-seed sigma. Ten seeds estimate sigma
+only to about a quarter of itself, which is why the 40-seed run stands as
+the measure of the design.

@@ -48,38 +48,51 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-33784eb (`make test`, which runs `signoff/demphi.toml`,
+8b1926c (`make test`, which runs `signoff/demphi.toml`,
 `signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
 schematic" although every switch, bank and driver in them is extracted.
 "Worst" is the worst value over the four locked corners, or over the ten
-mismatch seeds at tt where the row says so. Model rows compare the
-real-number model with the transistors, and logic rows judge the trim
-search's RTL and its routed layout.
+mismatch seeds at each named corner where the row says so. Model rows
+compare the real-number model with the transistors, and logic rows judge
+the trim search's RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Peak output, phi = 0 | at least 13 dBm | 13.52 dBm (15.06 at tt, 15.85 at ff_hot) | ss_hot | met |
-| Drain efficiency, phi = 0 | at least 40 % | 55.5 % | ss_hot | met |
-| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 35.27 % (40.75 at tt) | ss_cold, code 15 | met |
-| Drain efficiency, 60 degrees, mid-code (stretch) | none | 34.0 to 40.7 % | ss_cold to ff_hot | printed |
-| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.11 % (26.06 at tt) | ss_cold | met |
-| Trimmed code less its better neighbour | at least -0.5 points | +0.16 points | ss_cold | met |
-| Total supply power, phi = 0 | at most 130 mW | 80.5 mW | tt | met |
-| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 8.80 V | ff_hot, code 0, 72 degrees | met |
-| Enable to output within 1 dB | at most 0.5 us | 0.045 us | ss_hot | met |
-| Power-down current | at most 10 uA | 0.33 uA | ff_hot | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.41 dB (0.31 at ss_hot) | tt | met |
-| Limiter loop phase margin | at least 45 degrees | 94.9 degrees | ss_hot | met |
-| Limiter start-up | at most 300 ns | 62 ns | ss_hot | met |
-| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.039 to +0.037 dB | tt, 10 seeds | met |
-| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.53 to +2.18 degrees | tt, 10 seeds | met |
-| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.28 dB | ss_hot, 60 degrees | met |
+| Peak output, phi = 0 | at least 13 dBm | 13.50 dBm (15.07 at tt, 15.94 at ff_hot) | ss_hot | met |
+| Drain efficiency, phi = 0 | at least 40 % | 56.1 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 36.26 % (40.95 at tt) | ss_cold, code 15 | met |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 34.9 to 40.3 % | ss_cold to ff_hot | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.77 % (25.84 at tt) | ss_cold | met |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.17 points | ff_hot | met |
+| Total supply power, phi = 0 | at most 130 mW | 90.0 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.18 V | ff_hot, code 0, 60 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.046 us | ss_hot | met |
+| Power-down current | at most 10 uA | 0.38 uA | ff_hot | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8, tt | at most 1 dB | 0.45 dB | tt | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.50 dB | ff_hot | met |
+| Limiter loop phase margin | at least 45 degrees | 93.6 degrees | ss_hot | met |
+| Limiter start-up | at most 300 ns | 35 ns | ss_hot | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.067 to +0.077 dB | ss_hot, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.38 to +2.42 degrees | ss_hot, 10 seeds | met |
+| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.30 dB | ss_hot, 60 degrees | met |
 | Trim search testbench failures | 0 | 0 | no corner | met |
 | Trim search setup slack, slow and fast, 5 % derate | at least 0 | 14.15 ns | slow | met |
 | Trim search hold slack, slow and fast, 5 % derate | at least 0 | 0.244 ns | fast | met |
 | Trim search routing, DRC and antenna violations | 0 | 0 | | met |
+
+The imbalance rows run the same ten seeds at tt, ss_cold and ss_hot. Their
+figures at each corner are given in the next table.
+
+| Corner | Phase, mean and 3 sigma | Phase sigma | Gain, mean and 3 sigma |
+|---|---|---|---|
+| tt | -1.42 to +1.45 degrees | 0.48 degree | -0.025 to +0.028 dB |
+| ss_cold | -2.02 to +2.12 degrees | 0.69 degree | -0.048 to +0.054 dB |
+| ss_hot | -2.38 to +2.42 degrees | 0.80 degree | -0.067 to +0.077 dB |
+
+Ten seeds estimate sigma only to about a quarter of itself, so the sigma
+is also taken over 40 seeds by `make mismatch-sigma` (`doc/matching.rst`).
 
 The trimmed code is 15, the top of the range, at every corner. `make trim`
 picks it on the model (`trim/codes.csv`), and the transistor sweep of
@@ -94,39 +107,47 @@ The project's own rows, from the same run, are given in the next table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.66 dB | ff_hot, code 15 |
-| Switch-gate duty, both branches | 45 to 55 % | 48.3 to 52.5 % | ff_hot, ss_cold |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 51.5 to 51.6 % | ss_cold |
-| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
-| Drain voltage after each mode change | at most 10 V | 8.39 V | ff_hot, RFA lost alone |
+| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.72 dB | ff_hot, code 15 |
+| Switch-gate duty, both branches | 45 to 55 % | 48.2 to 51.2 % | ss_hot, ss_cold |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 48.9 to 49.0 % | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.55 V | ff_hot, carriers at half amplitude |
+| Drain voltage after each mode change | at most 10 V | 8.55 V | ff_hot, carriers at half amplitude |
 | Switch-gate duty with RFA or RFB idle, last 20 periods (two rows) | 0 % | 0 % | every corner |
-| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.0 to 51.7 % | ss_hot, ss_cold |
-| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 50.9 to 51.0 % | ss_cold |
-| Drain voltage during wake-up | at most 10 V | 8.34 V | ff_hot |
-| Change of the wake run's settled reference | within 0.05 dB | 0.00005 dB | tt |
-| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.065 us | ss_hot |
-| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.68 % | ss_cold |
-| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.076 and 0.0003 uA | ff_hot, ss_hot |
-| Voltage across any drain-side MIM | at most 5 V | 4.08 V | ff_hot |
-| DC level of the load | within 10 mV | 0.007 mV | ss_cold |
-| Settling between windows (output, efficiency) | 0.05 dB, 0.2 points | 0.006 dB, -0.046 points | ss_cold |
+| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.0 to 51.3 % | ss_hot, ss_cold |
+| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 49.1 to 49.6 % | ss_cold |
+| Drain voltage during wake-up | at most 10 V | 8.12 V | ff_hot |
+| Change of the wake run's settled reference | within 0.05 dB | 0.005 dB | ss_hot |
+| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.037 us | ss_hot |
+| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.82 % | ss_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.10 and 0.0004 uA | ff_hot, ss_hot |
+| Voltage across any drain-side MIM | at most 5 V | 4.28 V | ff_hot |
+| DC level of the load | within 10 mV | 0.029 mV | ff_hot |
+| Settling between the windows around 80 ns (output, efficiency) | 0.05 dB, 0.2 points | 0.020 dB, -0.055 points | ss_hot |
 | Phase between branches without mismatch | within 0.5 degrees | -0.004 degrees | tt |
-| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 50.9 to 52.6 % | ss_hot |
-| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.22 V | code 15, 60 degrees |
-| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.79 V | code 0, 72 degrees |
-| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 78 ns | |
-| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | -0.070 points | |
+| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 50.9 to 52.3 % | ff_hot |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.74 V | code 0, 60 degrees |
+| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.55 V | code 0, 72 degrees |
+| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 41 ns | |
+| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | +0.014 points | |
+
+Every EN-high bench settles for 80 ns after the carriers start and reads
+one window of 10 carrier periods. The settling rows alone run to 127.5 ns,
+so that a window of 20 periods on each side of 80 ns can be compared, and
+the 10-period window of every other run lies inside the span they check.
 
 `signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
-netgen's LVS on the drawn core (48 636 um2), and its planted fault, a
+netgen's LVS on the drawn core (50 836 um2), and its planted fault, a
 missing via on the switch gate, is caught by LVS. The four planted faults
 of `signoff/demphi.toml` are each caught: branch B's limiter on RFA fails
-`track_tt`, `bias_en` reading `alive_a` on both of its alive inputs fails
-`modes_idle_stop_b`, a limiter feedback resistor drawn 350 um long instead
-of 35 um fails `model_wake` at ss_hot (0.558 us), and a trim search that
-samples one cycle early fails `logic_bench` (7 failures). At phi = 0 the drains peak near 7.4 V at tt. When EN
-falls or the carriers stop with a switch on, the feed current rises to
-about 0.3 A for a few tens of nanoseconds while the gate ramps down.
+`track_tt` (6.02 dB), `bias_en` reading `alive_a` on both of its alive
+inputs fails `modes_idle_stop_b` (51.7 % duty), a limiter feedback
+resistor drawn 875 um long instead of 8.75 um fails `model_wake` at every
+corner (0.583 us, a lower bound: the limiter has not settled by the end of
+the model's 600 ns block run), and a trim search that samples one cycle
+early fails `logic_bench` (7 failures). At phi = 0 the drains peak near
+8.0 V at tt. When EN falls or the carriers stop with a switch on, the feed
+current rises to about 0.3 A for a few tens of nanoseconds while the gate
+ramps down.
 
 ## 3 Use
 
