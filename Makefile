@@ -130,6 +130,7 @@ plots: model-curves
 # The three configurations run side by side, each printed whole when it ends.
 # -k lets the others finish after one fails, and make still fails.
 test: netlists layout
+	@cat signoff/pending
 	python3 -m pytest -q tests
 	$(MAKE) -k -j 3 --output-sync=target $(SIGNOFFS:%=signoff-%)
 

@@ -68,30 +68,30 @@ its worst figure, the corner of that figure and its source. "Extracted"
 means the transistor circuit with the drawn core (shifter, driver, switch
 and bank) simulated from its extracted layout and the limiters and
 bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit 8b1926c.
+clean clone at commit 3d7cb0f.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source
 ======================================================  ================  ====================  ===========================  ==========
 Peak output, phi = 0                                    at least 13 dBm   13.50 dBm             ss_hot (15.07 at tt)         extracted
-Drain efficiency, phi = 0                               at least 40 %     56.1 %                ss_hot                       extracted
-Drain efficiency, 60 degrees, trimmed code              at least 30 %     36.26 %               ss_cold, code 15             extracted
-Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.90 %               ss_cold (39.56 at tt)        extracted
-Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.77 %               ss_cold (25.84 at tt)        extracted
-Trimmed code less its better neighbour                  at least -0.5     +0.17 points          ff_hot                       extracted
+Drain efficiency, phi = 0                               at least 40 %     56.2 %                ss_hot                       extracted
+Drain efficiency, 60 degrees, trimmed code              at least 30 %     36.15 %               ss_cold, code 15             extracted
+Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.78 %               ss_cold (39.49 at tt)        extracted
+Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.88 %               ss_cold (25.63 at tt)        extracted
+Trimmed code less its better neighbour                  at least -0.5     +0.14 points          ss_cold                      extracted
 Total supply power, phi = 0                             at most 130 mW    90.0 mW               tt                           extracted
-Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.18 V                ff_hot, code 0, 60 degrees   extracted
+Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.17 V                ff_hot, code 0, 60 degrees   extracted
 Enable to output within 1 dB                            at most 0.5 us    0.046 us              ss_hot                       extracted
 Power-down current, all supplies                        at most 10 uA     0.38 uA               ff_hot                       extracted
-Tracking error against cos(phi), tt                     at most 1 dB      0.45 dB               tt                           extracted
-Tracking error against cos(phi), every corner           at most 1 dB      0.50 dB               ff_hot                       extracted
+Tracking error against cos(phi), tt                     at most 1 dB      0.43 dB               tt                           extracted
+Tracking error against cos(phi), every corner           at most 1 dB      0.49 dB               ff_hot                       extracted
 Limiter loop phase margin                               at least 45 deg   93.6 deg              ss_hot                       schematic
 Limiter start-up                                        at most 300 ns    35 ns                 ss_hot                       extracted
 Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.025 to +0.028 dB   tt, 10 seeds                 extracted
-Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.048 to +0.054 dB   ss_cold, 10 seeds            extracted
-Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.067 to +0.077 dB   ss_hot, 10 seeds             extracted
-Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -1.42 to +1.45 deg    tt, 10 seeds                 extracted
-Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -2.02 to +2.12 deg    ss_cold, 10 seeds            extracted
+Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.047 to +0.053 dB   ss_cold, 10 seeds            extracted
+Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.067 to +0.076 dB   ss_hot, 10 seeds             extracted
+Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -1.41 to +1.45 deg    tt, 10 seeds                 extracted
+Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -1.99 to +2.13 deg    ss_cold, 10 seeds            extracted
 Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -2.38 to +2.42 deg    ss_hot, 10 seeds             extracted
 Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.30 dB               ss_hot, 60 degrees           model
 Trim search testbench failures                          0                 0                     no corner                    RTL
@@ -102,7 +102,10 @@ Trim search routing, DRC and antenna violations         0                 0     
 
 The rows marked stretch are printed and gate nothing. Mismatch rows are
 the mean plus or minus three sigma of the same ten fixed seeds at each of
-tt, ss_cold and ss_hot, one row each with its three corners.
+tt, ss_cold and ss_hot, one row each with its three corners. Over 40 seeds
+the phase sigma is 0.538 degree at ss_cold and 0.934 degree at ss_hot,
+where the mean and three sigma reach -2.80 to +2.80 degrees
+(``doc/matching.rst``).
 
 The project adds rows of its own, which are given in the next table with
 figures from the same run.
@@ -111,28 +114,31 @@ figures from the same run.
 Row                                                                    Limit           Worst                   Corner
 =====================================================================  ==============  ======================  =====================
 Tracking at the trimmed code                                           at most 1 dB    0.72 dB                 ff_hot, code 15
-Switch-gate duty, both branches                                        45 to 55 %      48.2 to 51.2 %          ss_hot, ss_cold
+Switch-gate duty, both branches                                        45 to 55 %      48.2 to 51.1 %          ss_hot, ss_cold
 Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      48.9 to 49.0 %          ss_cold
 Drain voltage through enable and carrier changes                       at most 10 V    8.55 V                  ff_hot, half carriers
 Switch-gate duty with one carrier idle, last 20 periods                0 %             0 %                     every corner
-Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.0 to 51.3 %          ss_hot, ss_cold
-Drain voltage during wake-up                                           at most 10 V    8.12 V                  ff_hot
+Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.1 to 51.6 %          ss_hot, ss_cold
+Drain voltage during wake-up                                           at most 10 V    8.11 V                  ff_hot
 Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.10, 0.0004 uA   ff_hot, ss_hot
 Voltage across any drain-side MIM                                      at most 5 V     4.28 V                  ff_hot
-Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.020 dB, -0.055        ss_hot
+Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.020 dB, -0.051        ss_hot
 Model enable-to-output time (model)                                    at most 0.5 us  0.037 us                ss_hot
-Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.82 %                 ss_hot
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.81 %                 ss_hot
 =====================================================================  ==============  ======================  =====================
 
 The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
 at 50.9 to 52.3 %, and the crossed corners of ``signoff/crossed.toml`` hold
-the drain to 9.74 V at ff, -40 C and 9.55 V at sf, -40 C, each with every
+the drain to 9.75 V at ff, -40 C and 9.55 V at sf, -40 C, each with every
 supply high (``doc/crossed_corners.rst``).
 
 Every EN-high bench reads one window of 10 carrier periods after 80 ns of
-settling. The settling rows run to 127.5 ns and compare a 20-period window
-on each side of 80 ns, so the shorter window of every other run lies inside
-the span they check.
+settling. The nominal point (phi = 0, code 8) runs to 127.5 ns, and the
+settling rows compare a 20-period window on each side of 80 ns there, so
+the shorter window of every other run lies inside the span they check.
+Every simulation runs at a relative tolerance of 2e-3, twice ngspice's
+default. The figures this moves are listed in ``doc/failures.rst``,
+note 29.
 
 4. Typical curves
 =================
@@ -324,10 +330,10 @@ clean-clone CI run as section 3, are given in the next table.
 =========  ===============  ================  ================  =================  =================
 Corner     Error at 0 deg   Error at 30 deg   Error at 60 deg   Model output, 0    Efficiency error
 =========  ===============  ================  ================  =================  =================
-tt         +0.15 dB         +0.16 dB          -0.05 dB          15.21 dBm          +0.62 points
-ss_cold    +0.18 dB         +0.24 dB          +0.26 dB          14.20 dBm          +2.10 points
-ss_hot     +0.28 dB         +0.18 dB          +0.30 dB          13.75 dBm          -0.36 points
-ff_hot     +0.16 dB         +0.11 dB          -0.07 dB          16.08 dBm          -0.67 points
+tt         +0.15 dB         +0.15 dB          -0.03 dB          15.21 dBm          +0.59 points
+ss_cold    +0.18 dB         +0.24 dB          +0.28 dB          14.20 dBm          +2.22 points
+ss_hot     +0.28 dB         +0.18 dB          +0.30 dB          13.75 dBm          -0.37 points
+ff_hot     +0.16 dB         +0.10 dB          -0.06 dB          16.08 dBm          -0.62 points
 =========  ===============  ================  ================  =================  =================
 
 An error is the model's output over the transistors' at the trimmed code,
@@ -354,3 +360,5 @@ The items below are unmet or outside the macro.
   fast RC corners.
 - DA and DB have no ESD protection on chip (section 2).
 - ngspice devices are silent in transient, and no noise figure is given.
+- The branch phase sigma is 0.934 degree over 40 seeds at ss_hot, above
+  the 0.7 degree the project aims at, although the 3-degree limit holds.

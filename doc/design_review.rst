@@ -388,6 +388,10 @@ macro or to the application work after it.
        limiter, whose first stage turns its offset into time at the
        carrier's slope. The limiter's first stage, the shifter and the
        driver's turn-off devices were enlarged (``doc/matching.rst``).
+       The 10-seed rows now give -1.41 to +1.45 degrees at tt, -1.99 to
+       +2.13 at ss_cold and -2.38 to +2.42 at ss_hot (CI of 3d7cb0f). Over
+       40 seeds the sigma is 0.538 degree at ss_cold and 0.934 at ss_hot,
+       so the 0.7 degree aimed at is missed at ss_hot.
      - gain_imbalance and phase_imbalance at tt, ss_cold and ss_hot, 10
        seeds each; ``make mismatch-sigma`` and ``make mismatch-blocks``.
    * - R5-2
@@ -411,11 +415,20 @@ macro or to the application work after it.
    * - R5-5
      - moderate
      - CI took 61 min 32 s and 449 CPU-minutes.
-     - The faster self-bias allows a 75 ns settle in every EN-high bench,
-       the wake run ends at 300 ns, the ``modes`` scenarios wait less
-       before their events, and the limiter and model wake-up runs are
-       halved. No row, corner, sample, scenario or fault was removed.
-     - The README's CI row, against 61fcbcf on the same machine and day.
+     - The faster self-bias allows an 80 ns settle in every EN-high bench,
+       which then reads one 10-period window; only the nominal ``tx``
+       point runs on for the settling rows. The wake run ends at 200 ns,
+       the ``modes`` scenarios wait less before their events and end
+       sooner after them, the ``model`` bench uses the committed
+       parameters in place of its own block runs, ``trimmed`` runs three
+       points, the limiter's longer block run is 600 ns, and every
+       simulation runs at a relative tolerance of 2e-3
+       (``doc/failures.rst``, notes 28 and 29). No row, corner, sample,
+       scenario or fault was removed. Run between two CIs of 61fcbcf on
+       the same day, the CI of 3d7cb0f took 95 % and 75 % of their wall
+       times and 84 % of their mean; the two old runs differ by 26 %
+       (README).
+     - The README's CI rows, against 61fcbcf on the same machine and day.
    * - R5-6
      - minor
      - The crossed drain row at sf, -40 C, high supplies stood 2 % from
@@ -445,15 +458,21 @@ macro or to the application work after it.
      - Cutting only the named duplicates leaves CI near its old time.
      - The limiter's self-bias time constant fell from about 47 to about
        22 ns at ss_hot (feedback resistor a quarter, coupling MIM doubled),
-       which sets the shorter settle of every EN-high bench.
-     - The README's CI row, with both commits and the ratio.
+       which sets the shorter settle of every EN-high bench. The finding
+       held: with the named duplicates and the settle cut, the CI of
+       8b1926c took 114 % of the old CI's time on the same day, and the
+       solver tolerance and shorter windows of 3d7cb0f were needed to
+       bring it under the old time.
+     - The README's CI rows, with both commits and the ratio.
    * - M-4
      - serious
      - Ten seeds scatter mean and 3 sigma by about 0.7 sigma, so a design
        at 2.5 degrees fails one draw in five.
-     - The branch phase sigma is held to 0.7 degree on 40 seeds at
-       ss_cold; it is 0.538 degree.
-     - ``make mismatch-sigma CORNER=ss_cold`` (``doc/matching.rst``).
+     - The branch phase sigma is aimed at 0.7 degree on 40 seeds. It is
+       0.538 degree at ss_cold, but 0.934 degree at ss_hot, which stands
+       open in ``signoff/pending``.
+     - ``make mismatch-sigma CORNER=ss_cold`` and ``CORNER=ss_hot``
+       (``doc/matching.rst``).
    * - M-5
      - serious
      - The top cell would be checked only by a configuration of kind

@@ -513,10 +513,18 @@ edges doubled the time steps that ngspice rejects (879 against 402 in a
 tx run at tt).
 
 Fix: ngspice's relative tolerance is 2e-3 in every configuration, which
-removes most rejected steps (1368 to 305 in a modes run at ff_hot). On the
-tx, modes and imbalance decks it moved no figure by more than 0.005 dB,
-0.01 points, 0.005 V or 0.002 degree. The nominal tx point alone runs to
-127.5 ns for the settling rows, EN-falling scenarios of modes end 60 ns
-after EN falls (100 ns, the switches are off by then), and the idle-carrier
-scenarios end at 130 ns, so their 20-period duty window starts 64 ns after
-EN.
+removes most rejected steps (1368 to 305 in a modes run at ff_hot). The
+nominal tx point alone runs to 127.5 ns for the settling rows,
+EN-falling scenarios of modes end 60 ns after EN falls (100 ns, the
+switches are off by then), and the idle-carrier scenarios end at 130 ns,
+so their 20-period duty window starts 64 ns after EN. The CI of 3d7cb0f
+took 38 min 37 s. Against the CI of 8b1926c, every one of the 914 figures
+of the rows moved by at most 0.22 points of efficiency, 0.28 points of
+duty (carriers at half amplitude), 0.023 dB of tracking, 0.015 dB of model
+error, 0.013 V of drain voltage and 0.007 degree of phase. One power-down
+reading, at ss_hot with the shifter latches in one state, rose from 0.076
+to 0.150 uA, so small leakage currents are the figures that the looser
+tolerance moves most. The worst power-down current, at ff_hot, is
+unchanged at 0.38 uA. A second CI of 61fcbcf after it took 51 min 29 s,
+so the machine's speed drifted by 26 % within the day, and the CI of
+3d7cb0f took 84 % of the mean of the two.

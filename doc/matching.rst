@@ -153,9 +153,19 @@ and code 8). The drawn core grew from 48 636 to 50 836 um2.
 ``make mismatch-sigma CORNER=ss_cold`` (40 seeds, extracted core) gives a
 phase imbalance sigma of 0.538 degree with a mean of +0.145 degree, so the
 mean and 3 sigma lie between -1.47 and +1.76 degrees. The gain imbalance
-over the same seeds lies between -0.058 and +0.049 dB.
+over the same seeds lies between -0.058 and +0.049 dB. That run was made
+on commit af1d974's circuit at ngspice's default tolerance.
 
-The sign-off rows run 10 fixed seeds at tt, ss_cold and ss_hot. Their figures from the clean-clone CI of commit 8b1926c are given
+``make mismatch-sigma CORNER=ss_hot`` on commit 3d7cb0f gives a sigma of
+0.934 degree with a mean of +0.001 degree, so the mean and 3 sigma lie
+between -2.80 and +2.80 degrees, and the gain imbalance between -0.106
+and +0.106 dB. The limit of 3 degrees holds, but the sigma misses the 0.7
+degree aimed at, and ss_hot is the corner that binds the matching. The
+shares of the blocks were measured at ss_cold only, before the changes,
+and have not been measured at ss_hot. This aim stands open in
+``signoff/pending``.
+
+The sign-off rows run 10 fixed seeds at tt, ss_cold and ss_hot. Their figures from the clean-clone CI of commit 3d7cb0f are given
 in the next table, beside those of commit 61fcbcf before the changes.
 
 .. list-table::
@@ -168,12 +178,12 @@ in the next table, beside those of commit 61fcbcf before the changes.
      - Sigma, after
    * - tt
      - -2.53 to +2.18 deg
-     - -1.42 to +1.45 deg
+     - -1.41 to +1.45 deg
      - 0.78 deg
      - 0.48 deg
    * - ss_cold
      - -4.30 to +3.50 deg
-     - -2.02 to +2.12 deg
+     - -1.99 to +2.13 deg
      - 1.30 deg
      - 0.69 deg
    * - ss_hot
