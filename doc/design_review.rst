@@ -387,11 +387,14 @@ macro or to the application work after it.
      - Mismatch in one block at a time put 84 % of the variance in the
        limiter, whose first stage turns its offset into time at the
        carrier's slope. The limiter's first stage, the shifter and the
-       driver's turn-off devices were enlarged (``doc/matching.rst``).
-       The 10-seed rows now give -1.41 to +1.45 degrees at tt, -1.99 to
-       +2.13 at ss_cold and -2.38 to +2.42 at ss_hot (CI of 3d7cb0f). Over
-       40 seeds the sigma is 0.538 degree at ss_cold and 0.934 at ss_hot,
-       so the 0.7 degree aimed at is missed at ss_hot.
+       driver's turn-off devices were enlarged (``doc/matching.rst``,
+       first step). At ss_hot the drawn core then set most of the sigma
+       (0.934 degree over 40 seeds); a linear study on the extracted core
+       put the shifter first and the driver's M9 next, so the whole
+       shifter was doubled again and M9 and M13 made longer and wider
+       (second step). Over 40 seeds the sigma is now 0.26 degree at tt,
+       0.44 at ss_cold and 0.58 at ss_hot. The 10-seed rows of the
+       clean-clone CI are in the README.
      - gain_imbalance and phase_imbalance at tt, ss_cold and ss_hot, 10
        seeds each; ``make mismatch-sigma`` and ``make mismatch-blocks``.
    * - R5-2
@@ -469,8 +472,9 @@ macro or to the application work after it.
      - Ten seeds scatter mean and 3 sigma by about 0.7 sigma, so a design
        at 2.5 degrees fails one draw in five.
      - The branch phase sigma is aimed at 0.7 degree on 40 seeds. It is
-       0.538 degree at ss_cold, but 0.934 degree at ss_hot, which stands
-       open in ``signoff/pending``.
+       0.44 degree at ss_cold and 0.58 at ss_hot (0.26 at tt). At ss_hot
+       3 sigma is 1.74 degrees, and the scatter of a 10-seed draw adds
+       about 0.4 degree to it, well inside 3 degrees.
      - ``make mismatch-sigma CORNER=ss_cold`` and ``CORNER=ss_hot``
        (``doc/matching.rst``).
    * - M-5

@@ -528,3 +528,39 @@ tolerance moves most. The worst power-down current, at ff_hot, is
 unchanged at 0.38 uA. A second CI of 61fcbcf after it took 51 min 29 s,
 so the machine's speed drifted by 26 % within the day, and the CI of
 3d7cb0f took 84 % of the mean of the two.
+
+30. Phase sigma at ss_hot above its aim after the first matching step
+=====================================================================
+
+After the first matching step the branch phase sigma over 40 seeds was
+0.538 degree at ss_cold but 0.934 at ss_hot on the extracted core, against
+the 0.7 aimed at.
+
+Cause: the block shares had been measured at ss_cold on the schematic
+core, where the limiter set most of the variance. At ss_hot the drawn core
+carried it: with mismatch in the extracted core alone, 40 seeds gave
+0.862 degree, against about 0.53 for the same blocks on the schematic.
+Every device of the shifter moves the phase about 1.45 times as much in
+the extracted core, and the driver's M9 and M1, which set the switch's
+turn-on, three to four times as much, because the drawn switch turns on
+at about 2.2 V instead of near zero.
+
+Three tries:
+
+- The whole shifter doubled with M9 and M1 twice as wide at L=0.5: the
+  sigma fell to 0.37 degree, but the switch-gate duty rose to 67 % and
+  the peak efficiency fell to 35.8 % at ss_hot. M9 and M1 were put back.
+- The shifter doubled alone gave 0.67 degree at 49.2 % duty. Then the
+  latch PMOS at L=1 (W=32) and M9 at W=13.6, L=1: the latch nodes slowed,
+  every shifter device's share grew (MNB from 0.069 to 0.123 degree per
+  millivolt) and the sigma rose to 0.80 degree.
+- Fix: the latch PMOS back at L=0.5 and the whole shifter doubled once
+  more (four times the first cut), M9 at W=13.6, L=1, and M13 widened to
+  W=25 to set the duty back to 49.2 % at ss_hot: 0.58 degree at ss_hot,
+  0.44 at ss_cold.
+
+The sigma at ss_hot follows the duty (0.46 degree at 52.9 %, 0.58 at
+49.2 %), so any later change of the driver's duty must rerun ``make
+mismatch-sigma CORNER=ss_hot``. The fix costs 26.6 mW of total supply
+power at tt (116.6 against 90.0 mW, limit 130) and 8 391 um2 of core area
+(``doc/matching.rst``, section 5).

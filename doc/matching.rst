@@ -95,8 +95,8 @@ ss_cold on the schematic core. The next table lists the largest shifts.
      - 6.41
      - 0.10
 
-3. Changes
-==========
+3. Changes, first step
+======================
 
 Each stage on the turn-off path was made larger, scaling its width with
 its load or its length with its width, so that its delay and the duty
@@ -147,8 +147,8 @@ and raised the switch-gate duty by 3 to 5 points (55.5 % at ss_cold). M13
 at W=20, L=1 restores it (48.2 % at ss_hot to 51.2 % at ss_cold at phi = 0
 and code 8). The drawn core grew from 48 636 to 50 836 um2.
 
-4. Result
-=========
+4. Result of the first step
+===========================
 
 ``make mismatch-sigma CORNER=ss_cold`` (40 seeds, extracted core) gives a
 phase imbalance sigma of 0.538 degree with a mean of +0.145 degree, so the
@@ -161,12 +161,12 @@ on commit af1d974's circuit at ngspice's default tolerance.
 between -2.80 and +2.80 degrees, and the gain imbalance between -0.106
 and +0.106 dB. The limit of 3 degrees holds, but the sigma misses the 0.7
 degree aimed at, and ss_hot is the corner that binds the matching. The
-shares of the blocks were measured at ss_cold only, before the changes,
-and have not been measured at ss_hot. This aim stands open in
-``signoff/pending``.
+second step, in section 5, starts from there.
 
-The sign-off rows run 10 fixed seeds at tt, ss_cold and ss_hot. Their figures from the clean-clone CI of commit 3d7cb0f are given
-in the next table, beside those of commit 61fcbcf before the changes.
+The sign-off rows run 10 fixed seeds at tt, ss_cold and ss_hot. Their
+figures from the clean-clone CI of commit 3d7cb0f, after the first step,
+are given in the next table, beside those of commit 61fcbcf before the
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +196,187 @@ One seed (the third) gives +0.98, +1.36 and +1.74 degrees at the three
 corners, and it sets most of the 10-seed sigma. Ten seeds estimate sigma
 only to about a quarter of itself, which is why the 40-seed run stands as
 the measure of the design.
+
+5. Second step, at ss_hot
+=========================
+
+Shares at ss_hot
+----------------
+
+``make mismatch-blocks CORNER=ss_hot SAMPLES=20`` on the circuit of the
+first step (commit 807f878, schematic core) gives the phase sigma of each
+block alone, 20 seeds each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Phase sigma (deg), first step
+     - Phase sigma (deg), second step
+   * - limiter
+     - 0.344
+     - 0.395
+   * - level shifter
+     - 0.450
+     - 0.263
+   * - driver
+     - 0.280
+     - 0.286
+   * - switch and bank
+     - 0.012
+     - not run
+   * - bias_en
+     - 0.00004
+     - not run
+
+On the schematic the blocks add up to about 0.63 degree, and 40 seeds
+with every block at once gave 0.51 degree (``signoff sim
+signoff/demphi.toml imbalance --schematic --corner ss_hot --samples 40``).
+The extracted core gave 0.934. With mismatch in the extracted core alone
+and none in the limiter, 40 seeds gave 0.862 degree, so the drawn core,
+not the limiter, carries the difference.
+
+Linear study on the extracted core
+----------------------------------
+
+A gate offset of one sigma of its threshold on one device of branch A,
+every other device nominal, one ngspice run per device at ss_hot, ranks
+the devices. The study was run as a working script on the nominal run
+folder of ``make mismatch-sigma CORNER=ss_hot`` and is not part of the
+project. On the extracted core every device of the shifter moved the
+phase about 1.45 times as much as on the schematic, and the driver's M9
+(push pull-up) and M1 (in_b pull-down) three to four times as much: they
+set the switch's turn-on, which matters in the drawn core because its
+switch turns on at about 2.2 V instead of near zero (review finding
+R5-6, which the next issue takes). The largest terms, first step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sigma of Vth (mV)
+     - Phase shift (deg), first step
+     - Phase shift (deg), second step
+   * - shifter MPA (latch PMOS, drain a)
+     - 6.00 / 3.00
+     - -0.232
+     - -0.137
+   * - shifter MYP (inverter from b)
+     - 4.90 / 2.45
+     - -0.186
+     - -0.093
+   * - driver M9 (push pull-up)
+     - 7.59 / 3.25
+     - +0.171
+     - +0.112
+   * - shifter MNB (input, b side)
+     - 2.05 / 1.03
+     - +0.141
+     - +0.093
+   * - shifter MKXN (x/y latch)
+     - 4.73 / 2.37
+     - -0.131
+     - -0.068
+   * - shifter MPB (latch PMOS, drain b)
+     - 6.00 / 3.00
+     - +0.127
+     - +0.090
+   * - driver M2 (in_b pull-up)
+     - 3.21 / 3.21
+     - -0.124
+     - -0.151
+   * - limiter M1P (first stage)
+     - 1.78 / 1.78
+     - -0.112
+     - -0.110
+   * - limiter M7P (outb driver)
+     - 2.91 / 2.91
+     - -0.051
+     - -0.121
+   * - driver M1 (in_b pull-down)
+     - 6.70 / 6.70
+     - -0.069
+     - -0.118
+
+Summed in quadrature over both branches, the study predicts 0.731 degree
+for the first step (40 seeds gave 0.934) and 0.583 for the second (40
+seeds gave 0.581).
+
+Changes
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - First step
+     - Second step
+   * - level shifter
+     - MNA, MNB (inputs)
+     - W=32, nf=8
+     - W=128, nf=32
+   * - level shifter
+     - MPA, MPB (latch)
+     - W=8, nf=2
+     - W=32, nf=8
+   * - level shifter
+     - the six inverters
+     - W=6/12, nf=2
+     - W=24/48, nf=8
+   * - driver
+     - M9
+     - W=5, L=0.5
+     - W=13.6, L=1, nf=4
+   * - driver
+     - M13
+     - W=20, L=1
+     - W=25, L=1
+
+The shifter is scaled as a whole, so that its nodes keep their speed
+while every device's area doubles. Two other tries failed and are kept in
+``doc/failures.rst`` (note 30): a longer latch PMOS (L=1) slowed the latch
+nodes and raised the sigma to 0.80 degree, and a wider M9 at L=0.5 moved
+the switch-gate duty to 67 %. M9's width and M13's set the duty back
+(49.2 % at ss_hot, 53.0 % at ss_cold, tx bench on the extracted core).
+The sigma at ss_hot follows the duty: the same circuit gave 0.46 degree at
+52.9 % duty and 0.58 at 49.2 %.
+
+What it costs, from single benches on the extracted core of the second
+step against the CI of 3d7cb0f: the total supply power at tt rises from
+90.0 to 116.6 mW (limit 130), 58.5 mW of it now on VDD33, where the
+shifter's nodes switch four times the first cut's capacitance; the drawn core
+grows from 50 836 to 59 227 um2; the model's trimmed efficiency at 60
+degrees falls by 0.5 to 2.4 points (tt 40.89 to 39.57 %, ss_hot 36.82 to
+35.43 %, ss_cold 38.37 to 36.01 %, ff_hot 40.89 to 40.34 %, ``make
+trim``); and the drain peak at the crossed corner ff_cold_high rises from
+9.75 to 9.95 V (limit 10). Every row still holds; the README gives the
+figures of the clean-clone CI.
+
+6. Result
+=========
+
+``make mismatch-sigma`` (40 seeds, extracted core) on the circuit of the
+second step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean and 3 sigma (deg)
+     - Sigma (deg)
+     - Gain, mean and 3 sigma (dB)
+   * - tt
+     - -0.72 to +0.84
+     - 0.26
+     - -0.021 to +0.021
+   * - ss_cold
+     - -1.23 to +1.40
+     - 0.44
+     - -0.044 to +0.044
+   * - ss_hot
+     - -1.71 to +1.77
+     - 0.58
+     - -0.063 to +0.065
+
+The branch phase sigma is at most 0.7 degree at both slow corners.

@@ -513,16 +513,18 @@ proc logic_columns {columns} {
 proc draw_level_shifter {} {
     logic_begin level_shifter {in vss inb vdd33 b a x y out dum}
     logic_columns {
-        {xmna 32 0.5 8 {vss a vss a vss a vss a vss} in}     {xmpa 8 0.5 2 {vdd33 a vdd33} b}
-        {xmnb 32 0.5 8 {vss b vss b vss b vss b vss} inb}    {xmpb 8 0.5 2 {vdd33 b vdd33} a}
+        {xmna 128 0.5 32 {vss a vss a vss a vss a vss a vss a vss a vss a
+             vss a vss a vss a vss a vss a vss a vss a vss a vss} in}     {xmpa 32 0.5 8 {vdd33 a vdd33 a vdd33 a vdd33 a vdd33} b}
+        {xmnb 128 0.5 32 {vss b vss b vss b vss b vss b vss b vss b vss b
+             vss b vss b vss b vss b vss b vss b vss b vss b vss} inb}    {xmpb 32 0.5 8 {vdd33 b vdd33 b vdd33 b vdd33 b vdd33} a}
         {xmwd 0.42 4 1 {vss b} vdd33}            {}
         {}                                       {xmwu 0.42 4 1 {vdd33 a} vss}
-        {xmxn 6 0.5 2 {vss x vss} a}             {xmxp 12 0.5 2 {vdd33 x vdd33} a}
-        {xmyn 6 0.5 2 {vss y vss} b}             {xmyp 12 0.5 2 {vdd33 y vdd33} b}
-        {xmkxn 6 0.5 2 {vss y vss} x}            {xmkxp 12 0.5 2 {vdd33 y vdd33} x}
-        {xmkyn 6 0.5 2 {vss x vss} y}            {xmkyp 12 0.5 2 {vdd33 x vdd33} y}
-        {xmon 6 0.5 2 {vss out vss} y}           {xmop 12 0.5 2 {vdd33 out vdd33} y}
-        {xmdn 6 0.5 2 {vss dum vss} x}           {xmdp 12 0.5 2 {vdd33 dum vdd33} x}
+        {xmxn 24 0.5 8 {vss x vss x vss x vss x vss} a}             {xmxp 48 0.5 8 {vdd33 x vdd33 x vdd33 x vdd33 x vdd33} a}
+        {xmyn 24 0.5 8 {vss y vss y vss y vss y vss} b}             {xmyp 48 0.5 8 {vdd33 y vdd33 y vdd33 y vdd33 y vdd33} b}
+        {xmkxn 24 0.5 8 {vss y vss y vss y vss y vss} x}            {xmkxp 48 0.5 8 {vdd33 y vdd33 y vdd33 y vdd33 y vdd33} x}
+        {xmkyn 24 0.5 8 {vss x vss x vss x vss x vss} y}            {xmkyp 48 0.5 8 {vdd33 x vdd33 x vdd33 x vdd33 x vdd33} y}
+        {xmon 24 0.5 8 {vss out vss out vss out vss out vss} y}           {xmop 48 0.5 8 {vdd33 out vdd33 out vdd33 out vdd33 out vdd33} y}
+        {xmdn 24 0.5 8 {vss dum vss dum vss dum vss dum vss} x}           {xmdp 48 0.5 8 {vdd33 dum vdd33 dum vdd33 dum vdd33 dum vdd33} x}
     }
     logic_feed vss -1.0
     logic_feed vdd33 -1.7
@@ -543,7 +545,7 @@ proc draw_driver {} {
         live_a live_b stop run soft en33 alive dead in_b push pull pstack
         pgate ngate charge_a charge_b}
     logic_columns {
-        {xm1 3 0.5 1 {vss in_b} in}                 {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
+        {xm1 3 0.5 1 {vss in_b} in}               {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
         {xm21 1 0.5 1 {vss ramp_a} in}              {xm20 2 0.5 1 {vdd33 charge_a} in}
         {xm31 1 0.5 1 {vss ramp_b} in_b}            {xm30 2 0.5 1 {vdd33 charge_b} in_b}
         {xm22 0.42 1 1 {vss live_a} ramp_a}         {}
@@ -559,11 +561,11 @@ proc draw_driver {} {
         {xm46 4 0.5 1 {vss run} stop}               {xm47 6 0.5 1 {vdd33 run} stop}
         {xm19 0.42 8 1 {vss soft} run}              {xm18 1 0.5 1 {vdd33 soft} run}
         {xm12 7 0.5 1 {vss nstack} run}             {xm10 5 0.5 1 {vdd33 push} run}
-        {xm11 14 1.0 2 {nstack push nstack} in_b}   {xm9 5 0.5 1 {vdd33 push} in_b}
+        {xm11 14 1.0 2 {nstack push nstack} in_b}   {xm9 13.6 1.0 4 {vdd33 push vdd33 push vdd33} in_b}
         {xm5 4 0.5 1 {vss pull} in_b}               {xm3 16 0.5 3 {vdd33 pstack vdd33 pstack} soft}
         {xm6 12 0.5 2 {vss pull vss} stop}          {xm4 16 0.5 3 {pstack pull pstack pull} in_b}
         {xm8 14 0.5 3 {vss pgate vss pgate} pull}   {xm7 30 0.5 6 {vdd33 pgate vdd33 pgate vdd33 pgate vdd33} pull}
-        {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 20 1.0 4 {vdd33 ngate vdd33 ngate vdd33} push}
+        {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 25 1.0 4 {vdd33 ngate vdd33 ngate vdd33} push}
         {xm17 0.42 1 1 {vss gate} stop}             {}
         {xm16 64 0.5 13 {vss gate vss gate vss gate vss gate vss gate vss gate vss gate} ngate gate}
             {xm15 150 0.5 30 {vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate
@@ -1063,7 +1065,7 @@ if {[catch {
     load pa_core
     gds write $out_dir/pa_core.gds
 } message]} {
-    puts stderr "pa_core.tcl: $message"
+    puts stderr "pa_core.tcl: $message"; puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt

@@ -25,14 +25,15 @@ T {W=14, slower
 turn-on, no overlap} 1350 -495 0 0 0.2 0.2 {}
 T {W=150, 200 ps rise
 into 0.9 pF} 1650 -555 0 0 0.2 0.2 {}
-T {W=5, push rise,
-M16 release} 750 -245 0 0 0.2 0.2 {}
+T {W=13.6 L=1, push
+rise, M16 release;
+long for matching} 750 -245 0 0 0.2 0.2 {}
 T {W=5, holds push
 high on stop} 1050 -245 0 0 0.2 0.2 {}
 T {W=14 L=1, series pair,
 long for branch matching} 750 -115 0 0 0.2 0.2 {}
 T {W=7, series pair} 750 -15 0 0 0.2 0.2 {}
-T {W=20 L=1: M16 turn-on, trims
+T {W=25 L=1: M16 turn-on, trims
 duty; long for branch matching} 1350 -245 0 0 0.2 0.2 {}
 T {W=16, fast
 turn-off of M16} 1350 -115 0 0 0.2 0.2 {}
@@ -328,10 +329,10 @@ C {lab_wire.sym} 1370 -540 0 0 {name=l7 sig_type=std_logic lab=pgate}
 C {iopin.sym} -400 -780 0 1 {name=p3 lab=vdd33}
 C {lab_pin.sym} 540 -400 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 620 -230 0 0 {name=M9
-W=5
-L=0.5
+W=13.6
+L=1
 body=vdd33
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -372,7 +373,7 @@ C {lab_wire.sym} 640 -50 0 0 {name=l10 sig_type=std_logic lab=nstack}
 C {lab_pin.sym} 900 -230 0 0 {name=l11 sig_type=std_logic lab=run}
 C {lab_pin.sym} 600 0 0 0 {name=l12 sig_type=std_logic lab=run}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1220 -230 0 0 {name=M13
-W=20
+W=25
 L=1
 body=vdd33
 nf=4

@@ -8,7 +8,7 @@ L 4 -560 -420 306 -420 {}
 T {level_shifter.sch   1.8 V to 3.3 V cross-coupled level shifter} -560 -410 0 0 0.35 0.35 {}
 L 4 -560 -365 306 -365 {}
 T {inverter from b; inverters
-W=6/12, twice the first cut} 1400 -180 0 0 0.2 0.2 {}
+W=24/48, four times the first cut} 1400 -180 0 0 0.2 0.2 {}
 T {inverter from b} 1400 -20 0 0 0.2 0.2 {}
 T {cross-coupled pair
 centres the edges} 1760 -180 0 0 0.2 0.2 {}
@@ -30,16 +30,16 @@ T {dummy load balances
 the a side} 2120 540 0 0 0.2 0.2 {}
 T {weak pull-up on a, sets out
 low with both inputs low} -300 -180 0 1 0.2 0.2 {}
-T {W=8: cross-coupled latch,
-twice the first cut} 90 -180 0 1 0.2 0.2 {}
-T {W=8: cross-coupled latch,
-twice the first cut} 760 -180 0 0 0.2 0.2 {}
-T {W=32: beats the latch at
-1.62 V / 3.63 V; twice the first
-cut, for branch matching} 180 20 0 1 0.2 0.2 {}
-T {W=32: beats the latch at
-1.62 V / 3.63 V; twice the first
-cut, for branch matching} 660 20 0 0 0.2 0.2 {}
+T {W=32: cross-coupled latch,
+four times the first cut} 90 -180 0 1 0.2 0.2 {}
+T {W=32: cross-coupled latch,
+four times the first cut} 760 -180 0 0 0.2 0.2 {}
+T {W=128: beats the latch at
+1.62 V / 3.63 V; four times the
+first cut, for branch matching} 180 20 0 1 0.2 0.2 {}
+T {W=128: beats the latch at
+1.62 V / 3.63 V; four times the
+first cut, for branch matching} 660 20 0 0 0.2 0.2 {}
 T {weak pull-down on b, sets out
 low with both inputs low} 990 -20 0 0 0.2 0.2 {}
 N 240 -130 240 -110 {}
@@ -150,8 +150,8 @@ C {iopin.sym} -560 100 2 0 {name=p4 lab=vss}
 C {opin.sym} 2280 -80 0 0 {name=p5 lab=out}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 -160 0 1 {name=MPA
 L=0.5
-W=8
-nf=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,8 +164,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=MNA
 L=0.5
-W=32
-nf=8
+W=128
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,8 +178,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -160 0 0 {name=MPB
 L=0.5
-W=8
-nf=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,8 +192,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 1 {name=MNB
 L=0.5
-W=32
-nf=8
+W=128
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,8 +245,8 @@ C {lab_pin.sym} 850 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1060 -80 0 0 {name=l11 sig_type=std_logic lab=b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -160 0 0 {name=MYP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,8 +259,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 0 0 0 {name=MYN
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,8 +275,8 @@ C {lab_pin.sym} 1290 -160 2 0 {name=l12 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 1290 0 2 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -160 0 0 {name=MKXP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,8 +289,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MKXN
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -307,8 +307,8 @@ C {lab_pin.sym} 1650 -160 2 0 {name=l16 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 1650 0 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 -160 0 0 {name=MOP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,8 +321,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 0 0 0 {name=MON
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -339,8 +339,8 @@ C {lab_wire.sym} 1760 -80 0 0 {name=l20 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1180 480 0 0 {name=l21 sig_type=std_logic lab=a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 400 0 0 {name=MXP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,8 +353,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 560 0 0 {name=MXN
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -369,8 +369,8 @@ C {lab_pin.sym} 1290 400 2 0 {name=l22 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 1290 560 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MKYP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,8 +383,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 560 0 0 {name=MKYN
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,8 +401,8 @@ C {lab_pin.sym} 1650 400 2 0 {name=l26 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 1650 560 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 400 0 0 {name=MDP
 L=0.5
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -415,8 +415,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 560 0 0 {name=MDN
 L=0.5
-W=6
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
