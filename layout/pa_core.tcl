@@ -565,7 +565,7 @@ proc draw_driver {} {
         {xm5 4 0.5 1 {vss pull} in_b}               {xm3 16 0.5 3 {vdd33 pstack vdd33 pstack} soft}
         {xm6 12 0.5 2 {vss pull vss} stop}          {xm4 16 0.5 3 {pstack pull pstack pull} in_b}
         {xm8 14 0.5 3 {vss pgate vss pgate} pull}   {xm7 30 0.5 6 {vdd33 pgate vdd33 pgate vdd33 pgate vdd33} pull}
-        {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 25 1.0 4 {vdd33 ngate vdd33 ngate vdd33} push}
+        {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 27 1.0 4 {vdd33 ngate vdd33 ngate vdd33} push}
         {xm17 0.42 1 1 {vss gate} stop}             {}
         {xm16 64 0.5 13 {vss gate vss gate vss gate vss gate vss gate vss gate vss gate} ngate gate}
             {xm15 150 0.5 30 {vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate

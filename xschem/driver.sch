@@ -33,7 +33,7 @@ high on stop} 1050 -245 0 0 0.2 0.2 {}
 T {W=14 L=1, series pair,
 long for branch matching} 750 -115 0 0 0.2 0.2 {}
 T {W=7, series pair} 750 -15 0 0 0.2 0.2 {}
-T {W=25 L=1: M16 turn-on, trims
+T {W=27 L=1: M16 turn-on, trims
 duty; long for branch matching} 1350 -245 0 0 0.2 0.2 {}
 T {W=16, fast
 turn-off of M16} 1350 -115 0 0 0.2 0.2 {}
@@ -373,7 +373,7 @@ C {lab_wire.sym} 640 -50 0 0 {name=l10 sig_type=std_logic lab=nstack}
 C {lab_pin.sym} 900 -230 0 0 {name=l11 sig_type=std_logic lab=run}
 C {lab_pin.sym} 600 0 0 0 {name=l12 sig_type=std_logic lab=run}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1220 -230 0 0 {name=M13
-W=25
+W=27
 L=1
 body=vdd33
 nf=4
