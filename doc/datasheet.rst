@@ -12,9 +12,9 @@ branches switch 2.2 V drains from constant-envelope carriers at +phi and
 into 50 ohm. The output amplitude follows cos(phi), so 6 dB back-off is
 phi = 60 degrees. Fixed compensation reactances at the combiner's tee
 inputs and a 4-bit trim of the drain capacitor banks set the efficiency at
-back-off. The output is within 1 dB of its settled level 0.046 us after
+back-off. The output is within 1 dB of its settled level 0.045 us after
 EN rises, both switches stop when either carrier is lost, and the macro
-draws 0.38 uA at most with EN low.
+draws 0.55 uA at most with EN low.
 
 Each branch is a self-biased CMOS limiter at 1.8 V, a cross-coupled level
 shifter and tapered driver at 3.3 V, and a g5v0d10v5 switch with a
@@ -68,32 +68,32 @@ its worst figure, the corner of that figure and its source. "Extracted"
 means the transistor circuit with the drawn core (shifter, driver, switch
 and bank) simulated from its extracted layout and the limiters and
 bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit 3d7cb0f.
+clean clone at commit ed2b9f7.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source
 ======================================================  ================  ====================  ===========================  ==========
-Peak output, phi = 0                                    at least 13 dBm   13.50 dBm             ss_hot (15.07 at tt)         extracted
-Drain efficiency, phi = 0                               at least 40 %     56.2 %                ss_hot                       extracted
-Drain efficiency, 60 degrees, trimmed code              at least 30 %     36.15 %               ss_cold, code 15             extracted
-Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.78 %               ss_cold (39.49 at tt)        extracted
-Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.88 %               ss_cold (25.63 at tt)        extracted
-Trimmed code less its better neighbour                  at least -0.5     +0.14 points          ss_cold                      extracted
-Total supply power, phi = 0                             at most 130 mW    90.0 mW               tt                           extracted
-Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.17 V                ff_hot, code 0, 60 degrees   extracted
-Enable to output within 1 dB                            at most 0.5 us    0.046 us              ss_hot                       extracted
-Power-down current, all supplies                        at most 10 uA     0.38 uA               ff_hot                       extracted
-Tracking error against cos(phi), tt                     at most 1 dB      0.43 dB               tt                           extracted
-Tracking error against cos(phi), every corner           at most 1 dB      0.49 dB               ff_hot                       extracted
+Peak output, phi = 0                                    at least 13 dBm   13.48 dBm             ss_hot (15.09 at tt)         extracted
+Drain efficiency, phi = 0                               at least 40 %     56.6 %                ss_hot                       extracted
+Drain efficiency, 60 degrees, trimmed code              at least 30 %     33.44 %               ss_cold, code 15             extracted
+Drain efficiency, 60 degrees, mid-code (stretch)        printed           32.28 %               ss_cold (38.61 at tt)        extracted
+Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.79 %               ss_cold (24.73 at tt)        extracted
+Trimmed code less its better neighbour                  at least -0.5     +0.17 points          ss_cold                      extracted
+Total supply power, phi = 0                             at most 130 mW    116.4 mW              tt                           extracted
+Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.27 V                ff_hot, code 0, 60 degrees   extracted
+Enable to output within 1 dB                            at most 0.5 us    0.045 us              ss_hot                       extracted
+Power-down current, all supplies                        at most 10 uA     0.55 uA               ff_hot                       extracted
+Tracking error against cos(phi), tt                     at most 1 dB      0.39 dB               tt                           extracted
+Tracking error against cos(phi), every corner           at most 1 dB      0.43 dB               ff_hot                       extracted
 Limiter loop phase margin                               at least 45 deg   93.6 deg              ss_hot                       schematic
-Limiter start-up                                        at most 300 ns    35 ns                 ss_hot                       extracted
-Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.025 to +0.028 dB   tt, 10 seeds                 extracted
-Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.047 to +0.053 dB   ss_cold, 10 seeds            extracted
-Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.067 to +0.076 dB   ss_hot, 10 seeds             extracted
-Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -1.41 to +1.45 deg    tt, 10 seeds                 extracted
-Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -1.99 to +2.13 deg    ss_cold, 10 seeds            extracted
-Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -2.38 to +2.42 deg    ss_hot, 10 seeds             extracted
-Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.30 dB               ss_hot, 60 degrees           model
+Limiter start-up                                        at most 300 ns    32 ns                 ss_hot                       extracted
+Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.026 to +0.019 dB   tt, 10 seeds                 extracted
+Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.049 to +0.034 dB   ss_cold, 10 seeds            extracted
+Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.070 to +0.052 dB   ss_hot, 10 seeds             extracted
+Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -0.67 to +1.07 deg    tt, 10 seeds                 extracted
+Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -0.97 to +1.59 deg    ss_cold, 10 seeds            extracted
+Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -1.23 to +1.98 deg    ss_hot, 10 seeds             extracted
+Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.45 dB               ss_cold                      model
 Trim search testbench failures                          0                 0                     no corner                    RTL
 Trim search setup slack, slow and fast                  at least 0 ns     14.15 ns              slow (ss, 100 C, 1.60 V)     routed
 Trim search hold slack, slow and fast                   at least 0 ns     0.244 ns              fast (ff, -40 C, 1.95 V)     routed
@@ -103,8 +103,8 @@ Trim search routing, DRC and antenna violations         0                 0     
 The rows marked stretch are printed and gate nothing. Mismatch rows are
 the mean plus or minus three sigma of the same ten fixed seeds at each of
 tt, ss_cold and ss_hot, one row each with its three corners. Over 40 seeds
-the phase sigma is 0.538 degree at ss_cold and 0.934 degree at ss_hot,
-where the mean and three sigma reach -2.80 to +2.80 degrees
+the phase sigma is 0.27 degree at tt, 0.43 at ss_cold and 0.63 at ss_hot,
+where the mean and three sigma reach -1.87 to +1.91 degrees
 (``doc/matching.rst``).
 
 The project adds rows of its own, which are given in the next table with
@@ -113,23 +113,23 @@ figures from the same run.
 =====================================================================  ==============  ======================  =====================
 Row                                                                    Limit           Worst                   Corner
 =====================================================================  ==============  ======================  =====================
-Tracking at the trimmed code                                           at most 1 dB    0.72 dB                 ff_hot, code 15
-Switch-gate duty, both branches                                        45 to 55 %      48.2 to 51.1 %          ss_hot, ss_cold
-Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      48.9 to 49.0 %          ss_cold
-Drain voltage through enable and carrier changes                       at most 10 V    8.55 V                  ff_hot, half carriers
+Tracking at the trimmed code                                           at most 1 dB    0.65 dB                 ff_hot, code 15
+Switch-gate duty, both branches                                        45 to 55 %      47.8 to 52.3 %          ss_hot, ss_cold
+Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      50.5 to 50.6 %          ss_cold
+Drain voltage through enable and carrier changes                       at most 10 V    8.67 V                  ff_hot, EN falling
 Switch-gate duty with one carrier idle, last 20 periods                0 %             0 %                     every corner
-Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.1 to 51.6 %          ss_hot, ss_cold
-Drain voltage during wake-up                                           at most 10 V    8.11 V                  ff_hot
-Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.10, 0.0004 uA   ff_hot, ss_hot
-Voltage across any drain-side MIM                                      at most 5 V     4.28 V                  ff_hot
-Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.020 dB, -0.051        ss_hot
-Model enable-to-output time (model)                                    at most 0.5 us  0.037 us                ss_hot
-Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.81 %                 ss_hot
+Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.1 to 54.1 %          ss_hot, ss_cold
+Drain voltage during wake-up                                           at most 10 V    8.44 V                  ff_hot
+Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.29, 0.0022 uA   ff_hot, ss_hot
+Voltage across any drain-side MIM                                      at most 5 V     4.31 V                  ff_hot
+Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.021 dB, -0.038        ss_hot, ss_cold
+Model enable-to-output time (model)                                    at most 0.5 us  0.035 us                ss_hot
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.77 %                 ss_hot
 =====================================================================  ==============  ======================  =====================
 
 The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
-at 50.9 to 52.3 %, and the crossed corners of ``signoff/crossed.toml`` hold
-the drain to 9.75 V at ff, -40 C and 9.55 V at sf, -40 C, each with every
+at 51.7 to 53.4 %, and the crossed corners of ``signoff/crossed.toml`` hold
+the drain to 9.90 V at ff, -40 C and 9.60 V at sf, -40 C, each with every
 supply high (``doc/crossed_corners.rst``).
 
 Every EN-high bench reads one window of 10 carrier periods after 80 ns of
@@ -275,14 +275,14 @@ with the flow's own extracted parasitics, one Liberty corner at a time.
 
 With EN low, bias_en holds both switch gates at ground, the drivers are
 disabled and the limiters' headers are off, so the macro draws only
-leakage (0.38 uA at ff_hot with the shifter latches in either state).
+leakage (0.55 uA at ff_hot with the shifter latches in either state).
 When EN rises, each limiter's self-bias settles through its feedback
 resistor, and each driver reports its carrier alive once its shifter
 output toggles. bias_en raises en33 only after both carriers have been
 alive for some nanoseconds (10 ns at ss_hot), which keeps a single late
 limiter edge after a frozen carrier from starting the drivers, and each
 driver then ramps its gate drive up through a soft start. The output is within 1 dB of its
-settled level within 0.046 us (ss_hot).
+settled level within 0.045 us (ss_hot).
 
 Each driver reports its carrier alive while its shifter output toggles.
 bias_en enables the drivers only while both carriers are alive, so a lost
@@ -295,7 +295,7 @@ off.
 =============
 
 One branch's core (level shifter, driver, switch and bank) is drawn by
-``layout/pa_core.tcl`` in Magic, 50 836 um2, clean in Magic's DRC, the
+``layout/pa_core.tcl`` in Magic, 59 227 um2, clean in Magic's DRC, the
 kit's KLayout DRC and netgen's LVS (``signoff/pa_core.toml``). Both
 branches use it, and every bench simulates its extracted netlist.
 
@@ -360,5 +360,7 @@ The items below are unmet or outside the macro.
   fast RC corners.
 - DA and DB have no ESD protection on chip (section 2).
 - ngspice devices are silent in transient, and no noise figure is given.
-- The branch phase sigma is 0.934 degree over 40 seeds at ss_hot, above
-  the 0.7 degree the project aims at, although the 3-degree limit holds.
+- The branch phase matching (0.63 degree sigma at ss_hot over 40 seeds)
+  is bought with a level shifter four times its first cut, which raised
+  the total supply power at tt from 90.0 to 116.4 mW (CIs of 3d7cb0f and
+  ed2b9f7).

@@ -392,8 +392,8 @@ macro or to the application work after it.
        (0.934 degree over 40 seeds); a linear study on the extracted core
        put the shifter first and the driver's M9 next, so the whole
        shifter was doubled again and M9 and M13 made longer and wider
-       (second step). Over 40 seeds the sigma is now 0.26 degree at tt,
-       0.44 at ss_cold and 0.58 at ss_hot. The 10-seed rows of the
+       (second step). Over 40 seeds the sigma is now 0.27 degree at tt,
+       0.43 at ss_cold and 0.63 at ss_hot. The 10-seed rows of the
        clean-clone CI are in the README.
      - gain_imbalance and phase_imbalance at tt, ss_cold and ss_hot, 10
        seeds each; ``make mismatch-sigma`` and ``make mismatch-blocks``.
@@ -430,7 +430,9 @@ macro or to the application work after it.
        scenario or fault was removed. Run between two CIs of 61fcbcf on
        the same day, the CI of 3d7cb0f took 95 % and 75 % of their wall
        times and 84 % of their mean; the two old runs differ by 26 %
-       (README).
+       (README). After the second matching step, the CI of ed2b9f7 took
+       71 % of the wall time and 69 % of the CPU time of a CI of 61fcbcf
+       run just before it the same day.
      - The README's CI rows, against 61fcbcf on the same machine and day.
    * - R5-6
      - minor
@@ -472,9 +474,9 @@ macro or to the application work after it.
      - Ten seeds scatter mean and 3 sigma by about 0.7 sigma, so a design
        at 2.5 degrees fails one draw in five.
      - The branch phase sigma is aimed at 0.7 degree on 40 seeds. It is
-       0.44 degree at ss_cold and 0.58 at ss_hot (0.26 at tt). At ss_hot
-       3 sigma is 1.74 degrees, and the scatter of a 10-seed draw adds
-       about 0.4 degree to it, well inside 3 degrees.
+       0.43 degree at ss_cold and 0.63 at ss_hot (0.27 at tt). At ss_hot
+       the mean and 3 sigma reach 1.91 degrees, and the scatter of a
+       10-seed draw adds about 0.45 degree to it, inside 3 degrees.
      - ``make mismatch-sigma CORNER=ss_cold`` and ``CORNER=ss_hot``
        (``doc/matching.rst``).
    * - M-5

@@ -556,11 +556,12 @@ Three tries:
   millivolt) and the sigma rose to 0.80 degree.
 - Fix: the latch PMOS back at L=0.5 and the whole shifter doubled once
   more (four times the first cut), M9 at W=13.6, L=1, and M13 widened to
-  W=25 to set the duty back to 49.2 % at ss_hot: 0.58 degree at ss_hot,
-  0.44 at ss_cold.
+  set the duty back: at W=25, 49.2 % at ss_hot and 0.58 degree; at W=27,
+  kept for the efficiency and duty margins at ss_cold, 47.8 % and 0.63
+  degree at ss_hot, 0.43 degree at ss_cold.
 
 The sigma at ss_hot follows the duty (0.46 degree at 52.9 %, 0.58 at
-49.2 %), so any later change of the driver's duty must rerun ``make
-mismatch-sigma CORNER=ss_hot``. The fix costs 26.6 mW of total supply
-power at tt (116.6 against 90.0 mW, limit 130) and 8 391 um2 of core area
-(``doc/matching.rst``, section 5).
+49.2 %, 0.63 at 47.8 %), so any later change of the driver's duty must
+rerun ``make mismatch-sigma CORNER=ss_hot``. The fix costs total supply
+power at tt (116.4 against 90.0 mW, limit 130) and 8 391 um2 of core
+area (``doc/matching.rst``, section 5).

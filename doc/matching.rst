@@ -300,7 +300,8 @@ R5-6, which the next issue takes). The largest terms, first step:
 
 Summed in quadrature over both branches, the study predicts 0.731 degree
 for the first step (40 seeds gave 0.934) and 0.583 for the second (40
-seeds gave 0.581).
+seeds gave 0.581). The second-step column is the circuit with M13 at
+W=25, before the last duty adjustment below.
 
 Changes
 -------
@@ -331,26 +332,33 @@ Changes
    * - driver
      - M13
      - W=20, L=1
-     - W=25, L=1
+     - W=27, L=1
 
 The shifter is scaled as a whole, so that its nodes keep their speed
 while every device's area doubles. Two other tries failed and are kept in
 ``doc/failures.rst`` (note 30): a longer latch PMOS (L=1) slowed the latch
 nodes and raised the sigma to 0.80 degree, and a wider M9 at L=0.5 moved
 the switch-gate duty to 67 %. M9's width and M13's set the duty back
-(49.2 % at ss_hot, 53.0 % at ss_cold, tx bench on the extracted core).
+(47.8 % at ss_hot, 52.3 % at ss_cold, tx bench on the extracted core).
 The sigma at ss_hot follows the duty: the same circuit gave 0.46 degree at
-52.9 % duty and 0.58 at 49.2 %.
+52.9 % duty, 0.58 at 49.2 % (M13 W=25) and 0.63 at 47.8 % (M13 W=27).
+M13 W=27 was kept, because at W=25 the duty of 53.0 % at ss_cold cost
+back-off efficiency there (trimmed efficiency at 60 degrees 32.44 %,
+against 33.44 % at W=27) and left the drawn core's own duty row at
+54.3 % against 55. A wider input device M1 (W=6, L=1) raised the duty by
+about 4 points and was not kept.
 
-What it costs, from single benches on the extracted core of the second
-step against the CI of 3d7cb0f: the total supply power at tt rises from
-90.0 to 116.6 mW (limit 130), 58.5 mW of it now on VDD33, where the
-shifter's nodes switch four times the first cut's capacitance; the drawn core
-grows from 50 836 to 59 227 um2; the model's trimmed efficiency at 60
-degrees falls by 0.5 to 2.4 points (tt 40.89 to 39.57 %, ss_hot 36.82 to
-35.43 %, ss_cold 38.37 to 36.01 %, ff_hot 40.89 to 40.34 %, ``make
+What it costs, from the clean-clone CI of ed2b9f7 and single benches on
+the extracted core, against the CI of 3d7cb0f: the total supply power at
+tt rises from 90.0 to 116.4 mW (limit 130), of which VDD33 draws 58.5 mW
+(tx bench at tt with M13 at W=25), and the shifter at 3.3 V now switches
+four times its first cut's capacitance; the drawn core grows from 50 836
+to 59 227 um2; the transistors' trimmed efficiency at 60 degrees falls
+from 36.15 to 33.44 % at ss_cold, its worst corner (CI); the model's
+trimmed efficiency at 60 degrees falls by 0.05 to 1.45 points (tt 40.89 to 40.23 %, ss_hot 36.82
+to 36.77 %, ss_cold 38.37 to 36.92 %, ff_hot 40.89 to 40.68 %, ``make
 trim``); and the drain peak at the crossed corner ff_cold_high rises from
-9.75 to 9.95 V (limit 10). Every row still holds; the README gives the
+9.75 to 9.90 V (limit 10). Every row still holds; the README gives the
 figures of the clean-clone CI.
 
 6. Result
@@ -367,16 +375,39 @@ second step:
      - Sigma (deg)
      - Gain, mean and 3 sigma (dB)
    * - tt
-     - -0.72 to +0.84
-     - 0.26
+     - -0.74 to +0.87
+     - 0.27
      - -0.021 to +0.021
    * - ss_cold
-     - -1.23 to +1.40
-     - 0.44
-     - -0.044 to +0.044
+     - -1.22 to +1.38
+     - 0.43
+     - -0.042 to +0.043
    * - ss_hot
-     - -1.71 to +1.77
-     - 0.58
-     - -0.063 to +0.065
+     - -1.87 to +1.91
+     - 0.63
+     - -0.065 to +0.067
 
 The branch phase sigma is at most 0.7 degree at both slow corners.
+
+The sign-off rows, 10 fixed seeds each, from the clean-clone CI of commit
+ed2b9f7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase, mean and 3 sigma
+     - Sigma of the 10 seeds
+     - Gain, mean and 3 sigma
+   * - tt
+     - -0.67 to +1.07 deg
+     - 0.29 deg
+     - -0.026 to +0.019 dB
+   * - ss_cold
+     - -0.97 to +1.59 deg
+     - 0.43 deg
+     - -0.049 to +0.034 dB
+   * - ss_hot
+     - -1.23 to +1.98 deg
+     - 0.54 deg
+     - -0.070 to +0.052 dB

@@ -26,7 +26,7 @@ The six leaves are xschem schematics in `xschem/`; `pa_core`, `branch`
 and `demphi` are SPICE in `spice/`, as are the bench-only `package` and
 `combiner`. One branch's core (`pa_core`: level shifter, driver, switch and
 bank) is drawn by `layout/pa_core.tcl`, and every bench simulates its
-extracted netlist. The drawn core is shown below (50 836 um2, made by
+extracted netlist. The drawn core is shown below (59 227 um2, made by
 `make layout-png`). The leaf schematics are drawn as circuits, with the
 bank unit, the trim slice of `bias_en` and the driver's toggle watch as
 sub-cells (`doc/schematics.rst`), and the branches are sized for phase
@@ -48,7 +48,7 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-3d7cb0f (`make test`, which runs `signoff/demphi.toml`,
+ed2b9f7 (`make test`, which runs `signoff/demphi.toml`,
 `signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
 (`pa_core`) is simulated from its extracted layout, and the limiters and
 `bias_en` from their schematics, so signoff labels these rows "on the
@@ -60,23 +60,23 @@ the trim search's RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Peak output, phi = 0 | at least 13 dBm | 13.50 dBm (15.07 at tt, 15.94 at ff_hot) | ss_hot | met |
-| Drain efficiency, phi = 0 | at least 40 % | 56.2 % | ss_hot | met |
-| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 36.15 % (40.86 at tt) | ss_cold, code 15 | met |
-| Drain efficiency, 60 degrees, mid-code (stretch) | none | 34.8 to 40.2 % | ss_cold to ff_hot | printed |
-| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.88 % (25.63 at tt) | ss_cold | met |
-| Trimmed code less its better neighbour | at least -0.5 points | +0.14 points | ss_cold | met |
-| Total supply power, phi = 0 | at most 130 mW | 90.0 mW | tt | met |
-| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.17 V | ff_hot, code 0, 60 degrees | met |
-| Enable to output within 1 dB | at most 0.5 us | 0.046 us | ss_hot | met |
-| Power-down current | at most 10 uA | 0.38 uA | ff_hot | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8, tt | at most 1 dB | 0.43 dB | tt | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.49 dB | ff_hot | met |
+| Peak output, phi = 0 | at least 13 dBm | 13.48 dBm (15.09 at tt, 15.95 at ff_hot) | ss_hot | met |
+| Drain efficiency, phi = 0 | at least 40 % | 56.6 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 33.44 % (39.93 at tt) | ss_cold, code 15 | met |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 32.3 to 39.4 % | ss_cold to ff_hot | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.79 % (24.73 at tt) | ss_cold | met |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.17 points | ss_cold | met |
+| Total supply power, phi = 0 | at most 130 mW | 116.4 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.27 V | ff_hot, code 0, 60 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.045 us | ss_hot | met |
+| Power-down current | at most 10 uA | 0.55 uA | ff_hot | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8, tt | at most 1 dB | 0.39 dB | tt | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.43 dB | ff_hot | met |
 | Limiter loop phase margin | at least 45 degrees | 93.6 degrees | ss_hot | met |
-| Limiter start-up | at most 300 ns | 35 ns | ss_hot | met |
-| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.067 to +0.076 dB | ss_hot, 10 seeds | met |
-| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.38 to +2.42 degrees | ss_hot, 10 seeds | met |
-| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.30 dB | ss_hot, 60 degrees | met |
+| Limiter start-up | at most 300 ns | 32 ns | ss_hot | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.070 to +0.052 dB | ss_hot, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -1.23 to +1.98 degrees | ss_hot, 10 seeds | met |
+| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.45 dB | ss_cold | met |
 | Trim search testbench failures | 0 | 0 | no corner | met |
 | Trim search setup slack, slow and fast, 5 % derate | at least 0 | 14.15 ns | slow | met |
 | Trim search hold slack, slow and fast, 5 % derate | at least 0 | 0.244 ns | fast | met |
@@ -87,15 +87,17 @@ figures at each corner are given in the next table.
 
 | Corner | Phase, mean and 3 sigma | Phase sigma | Gain, mean and 3 sigma |
 |---|---|---|---|
-| tt | -1.41 to +1.45 degrees | 0.48 degree | -0.025 to +0.028 dB |
-| ss_cold | -1.99 to +2.13 degrees | 0.69 degree | -0.047 to +0.053 dB |
-| ss_hot | -2.38 to +2.42 degrees | 0.80 degree | -0.067 to +0.076 dB |
+| tt | -0.67 to +1.07 degrees | 0.29 degree | -0.026 to +0.019 dB |
+| ss_cold | -0.97 to +1.59 degrees | 0.43 degree | -0.049 to +0.034 dB |
+| ss_hot | -1.23 to +1.98 degrees | 0.54 degree | -0.070 to +0.052 dB |
 
 Ten seeds estimate sigma only to about a quarter of itself, so the sigma
-is also taken over 40 seeds by `make mismatch-sigma` (`doc/matching.rst`):
-0.538 degree at ss_cold and 0.934 degree at ss_hot, where the mean and 3
-sigma reach -2.80 to +2.80 degrees. The 0.7 degree aimed at for the branch
-phase sigma is missed at ss_hot and stands open in `signoff/pending`.
+is also taken over 40 seeds by `make mismatch-sigma` on the circuit of
+ed2b9f7 (`doc/matching.rst`): 0.27 degree at tt, 0.43 at ss_cold and 0.63
+at ss_hot, where the mean and 3 sigma reach -1.87 to +1.91 degrees, inside
+the 0.7 degree aimed at for the branch phase sigma. The level shifter
+switches four times its first cut's capacitance for it, which raised the
+total supply power at tt from 90.0 to 116.4 mW.
 
 The trimmed code is 15, the top of the range, at every corner. `make trim`
 picks it on the model (`trim/codes.csv`), and the transistor sweep of
@@ -110,28 +112,28 @@ The project's own rows, from the same run, are given in the next table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.72 dB | ff_hot, code 15 |
-| Switch-gate duty, both branches | 45 to 55 % | 48.2 to 51.1 % | ss_hot, ss_cold |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 48.9 to 49.0 % | ss_cold |
-| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.55 V | ff_hot, carriers at half amplitude |
-| Drain voltage after each mode change | at most 10 V | 8.55 V | ff_hot, carriers at half amplitude |
+| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.65 dB | ff_hot, code 15 |
+| Switch-gate duty, both branches | 45 to 55 % | 47.8 to 52.3 % | ss_hot, ss_cold |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 50.5 to 50.6 % | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.67 V | ff_hot, EN falling |
+| Drain voltage after each mode change | at most 10 V | 8.67 V | ff_hot, EN falling |
 | Switch-gate duty with RFA or RFB idle, last 20 periods (two rows) | 0 % | 0 % | every corner |
-| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.1 to 51.6 % | ss_hot, ss_cold |
-| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 49.0 % | ss_cold |
-| Drain voltage during wake-up | at most 10 V | 8.11 V | ff_hot |
+| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.1 to 54.1 % | ss_hot, ss_cold |
+| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 51.3 % | ss_cold |
+| Drain voltage during wake-up | at most 10 V | 8.44 V | ff_hot |
 | Change of the wake run's settled reference | within 0.05 dB | 0.005 dB | ss_hot |
-| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.037 us | ss_hot |
-| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.81 % | ss_hot |
-| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.10 and 0.0004 uA | ff_hot, ss_hot |
-| Voltage across any drain-side MIM | at most 5 V | 4.28 V | ff_hot |
-| DC level of the load | within 10 mV | -0.056 mV | tt |
-| Settling between the windows around 80 ns (output, efficiency) | 0.05 dB, 0.2 points | 0.020 dB, -0.051 points | ss_hot |
+| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.035 us | ss_hot |
+| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.77 % | ss_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.29 and 0.0022 uA | ff_hot, ss_hot |
+| Voltage across any drain-side MIM | at most 5 V | 4.31 V | ff_hot |
+| DC level of the load | within 10 mV | 0.017 mV | ss_cold |
+| Settling between the windows around 80 ns (output, efficiency) | 0.05 dB, 0.2 points | 0.021 dB, -0.038 points | ss_hot, ss_cold |
 | Phase between branches without mismatch | within 0.5 degrees | -0.004 degrees | tt |
-| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 50.9 to 52.3 % | ff_hot |
-| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.75 V | code 0, 60 degrees |
-| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.55 V | code 0, 72 degrees |
-| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 41 ns | |
-| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | +0.016 points | |
+| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 51.7 to 53.4 % | ss_hot |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.90 V | code 0, 60 degrees |
+| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.60 V | code 0, 72 degrees |
+| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 37 ns | |
+| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | +0.011 points | |
 
 Every EN-high bench settles for 80 ns after the carriers start and reads
 one window of 10 carrier periods. The nominal `tx` point (phi = 0, code 8),
@@ -147,11 +149,11 @@ reading at ss_hot rose from 0.076 to 0.150 uA, and the worst, at ff_hot,
 is unchanged.
 
 `signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
-netgen's LVS on the drawn core (50 836 um2), and its planted fault, a
+netgen's LVS on the drawn core (59 227 um2), and its planted fault, a
 missing via on the switch gate, is caught by LVS. The four planted faults
 of `signoff/demphi.toml` are each caught: branch B's limiter on RFA fails
 `track_tt` (6.02 dB), `bias_en` reading `alive_a` on both of its alive
-inputs fails `modes_idle_stop_b` (51.5 % duty), a limiter feedback
+inputs fails `modes_idle_stop_b` (52.8 % duty), a limiter feedback
 resistor drawn 875 um long instead of 8.75 um fails `model_wake` at every
 corner (0.583 us, a lower bound: the limiter has not settled by the end of
 the model's 600 ns block run), and a trim search that samples one cycle
@@ -203,33 +205,36 @@ Each CI row is `.ci/run` on a clean clone with an empty HOME.
 | Run | Wall time | CPU time |
 |---|---|---|
 | One `tx` point at ss_hot, one ngspice run, other runs sharing the machine | about 1 min | about 1 min |
-| `make trim`, four corners one after another | 4 min 19 s | 8 CPU-minutes |
+| `make trim`, four corners one after another, 2026-12-21 | 5 min 59 s | 10 CPU-minutes |
 | `make model-curves`, four corners of 272 points | 4 min | 22 CPU-minutes |
 | CI of 61fcbcf, as recorded on its own day | 61 min 32 s | 449 CPU-minutes |
 | CI of 8b1926c, 2026-12-21 from 02:52 | 46 min 34 s | 347 CPU-minutes |
 | CI of 61fcbcf, 2026-12-21 from 03:45 | 40 min 47 s | 302 CPU-minutes |
 | CI of 3d7cb0f, 2026-12-21 from 04:34 | 38 min 37 s | 286 CPU-minutes |
 | CI of 61fcbcf, 2026-12-21 from 05:15 | 51 min 29 s | 380 CPU-minutes |
+| CI of 49ee1c7, 2026-12-21 from 09:32 | 25 min 42 s | 186 CPU-minutes |
+| CI of 61fcbcf, 2026-12-21 from 10:01 | 38 min 28 s | 286 CPU-minutes |
+| CI of ed2b9f7, 2026-12-21 from 11:17 | 27 min 11 s | 198 CPU-minutes |
 
-The CI of 3d7cb0f, with the imbalance rows at three corners, ran between
-two CIs of 61fcbcf on the same machine the same day. It took 95 % of the
-wall time of the run before it and 75 % of the run after it, and 84 % of
-their mean. Its CPU time was 95 %, 75 % and 84 % of theirs. The two runs
-of 61fcbcf did the same work and differ by 26 %, so the machine's speed
-drifted by more within the day than the target's margin, and the aim of
-at most 85 % of the old time is met only against the mean. The `tx`
+The CI of ed2b9f7, whose figures this README gives, took 27 min 11 s and
+198 CPU-minutes. The CI of 61fcbcf, run on the same machine the same day
+between it and the CI of 49ee1c7 (the same runs, with M13 two microns
+narrower), took 38 min 28 s and 286 CPU-minutes, so ed2b9f7 takes 71 % of
+the old wall time and 69 % of its CPU time, against at most 85 %; 49ee1c7
+took 67 % and 65 %. Earlier in the day the machine was slower and drifted
+by 26 % between two runs of 61fcbcf (40 min 47 s and 51 min 29 s); the
+CI of 3d7cb0f ran between them and took 84 % of their mean. The `tx`
 probe of the issue, `signoff sim signoff/demphi.toml tx --corner tt` on a
 built 61fcbcf, took 214 s at 02:20 and 196 s at 03:42, against 220 s on
-the day of the recorded 61 min 32 s. Scaled by it, the old CI would have
-taken about 55 min, while it took 41 min, so the probe does not carry the
-old time across days.
+the day of the recorded 61 min 32 s, and it did not carry the old time
+across days, so the same-day runs stand as the measure.
 
 The three sign-off configurations run side by side in `make test`, and
 `signoff/demphi.toml` takes nearly all of the time. Its 69 `modes` runs
 take about a third of the CPU time, its 41 `tx` runs a quarter and its 30
 imbalance seeds an eighth. The `trimmed` and `model` benches each run
 three `tx` points at every corner. The four planted faults add about
-5.5 min at the end, set by the limiter fault's two rounds of block runs.
+4.5 min at the end, set by the limiter fault's two rounds of block runs.
 
 ## 4 Pins
 
