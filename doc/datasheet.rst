@@ -361,6 +361,6 @@ The items below are unmet or outside the macro.
 - DA and DB have no ESD protection on chip (section 2).
 - ngspice devices are silent in transient, and no noise figure is given.
 - The branch phase matching (0.63 degree sigma at ss_hot over 40 seeds)
-  is bought with a level shifter four times its first cut, which raised
-  the total supply power at tt from 90.0 to 116.4 mW (CIs of 3d7cb0f and
-  ed2b9f7).
+  is bought with a level shifter eight times its first cut and a larger
+  driver, and with them the total supply power at tt rose from 90.0 to
+  116.4 mW (CIs of 3d7cb0f and ed2b9f7).

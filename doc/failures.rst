@@ -555,7 +555,7 @@ Three tries:
   every shifter device's share grew (MNB from 0.069 to 0.123 degree per
   millivolt) and the sigma rose to 0.80 degree.
 - Fix: the latch PMOS back at L=0.5 and the whole shifter doubled once
-  more (four times the first cut), M9 at W=13.6, L=1, and M13 widened to
+  more (eight times the first cut), M9 at W=13.6, L=1, and M13 widened to
   set the duty back: at W=25, 49.2 % at ss_hot and 0.58 degree; at W=27,
   kept for the efficiency and duty margins at ss_cold, 47.8 % and 0.63
   degree at ss_hot, 0.43 degree at ss_cold.

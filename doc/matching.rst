@@ -352,7 +352,7 @@ What it costs, from the clean-clone CI of ed2b9f7 and single benches on
 the extracted core, against the CI of 3d7cb0f: the total supply power at
 tt rises from 90.0 to 116.4 mW (limit 130), of which VDD33 draws 58.5 mW
 (tx bench at tt with M13 at W=25), and the shifter at 3.3 V now switches
-four times its first cut's capacitance; the drawn core grows from 50 836
+eight times its first cut's capacitance; the drawn core grows from 50 836
 to 59 227 um2; the transistors' trimmed efficiency at 60 degrees falls
 from 36.15 to 33.44 % at ss_cold, its worst corner (CI); the model's
 trimmed efficiency at 60 degrees falls by 0.05 to 1.45 points (tt 40.89 to 40.23 %, ss_hot 36.82

@@ -8,7 +8,8 @@ L 4 -560 -420 306 -420 {}
 T {level_shifter.sch   1.8 V to 3.3 V cross-coupled level shifter} -560 -410 0 0 0.35 0.35 {}
 L 4 -560 -365 306 -365 {}
 T {inverter from b; inverters
-W=24/48, four times the first cut} 1400 -180 0 0 0.2 0.2 {}
+W=24/48, eight times
+the first cut} 1400 -180 0 0 0.2 0.2 {}
 T {inverter from b} 1400 -20 0 0 0.2 0.2 {}
 T {cross-coupled pair
 centres the edges} 1760 -180 0 0 0.2 0.2 {}
@@ -31,14 +32,14 @@ the a side} 2120 540 0 0 0.2 0.2 {}
 T {weak pull-up on a, sets out
 low with both inputs low} -300 -180 0 1 0.2 0.2 {}
 T {W=32: cross-coupled latch,
-four times the first cut} 90 -180 0 1 0.2 0.2 {}
+eight times the first cut} 90 -180 0 1 0.2 0.2 {}
 T {W=32: cross-coupled latch,
-four times the first cut} 760 -180 0 0 0.2 0.2 {}
+eight times the first cut} 760 -180 0 0 0.2 0.2 {}
 T {W=128: beats the latch at
-1.62 V / 3.63 V; four times the
+1.62 V / 3.63 V; eight times the
 first cut, for branch matching} 180 20 0 1 0.2 0.2 {}
 T {W=128: beats the latch at
-1.62 V / 3.63 V; four times the
+1.62 V / 3.63 V; eight times the
 first cut, for branch matching} 660 20 0 0 0.2 0.2 {}
 T {weak pull-down on b, sets out
 low with both inputs low} 990 -20 0 0 0.2 0.2 {}

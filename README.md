@@ -95,9 +95,10 @@ Ten seeds estimate sigma only to about a quarter of itself, so the sigma
 is also taken over 40 seeds by `make mismatch-sigma` on the circuit of
 ed2b9f7 (`doc/matching.rst`): 0.27 degree at tt, 0.43 at ss_cold and 0.63
 at ss_hot, where the mean and 3 sigma reach -1.87 to +1.91 degrees, inside
-the 0.7 degree aimed at for the branch phase sigma. The level shifter
-switches four times its first cut's capacitance for it, which raised the
-total supply power at tt from 90.0 to 116.4 mW.
+the 0.7 degree aimed at for the branch phase sigma. The level shifter is
+now eight times its first cut, and with the driver changes of the same
+step the total supply power at tt rose from 90.0 to 116.4 mW (CIs of
+3d7cb0f and ed2b9f7).
 
 The trimmed code is 15, the top of the range, at every corner. `make trim`
 picks it on the model (`trim/codes.csv`), and the transistor sweep of
