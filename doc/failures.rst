@@ -545,7 +545,7 @@ the extracted core, and the driver's M9 and M1, which set the switch's
 turn-on, three to four times as much, because the drawn switch turns on
 at about 2.2 V instead of near zero.
 
-Three tries:
+Tries:
 
 - The whole shifter doubled with M9 and M1 twice as wide at L=0.5: the
   sigma fell to 0.37 degree, but the switch-gate duty rose to 67 % and
@@ -554,6 +554,9 @@ Three tries:
   latch PMOS at L=1 (W=32) and M9 at W=13.6, L=1: the latch nodes slowed,
   every shifter device's share grew (MNB from 0.069 to 0.123 degree per
   millivolt) and the sigma rose to 0.80 degree.
+- The driver's input NMOS M1 at W=6, L=1 (four times the area, for its
+  6.7 mV sigma) raised the duty by about 4 points at ss_cold (55.8 %,
+  over the 55 % limit) and was put back to W=3, L=0.5.
 - Fix: the latch PMOS back at L=0.5 and the whole shifter doubled once
   more (eight times the first cut), M9 at W=13.6, L=1, and M13 widened to
   set the duty back: at W=25, 49.2 % at ss_hot and 0.58 degree; at W=27,

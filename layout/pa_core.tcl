@@ -545,7 +545,7 @@ proc draw_driver {} {
         live_a live_b stop run soft en33 alive dead in_b push pull pstack
         pgate ngate charge_a charge_b}
     logic_columns {
-        {xm1 3 0.5 1 {vss in_b} in}               {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
+        {xm1 3 0.5 1 {vss in_b} in}                 {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
         {xm21 1 0.5 1 {vss ramp_a} in}              {xm20 2 0.5 1 {vdd33 charge_a} in}
         {xm31 1 0.5 1 {vss ramp_b} in_b}            {xm30 2 0.5 1 {vdd33 charge_b} in_b}
         {xm22 0.42 1 1 {vss live_a} ramp_a}         {}
@@ -1065,7 +1065,8 @@ if {[catch {
     load pa_core
     gds write $out_dir/pa_core.gds
 } message]} {
-    puts stderr "pa_core.tcl: $message"; puts stderr $::errorInfo
+    puts stderr "pa_core.tcl: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
