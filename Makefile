@@ -38,7 +38,7 @@ CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
 layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice
 
-build/layout/pa_core.gds: layout/pa_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< </dev/null
 	@test -s $@
