@@ -26,7 +26,7 @@ rofs     ofs    0     10k
 * Drain fed through a resistor from the drain supply
 rfeed    pa  d  270
 
-xdut     in inb en33 b0 b1 b2 b3 ofs g d vdd33 0 alive  pa_core
+xdut     in inb en33 b0 b1 b2 b3 ofs g d vdd33 0 alive 0  pa_core
 calive   alive  0  20f
 
 * Smooth comparator on the gate, averaged over 20 periods after start-up

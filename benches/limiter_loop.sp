@@ -11,7 +11,7 @@ Vdd33 v_33 0 {vdd33}
 Ven en 0 {vdd}
 Rrf rf 0 50
 Xlim rf en v_18 0 out outb limiter
-Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive pa_core
+Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive 0 pa_core
 
 * Loop break at the driven end of R_fb (bench-only probe, the cell is untouched).
 * brk holds the DC level of xlim.o1 (through 1 GH) and the AC test level (through 1 F).

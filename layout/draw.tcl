@@ -167,6 +167,12 @@ proc label_at {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# Metal under a port label, so the label sits on its own shape
+proc port_at {name layer box} {
+    rect $layer {*}$box
+    label_at $name $layer {*}$box
+}
+
 # Off NMOS with gate, source and bulk on vss, its diffusion centred on
 # (x, y). The left stripe is the drain, brought out on metal 2 to the left;
 # the right stripe, the gate and the ring go out on metal 1 to the right.

@@ -59,7 +59,7 @@ proc draw_level_shifter {} {
 
 proc draw_driver {} {
     logic_begin driver {{gate 1.2} in stack3 stack1 stack2 nstack ramp_a ramp_b
-        live_a live_b stop run soft en33 alive dead in_b push pull pstack
+        live_a live_b stop run soft en33 alive clamp dead in_b push pull pstack
         pgate ngate charge_a charge_b}
     logic_columns {
         {xm1 3 0.5 1 {vss in_b} in}                 {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
@@ -84,6 +84,7 @@ proc draw_driver {} {
         {xm8 14 0.5 3 {vss pgate vss pgate} pull}   {xm7 30 0.5 6 {vdd33 pgate vdd33 pgate vdd33 pgate vdd33} pull}
         {xm14 16 0.5 3 {vss ngate vss ngate} push}  {xm13 27 1.0 4 {vdd33 ngate vdd33 ngate vdd33} push}
         {xm17 0.42 1 1 {vss gate} stop}             {}
+        {xm56 0.42 2 1 {vss gate} clamp}            {}
         {xm16 64 0.5 13 {vss gate vss gate vss gate vss gate vss gate vss gate vss gate} ngate gate}
             {xm15 150 0.5 30 {vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate
              vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate vdd33 gate
@@ -101,6 +102,7 @@ proc draw_driver {} {
     logic_edge in left
     logic_edge en33 right
     logic_edge alive right
+    logic_edge clamp right
     logic_edge gate right
     set frame [logic_finish $outer]
     dict with frame {}
@@ -478,11 +480,6 @@ proc draw_cap_bank {} {
 # switch's gate pad, the shifter left of the driver on the same vss rail,
 # and the bank right of the switch on the drain bus.
 
-proc port_at {name layer box} {
-    rect $layer {*}$box
-    label_at $name $layer {*}$box
-}
-
 proc draw_pa_core {switch bank shifter driver} {
     open_cell pa_core
 
@@ -551,7 +548,7 @@ proc draw_pa_core {switch bank shifter driver} {
         port_at $net metal2 [list [expr {$shifter_x + $x1}] [expr {$shifter_y + $y1}] \
             [expr {$shifter_x + $x2}] [expr {$shifter_y + $y2}]]
     }
-    foreach net {en33 alive} {
+    foreach net {en33 alive clamp} {
         lassign [dict get $driver ports $net] x1 y1 x2 y2
         port_at $net metal2 [list [expr {$driver_x + $x1}] [expr {$driver_y + $y1}] \
             [expr {$driver_x + $x2}] [expr {$driver_y + $y2}]]

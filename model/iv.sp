@@ -10,7 +10,7 @@
 vsup33   v_33   0  {vdd33}
 vgate    gate   0  0
 vdrain   d      0  0
-xcore    0 0 0 0 0 0 0 0 gate d v_33 0 alive pa_core
+xcore    0 0 0 0 0 0 0 0 gate d v_33 0 alive 0 pa_core
 
 .dc vdrain 0 10 0.2 vgate 0 3.7 0.1
 

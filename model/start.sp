@@ -18,7 +18,7 @@ Ren en_src en 100
 
 * Limiter loaded by the drawn core, whose driver is held off by en33
 Xlim rf en v_18 0 out outb limiter
-Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive pa_core
+Xcore out outb 0 0 0 0 0 0 gate 0 v_33 0 alive 0 pa_core
 
 .save v(en) v(out) v(v_18)
 .tran 10p {t_stop}

@@ -24,15 +24,14 @@ vtrim1   trim1  0  {vdd}
 vtrim2   trim2  0  {vdd}
 vtrim3   trim3  0  {vdd}
 xbias    en trim0 trim1 trim2 trim3 v_18 v_33 0 alive alive
-+        en33 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ofa ofb gate g_spare bias_en
-rspare   g_spare  0  1meg
++        en33 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ofa ofb clamp bias_en
 
 * Carrier from 50 ohm at its zero crossing
 vcarr    carr  0  sin(0 0.632 {f0} {t_rf} 0 0)
 rcarr    carr  rf  50
 
 * Branch, pad and its load
-xbr      rf en en33 ta0 ta1 ta2 ta3 ofa gate d v_18 v_33 0 alive  branch
+xbr      rf en en33 ta0 ta1 ta2 ta3 ofa gate d v_18 v_33 0 alive clamp  branch
 xpkg     d 0 0 0 0 0 0  pin_d pin_x1 pin_x2 pin_x3 pin_x4 pin_x5  package
 xarm     pin_d v_pa tee  combiner_arm
 xtee     tee out         combiner_tee

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 40 -160 1300 -160 {}
-T {bias_en.sch   Enable and trim shifters, carrier gate, gate clamps} 40 -150 0 0 0.35 0.35 {}
+T {bias_en.sch   Enable and trim shifters, carrier gate, clamp enable} 40 -150 0 0 0.35 0.35 {}
 L 4 40 -115 1300 -115 {}
 N 40 320 240 320 {}
 N 240 320 240 600 {}
@@ -114,7 +114,7 @@ N 2360 640 2360 720 {}
 N 2400 490 2400 530 {}
 N 2400 590 2400 640 {}
 N 2400 640 2400 690 {}
-N 2400 640 2500 640 {}
+N 2400 640 2960 640 {}
 N 2400 750 2400 790 {}
 N 2400 1010 2400 1050 {}
 N 2400 1110 2400 1280 {}
@@ -126,11 +126,6 @@ N 2480 170 2560 170 {}
 N 2480 170 2480 200 {}
 N 2480 260 2480 290 {}
 N 2440 1080 2600 1080 {}
-N 2500 640 2500 680 {}
-N 2500 680 2500 720 {}
-N 2500 720 2500 840 {}
-N 2500 720 2560 720 {}
-N 2500 840 2740 840 {}
 N 2560 80 2560 170 {}
 N 2560 170 2560 320 {}
 N 2600 0 2600 50 {}
@@ -138,20 +133,12 @@ N 2600 110 2600 200 {}
 N 2600 200 2600 290 {}
 N 2600 200 2700 200 {}
 N 2600 350 2600 390 {}
-N 2600 600 2600 690 {}
-N 2600 600 2960 600 {}
-N 2600 750 2600 790 {}
 N 2600 1080 2600 1160 {}
 N 2600 1160 2600 1250 {}
 N 2600 1160 2960 1160 {}
 N 2600 1310 2600 1350 {}
 N 2700 200 2700 440 {}
 N 2700 200 2960 200 {}
-N 2740 720 2740 840 {}
-N 2740 720 2760 720 {}
-N 2800 640 2800 690 {}
-N 2800 640 2960 640 {}
-N 2800 750 2800 790 {}
 T {Enable shifter} 40 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1000 80 0 1 {name=ME3 W=1 L=1 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 80 0 0 {name=ME4 W=1 L=1 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -232,24 +219,15 @@ T {W=4: 2x NMOS
 for equal edges} 2630 115 0 0 0.2 0.2 {}
 T {W=2: en33 wire
 and both drivers} 2630 355 0 0 0.2 0.2 {}
-T {Gate clamps} 2180 460 0 0 0.3 0.3 {}
+T {Clamp enable} 2180 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2380 560 0 0 {name=MC2 W=1 L=0.5 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2380 720 0 0 {name=MC1 W=1 L=0.5 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2400 490 0 0 {name=l21 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 2400 790 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2580 720 0 0 {name=MC3 W=0.42 L=2 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2780 720 0 0 {name=MC4 W=0.42 L=2 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2500 680 0 1 {name=l23 sig_type=std_logic lab=clamp}
-C {lab_pin.sym} 2600 790 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2800 790 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {W=1: clamp follows
 VDD33 ramp} 2430 595 0 0 0.2 0.2 {}
 T {W=1: small
 load on en33} 2430 755 0 0 0.2 0.2 {}
-T {L=2: 0.9 pF falls
-in 50 to 110 ns} 2630 755 0 0 0.2 0.2 {}
-T {L=2: 0.9 pF falls
-in 50 to 110 ns} 2830 755 0 0 0.2 0.2 {}
 T {Offset ties} 2180 960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2420 1080 0 1 {name=MK2 W=0.42 L=0.5 body=vdd33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2580 1280 0 0 {name=MK1 W=0.42 L=0.5 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -301,8 +279,7 @@ C {opin.sym} 920 1680 0 0 {name=p61 lab=tb2}
 C {opin.sym} 920 1960 0 0 {name=p62 lab=tb3}
 C {opin.sym} 2960 1160 0 0 {name=p63 lab=ofa}
 C {opin.sym} 2960 1400 0 0 {name=p64 lab=ofb}
-C {opin.sym} 2960 600 0 0 {name=p65 lab=ga}
-C {opin.sym} 2960 640 0 0 {name=p66 lab=gb}
+C {opin.sym} 2960 640 0 0 {name=p65 lab=clamp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 230 0 0 {name=CEN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2480 290 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {7x7: 98 fF,

@@ -28,9 +28,8 @@ B 5 117.5 147.5 122.5 152.5 {name=tb2 dir=out}
 B 5 117.5 167.5 122.5 172.5 {name=tb3 dir=out}
 B 5 117.5 187.5 122.5 192.5 {name=ofa dir=out}
 B 5 117.5 207.5 122.5 212.5 {name=ofb dir=out}
-B 5 117.5 227.5 122.5 232.5 {name=ga dir=out}
-B 5 117.5 247.5 122.5 252.5 {name=gb dir=out}
-P 4 5 -100 -10 100 -10 100 270 -100 270 -100 -10 {}
+B 5 117.5 227.5 122.5 232.5 {name=clamp dir=out}
+P 4 5 -100 -10 100 -10 100 250 -100 250 -100 -10 {}
 L 4 -120 10 -100 10 {}
 T {en} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
@@ -74,8 +73,6 @@ T {ofa} 95 184 0 1 0.2 0.2 {}
 L 4 100 210 120 210 {}
 T {ofb} 95 204 0 1 0.2 0.2 {}
 L 4 100 230 120 230 {}
-T {ga} 95 224 0 1 0.2 0.2 {}
-L 4 100 250 120 250 {}
-T {gb} 95 244 0 1 0.2 0.2 {}
-T {@symname} 0 275 0 0 0.25 0.25 {hcenter=true}
+T {clamp} 95 224 0 1 0.2 0.2 {}
+T {@symname} 0 255 0 0 0.25 0.25 {hcenter=true}
 T {@name} -100 -30 0 0 0.25 0.25 {}

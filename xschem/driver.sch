@@ -79,6 +79,13 @@ T {Toggle watches} -280 -130 0 0 0.3 0.3 {}
 T {Enable logic} -60 110 0 0 0.3 0.3 {}
 T {Soft start} 960 110 0 0 0.3 0.3 {}
 T {Alive output} 1360 110 0 0 0.3 0.3 {}
+T {Gate clamp} 2180 -420 0 0 0.3 0.3 {}
+T {W=0.42 L=2: weak, on only
+while en33 is low; 0.9 pF
+falls in 50 to 110 ns as
+VDD33 ramps. Kept here at
+the switch, not at the end
+of the clamp line.} 2490 -175 0 0 0.2 0.2 {}
 N -400 -540 -300 -540 {lab=in}
 N -300 -540 -20 -540 {lab=in}
 N -20 -610 -20 -540 {lab=in}
@@ -140,7 +147,9 @@ N 1370 -160 1500 -160 {lab=ngate}
 N 1540 -510 1540 -350 {lab=gate}
 N 1540 -350 1540 -190 {lab=gate}
 N 1540 -350 1900 -350 {lab=gate}
-N 1900 -350 2300 -350 {lab=gate}
+N 1900 -350 2380 -350 {lab=gate}
+N 2380 -350 2500 -350 {lab=gate}
+N 2380 -350 2380 -190 {lab=gate}
 N 1900 -350 1900 -190 {lab=gate}
 N 540 -300 640 -300 {lab=vdd33}
 N 640 -300 940 -300 {lab=vdd33}
@@ -152,6 +161,9 @@ N 540 80 640 80 {lab=vss}
 N 640 80 1240 80 {lab=vss}
 N 1240 80 1540 80 {lab=vss}
 N 1540 80 1900 80 {lab=vss}
+N 1900 80 2380 80 {lab=vss}
+N 2380 -130 2380 80 {lab=vss}
+N 2260 -160 2340 -160 {lab=clamp}
 N 640 30 640 80 {lab=vss}
 N 1240 -70 1240 80 {lab=vss}
 N 1540 -130 1540 80 {lab=vss}
@@ -201,7 +213,7 @@ N 1880 250 1880 320 {lab=dead}
 N 1880 320 1880 390 {lab=dead}
 N 1920 280 1920 320 {lab=alive}
 N 1920 320 1920 360 {lab=alive}
-N 1920 320 2300 320 {lab=alive}
+N 1920 320 2500 320 {lab=alive}
 N -60 180 20 180 {lab=vdd33}
 N 20 180 220 180 {lab=vdd33}
 N 220 180 420 180 {lab=vdd33}
@@ -414,7 +426,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1860 -160 0 0 {name=l14 sig_type=std_logic lab=stop}
-C {opin.sym} 2300 -350 0 0 {name=p5 lab=gate}
+C {opin.sym} 2500 -350 0 0 {name=p5 lab=gate}
 C {lab_pin.sym} 540 -300 0 0 {name=l15 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 540 80 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {driver_watch.sym} -120 0 0 0 {name=xwatch_a }
@@ -600,6 +612,17 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {opin.sym} 2300 320 0 0 {name=p6 lab=alive}
+C {opin.sym} 2500 320 0 0 {name=p6 lab=alive}
 C {lab_pin.sym} -60 180 0 0 {name=l37 sig_type=std_logic lab=vdd33}
 C {iopin.sym} -400 660 0 1 {name=p4 lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2360 -160 0 0 {name=M56
+W=0.42
+L=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {ipin.sym} 2260 -160 0 0 {name=p7 lab=clamp}
