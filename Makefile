@@ -9,7 +9,7 @@ CONFIG   := signoff/demphi.toml
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE     := signoff/pa_core.toml
-SIGNOFFS := demphi pa_core crossed
+SIGNOFFS := demphi pa_core crossed bias_en
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
@@ -36,7 +36,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 
 CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
-layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice
+layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice \
+        build/layout/bias_en.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
@@ -127,7 +128,7 @@ plots: model-curves
 # Tests
 # ===========================================================================
 
-# The three configurations run side by side, each printed whole when it ends.
+# The configurations run three at a time, each printed whole when it ends.
 # -k lets the others finish after one fails, and make still fails.
 test: netlists layout
 	@cat signoff/pending

@@ -103,7 +103,8 @@ proc mos {cell} {
     set parameters [cellname list property $cell parameters]
     set nf [dict get $parameters nf]
     set l  [dict get $parameters l]
-    set kind [expr {[string match *pfet* $cell] ? "mvpmos" : "mvnmos"}]
+    set kind [expr {[string match *pfet* $cell] ? "pmos" : "nmos"}]
+    if {![string match *01v8* $cell]} { set kind mv$kind }
     lassign [extent $cell $kind] x1 y1 x2 y2
     set pitch [expr {$l + 0.29}]
     set stripes {}
@@ -213,9 +214,14 @@ proc tie_off {name cell x y} {
 # stripe reaches its track on a metal 3 riser, every gate on a metal 1 riser.
 # Rings stay 0.7 um apart, because shared rings put the HV n-tip implants of
 # neighbouring NMOS closer than the 0.7 um that hvntm.2 allows.
+# A row may hold 1.8 V devices at its left end. Their PMOS get a vdd rail of
+# their own, and well_gap keeps their n-well 2 um or more from the HV
+# n-wells on vdd33.
 
 set ring_gap 0.7
 set pmos_gap 3.0
+set well_gap 4.0
+array set family_rail {g5v0d10v5 vdd33 01v8 vdd}
 
 # TRACKS lists the channel's nets from the NMOS side up, each optionally
 # with a width as {net width}
@@ -231,7 +237,13 @@ proc logic_begin {cell tracks} {
         set y [expr {$y + $width + 0.3}]
     }
     set logic [dict create devices {} tracks $places top [expr {$y - 0.3}] \
-        feeds {} edges {} reach {}]
+        feeds {} edges {} reach {} family g5v0d10v5 x 0.0 placed {}]
+}
+
+# Device family of the columns that follow: g5v0d10v5 or 01v8
+proc logic_family {family} {
+    global logic
+    dict set logic family $family
 }
 
 # Bottom edge of a net's track; with WIDTH set, its width instead
@@ -258,16 +270,18 @@ proc logic_reach {net x} {
 # channel.
 proc logic_device {kind name w l nf x nets gate {wide {}}} {
     global logic
+    set family [dict get $logic family]
     set finger [expr {round(double($w) / $nf * 100) / 100.0}]
     if {$kind eq "n"} {
-        set cell [make nfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 1 botc 0]
+        set cell [make nfet_$family w $finger l $l nf $nf guard 1 topc 1 botc 0]
         set y [expr {-$finger}]
     } else {
-        set cell [make pfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 0 botc 1]
+        set cell [make pfet_$family w $finger l $l nf $nf guard 1 topc 0 botc 1]
         set y [expr {[logic_channel_top] + 1.75}]
     }
     set device [put $name $cell $x $y]
     dict set device kind $kind
+    dict set device family $family
     dict set device nets $nets
     dict set device gate $gate
     dict set device l $l
@@ -325,7 +339,7 @@ proc logic_finish {{outer {}}} {
         set y2 [dict get $device y2]
         set half_l [expr {[dict get $device l] / 2.0 - 0.02}]
         lassign [dict get $device ring] rx1 ry1 rx2 ry2
-        set rail [expr {$kind eq "n" ? "vss" : "vdd33"}]
+        set rail [expr {$kind eq "n" ? "vss" : $::family_rail([dict get $device family])}]
 
         # Gate strap and riser
         set gate [dict get $device gate]
@@ -402,9 +416,42 @@ proc logic_finish {{outer {}}} {
         }
     }
 
-    # Rails, and risers from them for gates tied to a supply
+    # Rails, and risers from them for gates tied to a supply. With 1.8 V
+    # devices at the left end the top rail splits between the two families,
+    # and their PMOS share one n-well.
+    set low_right ""
+    set high_left ""
+    set low_wells {}
+    dict for {name device} $devices {
+        lassign [dict get $device ring] rx1 ry1 rx2 ry2
+        if {[dict get $device family] eq "01v8"} {
+            set low_right [expr {$low_right eq "" ? $rx2 : max($low_right, $rx2)}]
+            if {[dict get $device kind] eq "p"} { lappend low_wells [dict get $device ring] }
+        } else {
+            set high_left [expr {$high_left eq "" ? $rx1 : min($high_left, $rx1)}]
+        }
+    }
     rect metal1 $left $vss_lo $right $vss_hi
-    rect metal1 $left $vdd_lo $right $vdd_hi
+    set split ""
+    if {$low_right ne "" && $high_left ne ""} {
+        if {$high_left < $low_right} { error "1.8 V devices must stand left of the 3.3 V ones" }
+        set split [expr {($low_right + $high_left) / 2.0}]
+        rect metal1 $left $vdd_lo [expr {$split - 0.5}] $vdd_hi
+        rect metal1 [expr {$split + 0.5}] $vdd_lo $right $vdd_hi
+    } else {
+        rect metal1 $left $vdd_lo $right $vdd_hi
+    }
+    if {[llength $low_wells] > 1} {
+        set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
+        foreach ring $low_wells {
+            lassign $ring rx1 ry1 rx2 ry2
+            set wx1 [expr {min($wx1, $rx1 - 0.265)}]
+            set wy1 [expr {min($wy1, $ry1 - 0.265)}]
+            set wx2 [expr {max($wx2, $rx2 + 0.265)}]
+            set wy2 [expr {max($wy2, $ry2 + 0.265)}]
+        }
+        rect nwell $wx1 $wy1 $wx2 $wy2
+    }
     foreach feed [dict get $logic feeds] {
         lassign $feed net x
         set ty [logic_track $net]
@@ -462,15 +509,28 @@ proc logic_finish {{outer {}}} {
         dict set ports $net $port
     }
     label_at vss metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
-    label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+    if {$split ne ""} {
+        label_at vdd metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+        label_at vdd33 metal1 [expr {$split + 0.5}] $vdd_lo [expr {$split + 1.5}] $vdd_hi
+    } elseif {$low_right ne ""} {
+        label_at vdd metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+    } else {
+        label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+    }
     return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi \
-        vdd_lo $vdd_lo vdd_hi $vdd_hi ports $ports]
+        vdd_lo $vdd_lo vdd_hi $vdd_hi split $split ports $ports]
 }
 
 # Columns of one NMOS under one PMOS, each as {name w l nf nets gate} with
 # an optional list of nets raised from every stripe; either may be empty
 proc logic_columns {columns} {
-    set x 0.0
+    global logic
+    set x [dict get $logic x]
+    set family [dict get $logic family]
+    set previous [dict get $logic placed]
+    if {$previous ne "" && $previous ne $family} {
+        set x [expr {$x + $::well_gap - $::ring_gap}]
+    }
     set pmos_right ""
     foreach {nmos pmos} $columns {
         # HV n-wells of neighbouring PMOS rings must merge or keep 2 um
@@ -491,4 +551,6 @@ proc logic_columns {columns} {
         }
         set x [expr {$edge + $::ring_gap + 0.67}]
     }
+    dict set logic x $x
+    dict set logic placed $family
 }
