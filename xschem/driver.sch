@@ -80,12 +80,13 @@ T {Enable logic} -60 110 0 0 0.3 0.3 {}
 T {Soft start} 960 110 0 0 0.3 0.3 {}
 T {Alive output} 1360 110 0 0 0.3 0.3 {}
 T {Gate clamp} 2180 -420 0 0 0.3 0.3 {}
-T {W=0.42 L=2: weak, on only
-while en33 is low; 0.9 pF
-falls in 50 to 110 ns as
-VDD33 ramps. Kept here at
-the switch, not at the end
-of the clamp line.} 2490 -175 0 0 0.2 0.2 {}
+T {W=0.42 L=2: weak, and on
+only while en33 is low.
+0.9 pF falls in 50 to
+110 ns as VDD33 ramps.
+Sits at the switch gate,
+not at the end of the
+clamp line.} 2490 -175 0 0 0.2 0.2 {}
 N -400 -540 -300 -540 {lab=in}
 N -300 -540 -20 -540 {lab=in}
 N -20 -610 -20 -540 {lab=in}
