@@ -29,6 +29,15 @@ proc line_x {net} {
     return [expr {-1.3 - [lsearch $input_lines $net] * $line_pitch}]
 }
 
+# Via 2 from a metal 3 line at x onto a row's port track; returns the
+# track's centre
+proc track_via {frame y net x} {
+    lassign [dict get $frame ports $net] px1 py1 px2 py2
+    set ty [expr {$y + ($py1 + $py2) / 2.0}]
+    via via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}] 0.06
+    return $ty
+}
+
 # First stripe of the 3.3 V columns after the 1.8 V ones
 proc high_start {} {
     global logic well_gap ring_gap
@@ -195,33 +204,24 @@ proc draw_bias_en {trim enable} {
     foreach {net name} $targets {
         lassign $rows_by_name($name) frame y
         set x [line_x $net]
-        set track [expr {$net eq "en" ? "en" : "trim"}]
-        lassign [dict get $frame ports $track] px1 py1 px2 py2
-        set ty [expr {$y + ($py1 + $py2) / 2.0}]
+        set ty [track_via $frame $y [expr {$net eq "en" ? "en" : "trim"}] $x]
         rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$ty + 0.2}]
-        via via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}] 0.06
         port_at $net metal3 [list [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]]
     }
 
     # Every trim row also takes en from the en line
     foreach name {xtrim0 xtrim1 xtrim2 xtrim3} {
         lassign $rows_by_name($name) frame y
-        set x [line_x en]
-        lassign [dict get $frame ports en] px1 py1 px2 py2
-        set ty [expr {$y + ($py1 + $py2) / 2.0}]
-        via via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}] 0.06
+        track_via $frame $y en [line_x en]
     }
 
     # en_level jumper from the enable row up to the gate row
     lassign $rows_by_name(xenable) frame y_low
-    lassign [dict get $frame ports en_level] px1 py1 px2 py2
-    set low_y [expr {$y_low + ($py1 + $py2) / 2.0}]
+    set low_y [track_via $frame $y_low en_level $jumper_x]
     lassign $rows_by_name(xgate) frame y_high
     set high_y [expr {$y_high + [dict get $frame en_level_y]}]
     rect metal3 [expr {$jumper_x - 0.2}] [expr {$low_y - 0.2}] [expr {$jumper_x + 0.2}] [expr {$high_y + 0.2}]
-    foreach ty [list $low_y $high_y] {
-        via via2 [expr {$jumper_x - 0.14}] [expr {$ty - 0.14}] [expr {$jumper_x + 0.14}] [expr {$ty + 0.14}] 0.06
-    }
+    via via2 [expr {$jumper_x - 0.14}] [expr {$high_y - 0.14}] [expr {$jumper_x + 0.14}] [expr {$high_y + 0.14}] 0.06
 
     # Edge ports: branch A on the left, branch B on the right
     set index 0
