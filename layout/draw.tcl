@@ -48,13 +48,14 @@ proc open_cell {name} {
 
 # Each device cell is drawn once under a name of its own. The toolkit's
 # gencell_makecell names cells by a short hash of the parameter values, and
-# two sizes that hash alike were drawn into one cell.
+# two sizes that hash alike were drawn into one cell. The name starts with
+# the block's cell, so that the top cell can read every block's GDS.
 proc make {device args} {
     global made
     set key [list $device {*}$args]
     if {![info exists made($key)]} {
         set gencell sky130_fd_pr__$device
-        set name ${gencell}_[array size made]
+        set name ${::edit_cell}__${device}_[array size made]
         set parameters [magic::gencell_defaults $gencell sky130 [dict create {*}$args]]
         cellname create $name
         pushstack $name
