@@ -48,7 +48,8 @@ P/N of 4 lifts the trip point} 880 -160 0 0 0.2 0.2 {}
 T {W=18: nine times the first
 cut, for branch matching} 880 -20 0 0 0.2 0.2 {}
 T {2 x 1.47 pF, far above the
-stage 1 gate load} 40 40 0 0 0.2 0.2 {}
+stage 1 gate load; bottom plate
+on rf, off the bias node} 40 40 0 0 0.2 0.2 {}
 T {6 kohm, 7 kohm at ss_hot,
 self-bias tau about 22 ns,
 settled inside the 75 ns benches} 700 200 0 1 0.2 0.2 {}
@@ -186,7 +187,7 @@ C {iopin.sym} 0 -380 2 0 {name=p3 lab=vdd}
 C {iopin.sym} 0 660 2 0 {name=p4 lab=vss}
 C {opin.sym} 2880 -70 0 0 {name=p5 lab=out}
 C {opin.sym} 2880 490 0 0 {name=p6 lab=outb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -70 3 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -70 1 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MCG
 L=0.5
 W=0.42
