@@ -36,7 +36,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 
 CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
-layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice
+layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice \
+        build/layout/limiter.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)

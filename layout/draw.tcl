@@ -68,8 +68,9 @@ proc make {device args} {
     return $made($key)
 }
 
-# Place an instance with its cell origin at (x, y)
-proc place {name cell x y} {
+# Place an instance with its cell origin at (x, y). FLIP v turns it upside
+# down, h mirrors it left to right.
+proc place {name cell x y {flip {}}} {
     set fixed [cellname list property $cell FIXED_BBOX]
     if {$fixed == ""} {
         load $cell
@@ -78,10 +79,18 @@ proc place {name cell x y} {
         select clear
         load $::edit_cell
     }
-    set bx [expr {[grid $x] + [lindex $fixed 0]}]
-    set by [expr {[grid $y] + [lindex $fixed 1]}]
+    if {$flip eq "h"} {
+        set bx [expr {[grid $x] - [lindex $fixed 2]}]
+    } else {
+        set bx [expr {[grid $x] + [lindex $fixed 0]}]
+    }
+    if {$flip eq "v"} {
+        set by [expr {[grid $y] - [lindex $fixed 3]}]
+    } else {
+        set by [expr {[grid $y] + [lindex $fixed 1]}]
+    }
     box values $bx $by $bx $by
-    getcell $cell
+    getcell $cell {*}$flip
     identify $name
 }
 
@@ -98,23 +107,34 @@ proc extent {cell layer} {
     return $um
 }
 
-# Gate and stripe positions of a generated MOS, relative to its origin
+# Gate and stripe positions of a generated MOS, relative to its origin.
+# The kit puts the gate contacts of 1.8 V fingers shorter than 0.26 um at
+# alternate ends, one finger in two at each, and spaces the fingers wider.
 proc mos {cell} {
     set parameters [cellname list property $cell parameters]
     set nf [dict get $parameters nf]
     set l  [dict get $parameters l]
-    set kind [expr {[string match *pfet* $cell] ? "mvpmos" : "mvnmos"}]
+    set pfet [string match *pfet* $cell]
+    if {[string match *g5v0d10v5* $cell]} {
+        set kind [expr {$pfet ? "mvpmos" : "mvnmos"}]
+        set staggered 0
+    } else {
+        set kind [expr {!$pfet ? "nmos" : [string match *hvt* $cell] ? "pmoshvt" : "pmos"}]
+        set staggered [expr {$nf > 1 && $l < 0.26}]
+    }
+    set space [expr {$staggered ? 0.33 : 0.29}]
     lassign [extent $cell $kind] x1 y1 x2 y2
-    set pitch [expr {$l + 0.29}]
+    set pitch [expr {$l + $space}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend stripes [expr {$x1 - 0.145 + $i * $pitch}]
+        lappend stripes [expr {$x1 - $space / 2.0 + $i * $pitch}]
     }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
         lappend gates [expr {$x1 + $l / 2.0 + $i * $pitch}]
     }
-    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf]
+    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf \
+        staggered $staggered]
 }
 
 # Place a MOS with its first stripe at x and the bottom of its diffusion at y.
@@ -135,7 +155,8 @@ proc put {name cell x y} {
         incr index
     }
     return [dict create stripes $stripes gates $gates ring $ring \
-        y1 [expr {$oy + [dict get $info y1]}] y2 [expr {$oy + [dict get $info y2]}]]
+        y1 [expr {$oy + [dict get $info y1]}] y2 [expr {$oy + [dict get $info y2]}] \
+        staggered [dict get $info staggered]]
 }
 
 # Metal 1 pad and via 1 on a stripe
@@ -165,6 +186,11 @@ proc stripe_to_rail {device stripe rail_y} {
 proc label_at {name layer x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     label $name c $layer
+}
+
+proc port_at {name layer box} {
+    rect $layer {*}$box
+    label_at $name $layer {*}$box
 }
 
 # Off NMOS with gate, source and bulk on vss, its diffusion centred on
@@ -205,15 +231,24 @@ proc tie_off {name cell x y} {
 # ===========================================================================
 # Sources on a rail run away from the channel into that rail. Every other
 # stripe reaches its track on a metal 3 riser, every gate on a metal 1 riser.
-# Rings stay 0.7 um apart, because shared rings put the HV n-tip implants of
-# neighbouring NMOS closer than the 0.7 um that hvntm.2 allows.
+# HV rings stay 0.7 um apart, because shared rings put the HV n-tip implants
+# of neighbouring NMOS closer than the 0.7 um that hvntm.2 allows. 1.8 V
+# rings keep their tap contacts 0.43 um apart, and an n-well bridge joins
+# neighbouring PMOS closer than 1.8 um.
 
-set ring_gap 0.7
-set pmos_gap 3.0
+# Models, rail nets, first stripe to ring centre, ring to ring, least gap
+# between HV PMOS rings whose n-wells stay apart, the widest gap that a
+# 1.8 V n-well bridge closes, and the half width of a rail stripe's drop
+set logic_families {
+    g5v0d10v5 {nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5 low vss high vdd33
+               inset 0.67 ring_gap 0.7 pmos_gap 3.0 bridge 0   drop 0.16}
+    01v8      {nmos nfet_01v8      pmos pfet_01v8      low vss high vdd
+               inset 0.57 ring_gap 0.6 pmos_gap 0   bridge 1.8 drop 0.115}
+}
 
 # TRACKS lists the channel's nets from the NMOS side up, each optionally
 # with a width as {net width}
-proc logic_begin {cell tracks} {
+proc logic_begin {cell tracks {family g5v0d10v5}} {
     global logic
     open_cell $cell
     set places {}
@@ -225,7 +260,7 @@ proc logic_begin {cell tracks} {
         set y [expr {$y + $width + 0.3}]
     }
     set logic [dict create devices {} tracks $places top [expr {$y - 0.3}] \
-        feeds {} edges {} reach {}]
+        feeds {} edges {} reach {} family [dict get $::logic_families $family]]
 }
 
 # Bottom edge of a net's track; with WIDTH set, its width instead
@@ -250,14 +285,17 @@ proc logic_reach {net x} {
 # One device: KIND n or p, total width W, NETS on its nf + 1 stripes, X of
 # its first stripe. NMOS diffusions end at y = 0, PMOS ones start above the
 # channel.
-proc logic_device {kind name w l nf x nets gate {wide {}}} {
+proc logic_device {kind name w l nf x nets gate {wide {}} {model {}}} {
     global logic
     set finger [expr {round(double($w) / $nf * 100) / 100.0}]
+    if {$model eq ""} {
+        set model [dict get $logic family [expr {$kind eq "n" ? "nmos" : "pmos"}]]
+    }
     if {$kind eq "n"} {
-        set cell [make nfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 1 botc 0]
+        set cell [make $model w $finger l $l nf $nf guard 1 topc 1 botc 0]
         set y [expr {-$finger}]
     } else {
-        set cell [make pfet_g5v0d10v5 w $finger l $l nf $nf guard 1 topc 0 botc 1]
+        set cell [make $model w $finger l $l nf $nf guard 1 topc 0 botc 1]
         set y [expr {[logic_channel_top] + 1.75}]
     }
     set device [put $name $cell $x $y]
@@ -282,9 +320,34 @@ proc logic_edge {net side} {
     dict lappend logic edges [list $net $side]
 }
 
+# Place nearest the middle of stripes XS for a metal 3 riser clear of the
+# risers already TAKEN in its device. On the 1.8 V pitch a riser may stand
+# one riser pitch beside a taken one, off its stripes, on a longer pad.
+proc riser_spot {xs taken} {
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set order {}
+    foreach x $xs { lappend order [list [expr {abs($x - $middle)}] $x] }
+    foreach t $taken {
+        foreach x [list [expr {$t - 0.7}] [expr {$t + 0.7}]] {
+            lappend order [list [expr {abs($x - $middle)}] $x]
+        }
+    }
+    foreach entry [lsort -real -index 0 $order] {
+        set x [lindex $entry 1]
+        set clear 1
+        foreach t $taken {
+            if {abs($x - $t) < 0.699} { set clear 0 }
+        }
+        if {$clear} { return $x }
+    }
+    return $middle
+}
+
 proc logic_finish {{outer {}}} {
     global logic
     set devices [dict get $logic devices]
+    set low  [dict get $logic family low]
+    set high [dict get $logic family high]
     set risers {}
     set reach [dict get $logic reach]
     set n_low 0.0
@@ -292,14 +355,16 @@ proc logic_finish {{outer {}}} {
     set left 1e9
     set right -1e9
 
+    # Rails clear the far gate strap of interleaved devices
     dict for {name device} $devices {
         lassign [dict get $device ring] rx1 ry1 rx2 ry2
         set left  [expr {min($left, $rx1)}]
         set right [expr {max($right, $rx2)}]
+        set clear [expr {[dict get $device staggered] ? 0.35 : 0}]
         if {[dict get $device kind] eq "n"} {
-            set n_low [expr {min($n_low, [dict get $device y1])}]
+            set n_low [expr {min($n_low, [dict get $device y1] - $clear)}]
         } else {
-            set p_high [expr {max($p_high, [dict get $device y2])}]
+            set p_high [expr {max($p_high, [dict get $device y2] + $clear)}]
         }
     }
     set vss_hi  [expr {$n_low - 0.3}]
@@ -319,7 +384,7 @@ proc logic_finish {{outer {}}} {
         set y2 [dict get $device y2]
         set half_l [expr {[dict get $device l] / 2.0 - 0.02}]
         lassign [dict get $device ring] rx1 ry1 rx2 ry2
-        set rail [expr {$kind eq "n" ? "vss" : "vdd33"}]
+        set rail [expr {$kind eq "n" ? $low : $high}]
 
         # Gate strap and riser
         set gate [dict get $device gate]
@@ -338,6 +403,16 @@ proc logic_finish {{outer {}}} {
         via via1 [expr {$gx - 0.13}] [expr {$ty + $tw / 2 - 0.13}] [expr {$gx + 0.13}] [expr {$ty + $tw / 2 + 0.13}] 0.03
         dict lappend reach $gate $gx
 
+        # Interleaved gate contacts: straps at both ends, joined by a bar
+        # inside the ring beyond the last stripe
+        set staggered [dict get $device staggered]
+        if {$staggered} {
+            set bar [expr {[lindex $stripes end] + 0.3}]
+            rect metal1 $g0 [expr {$y1 - 0.39}] [expr {$bar + 0.14}] [expr {$y1 - 0.16}]
+            rect metal1 $g0 [expr {$y2 + 0.16}] [expr {$bar + 0.14}] [expr {$y2 + 0.39}]
+            rect metal1 $bar [expr {$y1 - 0.39}] [expr {$bar + 0.14}] [expr {$y2 + 0.39}]
+        }
+
         # Ring tap at the rail side
         if {$kind eq "n"} {
             rect metal1 [expr {$rx1 - 0.16}] $vss_lo [expr {$rx1 + 0.16}] [expr {$ry1 + 0.2}]
@@ -347,15 +422,30 @@ proc logic_finish {{outer {}}} {
             rect viali [expr {$rx1 - 0.085}] [expr {$ry2 - 0.085}] [expr {$rx1 + 0.085}] [expr {$ry2 + 0.085}]
         }
 
-        # Stripes on the rail, then the others grouped by net
+        # Stripes on the rail, then the others grouped by net. Rail stripes
+        # of interleaved devices pass their far gate strap on metal 2.
         set signal {}
         foreach x $stripes net $nets {
-            if {$net eq $rail} {
+            if {$net eq $rail && $staggered} {
                 if {$kind eq "n"} {
-                    rect metal1 [expr {$x - 0.16}] $vss_lo [expr {$x + 0.16}] [expr {$y1 + 0.05}]
+                    set ys [expr {$y1 + 0.2}]
+                    set ya $vss_lo
+                    set yb $vss_hi
+                } else {
+                    set ys [expr {$y2 - 0.2}]
+                    set ya $vdd_lo
+                    set yb $vdd_hi
+                }
+                stripe_via $x $ys
+                rect metal2 [expr {$x - 0.16}] [expr {min($ys, $ya)}] [expr {$x + 0.16}] [expr {max($ys, $yb)}]
+                via via1 [expr {$x - 0.13}] [expr {$ya + 0.2}] [expr {$x + 0.13}] [expr {$yb - 0.2}] 0.03
+            } elseif {$net eq $rail} {
+                set drop [dict get $logic family drop]
+                if {$kind eq "n"} {
+                    rect metal1 [expr {$x - $drop}] $vss_lo [expr {$x + $drop}] [expr {$y1 + 0.05}]
                     rect viali [expr {$x - 0.085}] [expr {$ry1 - 0.085}] [expr {$x + 0.085}] [expr {$ry1 + 0.085}]
                 } else {
-                    rect metal1 [expr {$x - 0.16}] [expr {$y2 - 0.05}] [expr {$x + 0.16}] $vdd_hi
+                    rect metal1 [expr {$x - $drop}] [expr {$y2 - 0.05}] [expr {$x + $drop}] $vdd_hi
                     rect viali [expr {$x - 0.085}] [expr {$ry2 - 0.085}] [expr {$x + 0.085}] [expr {$ry2 + 0.085}]
                 }
             } else {
@@ -363,6 +453,7 @@ proc logic_finish {{outer {}}} {
             }
         }
         set level 0
+        set taken {}
         dict for {net xs} $signal {
             if {[llength $stripes] == 2} {
                 set ys [expr {($y1 + $y2) / 2.0}]
@@ -372,16 +463,17 @@ proc logic_finish {{outer {}}} {
                 set ys [expr {$y1 + 0.4 + 0.9 * $level}]
             }
             foreach x $xs { stripe_via $x $ys }
-            set x0 [lindex $xs 0]
-            set x1 [lindex $xs end]
-            rect metal2 [expr {$x0 - 0.25}] [expr {$ys - 0.25}] [expr {$x1 + 0.25}] [expr {$ys + 0.25}]
             set ty [logic_track $net]
             set tw [logic_track $net width]
             if {$net in [dict get $device wide]} {
                 set raised $xs
             } else {
-                set raised [list [lindex $xs [expr {[llength $xs] / 2}]]]
+                set raised [list [riser_spot $xs $taken]]
             }
+            lappend taken {*}$raised
+            set x0 [expr {min([lindex $xs 0], [lindex $raised 0])}]
+            set x1 [expr {max([lindex $xs end], [lindex $raised end])}]
+            rect metal2 [expr {$x0 - 0.25}] [expr {$ys - 0.25}] [expr {$x1 + 0.25}] [expr {$ys + 0.25}]
             foreach xr $raised {
                 via via2 [expr {$xr - 0.14}] [expr {$ys - 0.14}] [expr {$xr + 0.14}] [expr {$ys + 0.14}] 0.06
                 if {$kind eq "n"} {
@@ -396,13 +488,27 @@ proc logic_finish {{outer {}}} {
         }
     }
 
+    # n-well bridges between neighbouring 1.8 V PMOS
+    set bridge [dict get $logic family bridge]
+    set rings {}
+    dict for {name device} $devices {
+        if {[dict get $device kind] eq "p"} { lappend rings [dict get $device ring] }
+    }
+    set rings [lsort -real -index 0 $rings]
+    foreach a [lrange $rings 0 end-1] b [lrange $rings 1 end] {
+        if {[lindex $b 0] - [lindex $a 2] < $bridge} {
+            rect nwell [lindex $a 2] [expr {max([lindex $a 1], [lindex $b 1]) - 0.265}] \
+                [lindex $b 0] [expr {min([lindex $a 3], [lindex $b 3]) + 0.265}]
+        }
+    }
+
     # Rails, and risers from them for gates tied to a supply
     rect metal1 $left $vss_lo $right $vss_hi
     rect metal1 $left $vdd_lo $right $vdd_hi
     foreach feed [dict get $logic feeds] {
         lassign $feed net x
         set ty [logic_track $net]
-        if {$net eq "vss"} {
+        if {$net eq $low} {
             stack 1 3 [expr {$x - 0.2}] [expr {$vss_lo + 0.2}] [expr {$x + 0.2}] [expr {$vss_hi - 0.2}]
             lappend risers [list metal3 $net [expr {$x - 0.2}] $vss_lo [expr {$x + 0.2}] [expr {$ty + [logic_track $net width]}]]
         } else {
@@ -455,8 +561,8 @@ proc logic_finish {{outer {}}} {
         label_at $net metal2 {*}$port
         dict set ports $net $port
     }
-    label_at vss metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
-    label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+    label_at $low metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
+    label_at $high metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
     return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi \
         vdd_lo $vdd_lo vdd_hi $vdd_hi ports $ports]
 }
@@ -464,25 +570,29 @@ proc logic_finish {{outer {}}} {
 # Columns of one NMOS under one PMOS, each as {name w l nf nets gate} with
 # an optional list of nets raised from every stripe; either may be empty
 proc logic_columns {columns} {
+    global logic
+    foreach key {inset ring_gap pmos_gap} {
+        set $key [dict get $logic family $key]
+    }
     set x 0.0
     set pmos_right ""
     foreach {nmos pmos} $columns {
-        # HV n-wells of neighbouring PMOS rings must merge or keep 2 um
-        # apart (nwell.8), so a PMOS behind a wider NMOS column moves on
+        # n-wells of neighbouring PMOS rings must merge or keep apart
+        # (nwell.8 for HV), so a PMOS behind a wider NMOS column moves on
         if {$pmos ne "" && $pmos_right ne ""} {
-            set gap [expr {$x - 0.67 - $pmos_right}]
-            if {$gap > $::ring_gap + 0.01 && $gap < $::pmos_gap} {
-                set x [expr {$x + $::pmos_gap - $gap}]
+            set gap [expr {$x - $inset - $pmos_right}]
+            if {$gap > $ring_gap + 0.01 && $gap < $pmos_gap} {
+                set x [expr {$x + $pmos_gap - $gap}]
             }
         }
         set edge $x
         foreach kind {n p} device [list $nmos $pmos] {
             if {$device eq ""} continue
-            lassign $device name w l nf nets gate wide
-            set right [logic_device $kind $name $w $l $nf $x $nets $gate $wide]
+            lassign $device name w l nf nets gate wide model
+            set right [logic_device $kind $name $w $l $nf $x $nets $gate $wide $model]
             if {$kind eq "p"} { set pmos_right $right }
             set edge [expr {max($edge, $right)}]
         }
-        set x [expr {$edge + $::ring_gap + 0.67}]
+        set x [expr {$edge + $ring_gap + $inset}]
     }
 }

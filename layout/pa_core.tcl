@@ -478,11 +478,6 @@ proc draw_cap_bank {} {
 # switch's gate pad, the shifter left of the driver on the same vss rail,
 # and the bank right of the switch on the drain bus.
 
-proc port_at {name layer box} {
-    rect $layer {*}$box
-    label_at $name $layer {*}$box
-}
-
 proc draw_pa_core {switch bank shifter driver} {
     open_cell pa_core
 
