@@ -9,7 +9,7 @@ CONFIG   := signoff/demphi.toml
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE     := signoff/pa_core.toml
-SIGNOFFS := demphi pa_core crossed bias_en
+SIGNOFFS := demphi pa_core crossed limiter bias_en
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
 layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice \
-        build/layout/bias_en.gds
+        build/layout/limiter.gds build/layout/bias_en.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)

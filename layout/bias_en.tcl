@@ -38,12 +38,6 @@ proc track_via {frame y net x} {
     return $ty
 }
 
-# First stripe of the 3.3 V columns after the 1.8 V ones
-proc high_start {} {
-    global logic well_gap ring_gap
-    return [expr {[dict get $logic x] + $well_gap - $ring_gap}]
-}
-
 # ===========================================================================
 # bias_trim: gated trim bit and its 3.3 V shifter
 # ===========================================================================
@@ -58,9 +52,8 @@ proc draw_bias_trim {} {
         {xmn1 0.84 0.5 1 {stack bit_b} trim}       {xmn3 0.84 0.5 1 {vdd bit_b} trim}
         {xmn5 0.42 0.5 1 {vss bit} bit_b}          {xmn6 0.84 0.5 1 {vdd bit} bit_b}
     }
-    set start [high_start]
 
-    logic_family g5v0d10v5
+    set start [logic_family g5v0d10v5]
     logic_columns {
         {xmt1 2 0.5 1 {vss set} bit}               {xmt3 1 1 1 {vdd33 set} hold}
         {xmt2 2 0.5 1 {vss hold} bit_b}            {xmt4 1 1 1 {vdd33 hold} set}
@@ -89,9 +82,8 @@ proc draw_bias_enable {} {
     logic_columns {
         {xmn1 0.42 0.5 1 {vss en_b} en}            {xmn2 0.84 0.5 1 {vdd en_b} en}
     }
-    set start [high_start]
 
-    logic_family g5v0d10v5
+    set start [logic_family g5v0d10v5]
     logic_columns {
         {xme1 2 0.5 1 {vss set_e} en}              {xme3 1 1 1 {vdd33 set_e} hold_e}
         {xme2 2 0.5 1 {vss hold_e} en_b}           {xme4 1 1 1 {vdd33 hold_e} set_e}

@@ -48,13 +48,14 @@ proc open_cell {name} {
 
 # Each device cell is drawn once under a name of its own. The toolkit's
 # gencell_makecell names cells by a short hash of the parameter values, and
-# two sizes that hash alike were drawn into one cell.
+# two sizes that hash alike were drawn into one cell. The name starts with
+# the block's cell, so that the top cell can read every block's GDS.
 proc make {device args} {
     global made
     set key [list $device {*}$args]
     if {![info exists made($key)]} {
         set gencell sky130_fd_pr__$device
-        set name ${gencell}_[array size made]
+        set name ${::edit_cell}__${device}_[array size made]
         set parameters [magic::gencell_defaults $gencell sky130 [dict create {*}$args]]
         cellname create $name
         pushstack $name
@@ -68,8 +69,9 @@ proc make {device args} {
     return $made($key)
 }
 
-# Place an instance with its cell origin at (x, y)
-proc place {name cell x y} {
+# Place an instance with its cell origin at (x, y). FLIP v turns it upside
+# down, h mirrors it left to right.
+proc place {name cell x y {flip {}}} {
     set fixed [cellname list property $cell FIXED_BBOX]
     if {$fixed == ""} {
         load $cell
@@ -78,10 +80,18 @@ proc place {name cell x y} {
         select clear
         load $::edit_cell
     }
-    set bx [expr {[grid $x] + [lindex $fixed 0]}]
-    set by [expr {[grid $y] + [lindex $fixed 1]}]
+    if {$flip eq "h"} {
+        set bx [expr {[grid $x] - [lindex $fixed 2]}]
+    } else {
+        set bx [expr {[grid $x] + [lindex $fixed 0]}]
+    }
+    if {$flip eq "v"} {
+        set by [expr {[grid $y] - [lindex $fixed 3]}]
+    } else {
+        set by [expr {[grid $y] + [lindex $fixed 1]}]
+    }
     box values $bx $by $bx $by
-    getcell $cell
+    getcell $cell {*}$flip
     identify $name
 }
 
@@ -98,24 +108,34 @@ proc extent {cell layer} {
     return $um
 }
 
-# Gate and stripe positions of a generated MOS, relative to its origin
+# Gate and stripe positions of a generated MOS, relative to its origin.
+# The kit puts the gate contacts of 1.8 V fingers shorter than 0.26 um at
+# alternate ends, one finger in two at each, and spaces the fingers wider.
 proc mos {cell} {
     set parameters [cellname list property $cell parameters]
     set nf [dict get $parameters nf]
     set l  [dict get $parameters l]
-    set kind [expr {[string match *pfet* $cell] ? "pmos" : "nmos"}]
-    if {![string match *01v8* $cell]} { set kind mv$kind }
+    set pfet [string match *pfet* $cell]
+    if {[string match *g5v0d10v5* $cell]} {
+        set kind [expr {$pfet ? "mvpmos" : "mvnmos"}]
+        set staggered 0
+    } else {
+        set kind [expr {!$pfet ? "nmos" : [string match *hvt* $cell] ? "pmoshvt" : "pmos"}]
+        set staggered [expr {$nf > 1 && $l < 0.26}]
+    }
+    set space [expr {$staggered ? 0.33 : 0.29}]
     lassign [extent $cell $kind] x1 y1 x2 y2
-    set pitch [expr {$l + 0.29}]
+    set pitch [expr {$l + $space}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend stripes [expr {$x1 - 0.145 + $i * $pitch}]
+        lappend stripes [expr {$x1 - $space / 2.0 + $i * $pitch}]
     }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
         lappend gates [expr {$x1 + $l / 2.0 + $i * $pitch}]
     }
-    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf]
+    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 stripes $stripes gates $gates nf $nf \
+        staggered $staggered]
 }
 
 # Place a MOS with its first stripe at x and the bottom of its diffusion at y.
@@ -136,7 +156,8 @@ proc put {name cell x y} {
         incr index
     }
     return [dict create stripes $stripes gates $gates ring $ring \
-        y1 [expr {$oy + [dict get $info y1]}] y2 [expr {$oy + [dict get $info y2]}]]
+        y1 [expr {$oy + [dict get $info y1]}] y2 [expr {$oy + [dict get $info y2]}] \
+        staggered [dict get $info staggered]]
 }
 
 # Metal 1 pad and via 1 on a stripe
@@ -212,20 +233,30 @@ proc tie_off {name cell x y} {
 # ===========================================================================
 # Sources on a rail run away from the channel into that rail. Every other
 # stripe reaches its track on a metal 3 riser, every gate on a metal 1 riser.
-# Rings stay 0.7 um apart, because shared rings put the HV n-tip implants of
-# neighbouring NMOS closer than the 0.7 um that hvntm.2 allows.
-# A row may hold 1.8 V devices at its left end. Their PMOS get a vdd rail of
-# their own, and well_gap keeps their n-well 2 um or more from the HV
-# n-wells on vdd33.
+# HV rings stay 0.7 um apart, because shared rings put the HV n-tip implants
+# of neighbouring NMOS closer than the 0.7 um that hvntm.2 allows. 1.8 V
+# rings keep their tap contacts 0.43 um apart, and an n-well bridge joins
+# neighbouring 1.8 V PMOS closer than 1.8 um.
+#
+# A row takes its spacing and rails from the family given to logic_begin.
+# Columns at its left end may switch family with logic_family. They get
+# that family's models and a top rail of their own, split from the row's,
+# and well_gap keeps their n-well 2 um or more from the other n-wells.
 
-set ring_gap 0.7
-set pmos_gap 3.0
+# Models, rail nets, first stripe to ring centre, ring to ring, least gap
+# between HV PMOS rings whose n-wells stay apart, the widest gap that a
+# 1.8 V n-well bridge closes, and the half width of a rail stripe's drop
+set logic_families {
+    g5v0d10v5 {nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5 low vss high vdd33
+               inset 0.67 ring_gap 0.7 pmos_gap 3.0 bridge 0   drop 0.16}
+    01v8      {nmos nfet_01v8      pmos pfet_01v8      low vss high vdd
+               inset 0.57 ring_gap 0.6 pmos_gap 0   bridge 1.8 drop 0.115}
+}
 set well_gap 4.0
-array set family_rail {g5v0d10v5 vdd33 01v8 vdd}
 
 # TRACKS lists the channel's nets from the NMOS side up, each optionally
 # with a width as {net width}
-proc logic_begin {cell tracks} {
+proc logic_begin {cell tracks {family g5v0d10v5}} {
     global logic
     open_cell $cell
     set places {}
@@ -237,13 +268,25 @@ proc logic_begin {cell tracks} {
         set y [expr {$y + $width + 0.3}]
     }
     set logic [dict create devices {} tracks $places top [expr {$y - 0.3}] \
-        feeds {} edges {} reach {} family g5v0d10v5 x 0.0 placed {}]
+        feeds {} edges {} reach {} row $family family $family x 0.0]
 }
 
-# Device family of the columns that follow: g5v0d10v5 or 01v8
-proc logic_family {family} {
+# Setting KEY of the row's family, or of FAMILY
+proc logic_setting {key {family {}}} {
     global logic
+    if {$family eq ""} { set family [dict get $logic row] }
+    return [dict get $::logic_families $family $key]
+}
+
+# Family of the columns that follow. A change after placed columns leaves
+# well_gap between the rings. Returns the next column's first stripe.
+proc logic_family {family} {
+    global logic well_gap
+    if {$family ne [dict get $logic family] && [dict size [dict get $logic devices]] > 0} {
+        dict set logic x [expr {[dict get $logic x] + $well_gap - [logic_setting ring_gap]}]
+    }
     dict set logic family $family
+    return [dict get $logic x]
 }
 
 # Bottom edge of a net's track; with WIDTH set, its width instead
@@ -268,15 +311,18 @@ proc logic_reach {net x} {
 # One device: KIND n or p, total width W, NETS on its nf + 1 stripes, X of
 # its first stripe. NMOS diffusions end at y = 0, PMOS ones start above the
 # channel.
-proc logic_device {kind name w l nf x nets gate {wide {}}} {
+proc logic_device {kind name w l nf x nets gate {wide {}} {model {}}} {
     global logic
     set family [dict get $logic family]
     set finger [expr {round(double($w) / $nf * 100) / 100.0}]
+    if {$model eq ""} {
+        set model [logic_setting [expr {$kind eq "n" ? "nmos" : "pmos"}] $family]
+    }
     if {$kind eq "n"} {
-        set cell [make nfet_$family w $finger l $l nf $nf guard 1 topc 1 botc 0]
+        set cell [make $model w $finger l $l nf $nf guard 1 topc 1 botc 0]
         set y [expr {-$finger}]
     } else {
-        set cell [make pfet_$family w $finger l $l nf $nf guard 1 topc 0 botc 1]
+        set cell [make $model w $finger l $l nf $nf guard 1 topc 0 botc 1]
         set y [expr {[logic_channel_top] + 1.75}]
     }
     set device [put $name $cell $x $y]
@@ -302,9 +348,34 @@ proc logic_edge {net side} {
     dict lappend logic edges [list $net $side]
 }
 
+# Place nearest the middle of stripes XS for a metal 3 riser clear of the
+# risers already TAKEN in its device. On the 1.8 V pitch a riser may stand
+# one riser pitch beside a taken one, off its stripes, on a longer pad.
+proc riser_spot {xs taken} {
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set order {}
+    foreach x $xs { lappend order [list [expr {abs($x - $middle)}] $x] }
+    foreach t $taken {
+        foreach x [list [expr {$t - 0.7}] [expr {$t + 0.7}]] {
+            lappend order [list [expr {abs($x - $middle)}] $x]
+        }
+    }
+    foreach entry [lsort -real -index 0 $order] {
+        set x [lindex $entry 1]
+        set clear 1
+        foreach t $taken {
+            if {abs($x - $t) < 0.699} { set clear 0 }
+        }
+        if {$clear} { return $x }
+    }
+    return $middle
+}
+
 proc logic_finish {{outer {}}} {
     global logic
     set devices [dict get $logic devices]
+    set row [dict get $logic row]
+    set low [logic_setting low]
     set risers {}
     set reach [dict get $logic reach]
     set n_low 0.0
@@ -312,14 +383,16 @@ proc logic_finish {{outer {}}} {
     set left 1e9
     set right -1e9
 
+    # Rails clear the far gate strap of interleaved devices
     dict for {name device} $devices {
         lassign [dict get $device ring] rx1 ry1 rx2 ry2
         set left  [expr {min($left, $rx1)}]
         set right [expr {max($right, $rx2)}]
+        set clear [expr {[dict get $device staggered] ? 0.35 : 0}]
         if {[dict get $device kind] eq "n"} {
-            set n_low [expr {min($n_low, [dict get $device y1])}]
+            set n_low [expr {min($n_low, [dict get $device y1] - $clear)}]
         } else {
-            set p_high [expr {max($p_high, [dict get $device y2])}]
+            set p_high [expr {max($p_high, [dict get $device y2] + $clear)}]
         }
     }
     set vss_hi  [expr {$n_low - 0.3}]
@@ -339,7 +412,7 @@ proc logic_finish {{outer {}}} {
         set y2 [dict get $device y2]
         set half_l [expr {[dict get $device l] / 2.0 - 0.02}]
         lassign [dict get $device ring] rx1 ry1 rx2 ry2
-        set rail [expr {$kind eq "n" ? "vss" : $::family_rail([dict get $device family])}]
+        set rail [logic_setting [expr {$kind eq "n" ? "low" : "high"}] [dict get $device family]]
 
         # Gate strap and riser
         set gate [dict get $device gate]
@@ -358,6 +431,16 @@ proc logic_finish {{outer {}}} {
         via via1 [expr {$gx - 0.13}] [expr {$ty + $tw / 2 - 0.13}] [expr {$gx + 0.13}] [expr {$ty + $tw / 2 + 0.13}] 0.03
         dict lappend reach $gate $gx
 
+        # Interleaved gate contacts: straps at both ends, joined by a bar
+        # inside the ring beyond the last stripe
+        set staggered [dict get $device staggered]
+        if {$staggered} {
+            set bar [expr {[lindex $stripes end] + 0.3}]
+            rect metal1 $g0 [expr {$y1 - 0.39}] [expr {$bar + 0.14}] [expr {$y1 - 0.16}]
+            rect metal1 $g0 [expr {$y2 + 0.16}] [expr {$bar + 0.14}] [expr {$y2 + 0.39}]
+            rect metal1 $bar [expr {$y1 - 0.39}] [expr {$bar + 0.14}] [expr {$y2 + 0.39}]
+        }
+
         # Ring tap at the rail side
         if {$kind eq "n"} {
             rect metal1 [expr {$rx1 - 0.16}] $vss_lo [expr {$rx1 + 0.16}] [expr {$ry1 + 0.2}]
@@ -367,15 +450,30 @@ proc logic_finish {{outer {}}} {
             rect viali [expr {$rx1 - 0.085}] [expr {$ry2 - 0.085}] [expr {$rx1 + 0.085}] [expr {$ry2 + 0.085}]
         }
 
-        # Stripes on the rail, then the others grouped by net
+        # Stripes on the rail, then the others grouped by net. Rail stripes
+        # of interleaved devices pass their far gate strap on metal 2.
         set signal {}
         foreach x $stripes net $nets {
-            if {$net eq $rail} {
+            if {$net eq $rail && $staggered} {
                 if {$kind eq "n"} {
-                    rect metal1 [expr {$x - 0.16}] $vss_lo [expr {$x + 0.16}] [expr {$y1 + 0.05}]
+                    set ys [expr {$y1 + 0.2}]
+                    set ya $vss_lo
+                    set yb $vss_hi
+                } else {
+                    set ys [expr {$y2 - 0.2}]
+                    set ya $vdd_lo
+                    set yb $vdd_hi
+                }
+                stripe_via $x $ys
+                rect metal2 [expr {$x - 0.16}] [expr {min($ys, $ya)}] [expr {$x + 0.16}] [expr {max($ys, $yb)}]
+                via via1 [expr {$x - 0.13}] [expr {$ya + 0.2}] [expr {$x + 0.13}] [expr {$yb - 0.2}] 0.03
+            } elseif {$net eq $rail} {
+                set drop [logic_setting drop]
+                if {$kind eq "n"} {
+                    rect metal1 [expr {$x - $drop}] $vss_lo [expr {$x + $drop}] [expr {$y1 + 0.05}]
                     rect viali [expr {$x - 0.085}] [expr {$ry1 - 0.085}] [expr {$x + 0.085}] [expr {$ry1 + 0.085}]
                 } else {
-                    rect metal1 [expr {$x - 0.16}] [expr {$y2 - 0.05}] [expr {$x + 0.16}] $vdd_hi
+                    rect metal1 [expr {$x - $drop}] [expr {$y2 - 0.05}] [expr {$x + $drop}] $vdd_hi
                     rect viali [expr {$x - 0.085}] [expr {$ry2 - 0.085}] [expr {$x + 0.085}] [expr {$ry2 + 0.085}]
                 }
             } else {
@@ -383,6 +481,7 @@ proc logic_finish {{outer {}}} {
             }
         }
         set level 0
+        set taken {}
         dict for {net xs} $signal {
             if {[llength $stripes] == 2} {
                 set ys [expr {($y1 + $y2) / 2.0}]
@@ -392,16 +491,17 @@ proc logic_finish {{outer {}}} {
                 set ys [expr {$y1 + 0.4 + 0.9 * $level}]
             }
             foreach x $xs { stripe_via $x $ys }
-            set x0 [lindex $xs 0]
-            set x1 [lindex $xs end]
-            rect metal2 [expr {$x0 - 0.25}] [expr {$ys - 0.25}] [expr {$x1 + 0.25}] [expr {$ys + 0.25}]
             set ty [logic_track $net]
             set tw [logic_track $net width]
             if {$net in [dict get $device wide]} {
                 set raised $xs
             } else {
-                set raised [list [lindex $xs [expr {[llength $xs] / 2}]]]
+                set raised [list [riser_spot $xs $taken]]
             }
+            lappend taken {*}$raised
+            set x0 [expr {min([lindex $xs 0], [lindex $raised 0])}]
+            set x1 [expr {max([lindex $xs end], [lindex $raised end])}]
+            rect metal2 [expr {$x0 - 0.25}] [expr {$ys - 0.25}] [expr {$x1 + 0.25}] [expr {$ys + 0.25}]
             foreach xr $raised {
                 via via2 [expr {$xr - 0.14}] [expr {$ys - 0.14}] [expr {$xr + 0.14}] [expr {$ys + 0.14}] 0.06
                 if {$kind eq "n"} {
@@ -416,46 +516,52 @@ proc logic_finish {{outer {}}} {
         }
     }
 
-    # Rails, and risers from them for gates tied to a supply. With 1.8 V
-    # devices at the left end the top rail splits between the two families,
-    # and their PMOS share one n-well.
-    set low_right ""
-    set high_left ""
-    set low_wells {}
+    # n-well bridges between neighbouring PMOS of one family
+    set rings {}
     dict for {name device} $devices {
-        lassign [dict get $device ring] rx1 ry1 rx2 ry2
-        if {[dict get $device family] eq "01v8"} {
-            set low_right [expr {$low_right eq "" ? $rx2 : max($low_right, $rx2)}]
-            if {[dict get $device kind] eq "p"} { lappend low_wells [dict get $device ring] }
-        } else {
-            set high_left [expr {$high_left eq "" ? $rx1 : min($high_left, $rx1)}]
+        if {[dict get $device kind] eq "p"} {
+            lappend rings [list {*}[dict get $device ring] [dict get $device family]]
         }
     }
-    rect metal1 $left $vss_lo $right $vss_hi
+    set rings [lsort -real -index 0 $rings]
+    foreach a [lrange $rings 0 end-1] b [lrange $rings 1 end] {
+        set family [lindex $a 4]
+        if {$family ne [lindex $b 4]} continue
+        if {[lindex $b 0] - [lindex $a 2] < [logic_setting bridge $family]} {
+            rect nwell [lindex $a 2] [expr {max([lindex $a 1], [lindex $b 1]) - 0.265}] \
+                [lindex $b 0] [expr {min([lindex $a 3], [lindex $b 3]) + 0.265}]
+        }
+    }
+
+    # Top rail, split where the row's left end has switched family
+    set switched_right ""
+    set own_left ""
+    set left_rail [logic_setting high]
+    dict for {name device} $devices {
+        lassign [dict get $device ring] rx1 ry1 rx2 ry2
+        if {[dict get $device family] eq $row} {
+            set own_left [expr {$own_left eq "" ? $rx1 : min($own_left, $rx1)}]
+        } else {
+            set switched_right [expr {$switched_right eq "" ? $rx2 : max($switched_right, $rx2)}]
+            set left_rail [logic_setting high [dict get $device family]]
+        }
+    }
     set split ""
-    if {$low_right ne "" && $high_left ne ""} {
-        if {$high_left < $low_right} { error "1.8 V devices must stand left of the 3.3 V ones" }
-        set split [expr {($low_right + $high_left) / 2.0}]
+    if {$switched_right ne "" && $own_left ne ""} {
+        if {$own_left < $switched_right} { error "switched columns must stand left of the row's own" }
+        set split [expr {($switched_right + $own_left) / 2.0}]
         rect metal1 $left $vdd_lo [expr {$split - 0.5}] $vdd_hi
         rect metal1 [expr {$split + 0.5}] $vdd_lo $right $vdd_hi
     } else {
         rect metal1 $left $vdd_lo $right $vdd_hi
     }
-    if {[llength $low_wells] > 1} {
-        set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
-        foreach ring $low_wells {
-            lassign $ring rx1 ry1 rx2 ry2
-            set wx1 [expr {min($wx1, $rx1 - 0.265)}]
-            set wy1 [expr {min($wy1, $ry1 - 0.265)}]
-            set wx2 [expr {max($wx2, $rx2 + 0.265)}]
-            set wy2 [expr {max($wy2, $ry2 + 0.265)}]
-        }
-        rect nwell $wx1 $wy1 $wx2 $wy2
-    }
+
+    # Bottom rail, and risers from the rails for gates tied to a supply
+    rect metal1 $left $vss_lo $right $vss_hi
     foreach feed [dict get $logic feeds] {
         lassign $feed net x
         set ty [logic_track $net]
-        if {$net eq "vss"} {
+        if {$net eq $low} {
             stack 1 3 [expr {$x - 0.2}] [expr {$vss_lo + 0.2}] [expr {$x + 0.2}] [expr {$vss_hi - 0.2}]
             lappend risers [list metal3 $net [expr {$x - 0.2}] $vss_lo [expr {$x + 0.2}] [expr {$ty + [logic_track $net width]}]]
         } else {
@@ -508,49 +614,43 @@ proc logic_finish {{outer {}}} {
         label_at $net metal2 {*}$port
         dict set ports $net $port
     }
-    label_at vss metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
+    label_at $low metal1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
+    label_at $left_rail metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
     if {$split ne ""} {
-        label_at vdd metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
-        label_at vdd33 metal1 [expr {$split + 0.5}] $vdd_lo [expr {$split + 1.5}] $vdd_hi
-    } elseif {$low_right ne ""} {
-        label_at vdd metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
-    } else {
-        label_at vdd33 metal1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+        label_at [logic_setting high] metal1 [expr {$split + 0.5}] $vdd_lo [expr {$split + 1.5}] $vdd_hi
     }
     return [dict create left $left right $right vss_lo $vss_lo vss_hi $vss_hi \
         vdd_lo $vdd_lo vdd_hi $vdd_hi split $split ports $ports]
 }
 
 # Columns of one NMOS under one PMOS, each as {name w l nf nets gate} with
-# an optional list of nets raised from every stripe; either may be empty
+# an optional list of nets raised from every stripe and a model in place of
+# the family's; either may be empty
 proc logic_columns {columns} {
     global logic
-    set x [dict get $logic x]
-    set family [dict get $logic family]
-    set previous [dict get $logic placed]
-    if {$previous ne "" && $previous ne $family} {
-        set x [expr {$x + $::well_gap - $::ring_gap}]
+    foreach key {inset ring_gap pmos_gap} {
+        set $key [logic_setting $key]
     }
+    set x [dict get $logic x]
     set pmos_right ""
     foreach {nmos pmos} $columns {
-        # HV n-wells of neighbouring PMOS rings must merge or keep 2 um
-        # apart (nwell.8), so a PMOS behind a wider NMOS column moves on
+        # n-wells of neighbouring PMOS rings must merge or keep apart
+        # (nwell.8 for HV), so a PMOS behind a wider NMOS column moves on
         if {$pmos ne "" && $pmos_right ne ""} {
-            set gap [expr {$x - 0.67 - $pmos_right}]
-            if {$gap > $::ring_gap + 0.01 && $gap < $::pmos_gap} {
-                set x [expr {$x + $::pmos_gap - $gap}]
+            set gap [expr {$x - $inset - $pmos_right}]
+            if {$gap > $ring_gap + 0.01 && $gap < $pmos_gap} {
+                set x [expr {$x + $pmos_gap - $gap}]
             }
         }
         set edge $x
         foreach kind {n p} device [list $nmos $pmos] {
             if {$device eq ""} continue
-            lassign $device name w l nf nets gate wide
-            set right [logic_device $kind $name $w $l $nf $x $nets $gate $wide]
+            lassign $device name w l nf nets gate wide model
+            set right [logic_device $kind $name $w $l $nf $x $nets $gate $wide $model]
             if {$kind eq "p"} { set pmos_right $right }
             set edge [expr {max($edge, $right)}]
         }
-        set x [expr {$edge + $::ring_gap + 0.67}]
+        set x [expr {$edge + $ring_gap + $inset}]
     }
     dict set logic x $x
-    dict set logic placed $family
 }
