@@ -36,8 +36,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 
 CORE_LEAVES := level_shifter driver pa_switch cap_bank
 
-layout: build/layout/pa_core.gds build/layout/pa_core.spice build/layout/pa_core.merged.spice \
-        build/layout/limiter.gds build/layout/bias_en.gds
+TOP_LEAVES  := limiter $(CORE_LEAVES) bias_en
+BLOCKS      := pa_core limiter bias_en
+
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/pa_core.spice build/layout/pa_core.merged.spice \
+        build/layout/demphi.gds build/layout/demphi.spice build/layout/demphi.merged.spice
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
@@ -53,6 +56,24 @@ build/layout/pa_core.spice: spice/pa_core.spice $(CORE_LEAVES:%=build/xschem/%.s
 build/layout/pa_core.merged.spice: build/layout/pa_core.gds build/layout/pa_core.spice layout/merge.py
 	signoff extract $(CORE) pa_core
 	python3 layout/merge.py build/extracted/pa_core.spice $@
+
+# The macro reads the blocks' GDS, and writes its LEF beside its own
+build/layout/demphi.gds: layout/demphi.tcl layout/draw.tcl $(BLOCKS:%=build/layout/%.gds)
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null
+	@test -s $@ && test -s build/layout/demphi.lef
+
+build/layout/demphi.lef: build/layout/demphi.gds
+
+# Schematic of the macro: every leaf, the core and the top level
+build/layout/demphi.spice: spice/pa_core.spice spice/demphi.spice $(TOP_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(TOP_LEAVES:%=build/xschem/%.spice) spice/pa_core.spice spice/demphi.spice > $@
+
+# Extracted macro for the benches, with its parallel fingers as one instance
+build/layout/demphi.merged.spice: build/layout/demphi.gds build/layout/demphi.spice layout/merge.py
+	signoff extract $(CONFIG) demphi -D merged= --out build/signoff/extract_demphi
+	python3 layout/merge.py build/extracted/demphi.spice $@
 
 layout-png: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/pa_core_layout.png
