@@ -4,7 +4,6 @@
 * The including deck sets code, powers pin_vdd, pin_vdd33 and pin_pa,
 * drives en and the carrier pins, and loads pin_da and pin_db.
 
-.include "../spice/demphi.spice"
 .include "../spice/package.spice"
 
 * Trim code, static 1.8 V logic

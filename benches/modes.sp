@@ -72,9 +72,9 @@ rcarrb   holdb  pin_rfb 50
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-* pa_core is simulated extracted and flat, so its inner nets read xbank_sw_b3
+* The macro is simulated extracted and flat, so its inner nets read xa_xbank_sw_b3
 .save v(vss) v(da) v(db) v(xdut.ga) v(xdut.gb) i(vsuppa)
-+ v(xdut.xa.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_ofs)
++ v(xdut.xa_xbank_sw_b3) v(xdut.xb_xbank_sw_b3) v(xdut.xb_xbank_sw_ofs)
 
 .tran 5p {t_stop} 0 20p
 
@@ -82,9 +82,9 @@ rload    out 0 50
 run
 let drain_a = v(da) - v(vss)
 let drain_b = v(db) - v(vss)
-let drain_a_b3 = v(xdut.xa.xcore.xbank_sw_b3) - v(vss)
-let drain_b_b3 = v(xdut.xb.xcore.xbank_sw_b3) - v(vss)
-let drain_b_ofs = v(xdut.xb.xcore.xbank_sw_ofs) - v(vss)
+let drain_a_b3 = v(xdut.xa_xbank_sw_b3) - v(vss)
+let drain_b_b3 = v(xdut.xb_xbank_sw_b3) - v(vss)
+let drain_b_ofs = v(xdut.xb_xbank_sw_ofs) - v(vss)
 let gate_a = v(xdut.ga) - v(vss)
 let gate_b = v(xdut.gb) - v(vss)
 

@@ -23,13 +23,13 @@ xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
 * Latches start in the state given (0 is the power-down state), so that
-* the run shows whichever state the latch held does settle. pa_core is
-* simulated extracted and flat, so its inner nets read xshift_a.
-.ic v(xdut.xa.xcore.xshift_a)={vdd33*(1-state)} v(xdut.xa.xcore.xshift_b)={vdd33*state}
-.ic v(xdut.xa.xcore.xshift_x)={vdd33*state} v(xdut.xa.xcore.xshift_y)={vdd33*(1-state)}
-.ic v(xdut.xb.xcore.xshift_a)={vdd33*(1-state)} v(xdut.xb.xcore.xshift_b)={vdd33*state}
-.ic v(xdut.xb.xcore.xshift_x)={vdd33*state} v(xdut.xb.xcore.xshift_y)={vdd33*(1-state)}
-.ic v(xdut.xbias.set_e)={vdd33*(1-state)} v(xdut.xbias.hold_e)={vdd33*state}
+* the run shows whichever state the latch held does settle. The macro is
+* simulated extracted and flat, so its inner nets read xa_xshift_a.
+.ic v(xdut.xa_xshift_a)={vdd33*(1-state)} v(xdut.xa_xshift_b)={vdd33*state}
+.ic v(xdut.xa_xshift_x)={vdd33*state} v(xdut.xa_xshift_y)={vdd33*(1-state)}
+.ic v(xdut.xb_xshift_a)={vdd33*(1-state)} v(xdut.xb_xshift_b)={vdd33*state}
+.ic v(xdut.xb_xshift_x)={vdd33*state} v(xdut.xb_xshift_y)={vdd33*(1-state)}
+.ic v(xdut.xbias_set_e)={vdd33*(1-state)} v(xdut.xbias_hold_e)={vdd33*state}
 
 .save i(vsup18) i(vsup33) i(vsuppa)
 

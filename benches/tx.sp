@@ -27,16 +27,16 @@ ren      en_src  en 100
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-* pa_core is simulated extracted and flat, so its inner nets read xbank_sw_b3
+* The macro is simulated extracted and flat, so its inner nets read xa_xbank_sw_b3
 .save v(out) v(pin_pa) v(pin_vdd33) v(pin_vdd) i(vsuppa) i(vsup33) i(vsup18)
 + v(vss) v(da) v(db) v(xdut.ga) v(xdut.gb)
-+ v(xdut.xa.xcore.xbank_sw_b0) v(xdut.xa.xcore.xbank_sw_b1) v(xdut.xa.xcore.xbank_sw_b2)
-+ v(xdut.xa.xcore.xbank_sw_b3) v(xdut.xa.xcore.xbank_sw_ofs)
-+ v(xdut.xb.xcore.xbank_sw_b0) v(xdut.xb.xcore.xbank_sw_b1) v(xdut.xb.xcore.xbank_sw_b2)
-+ v(xdut.xb.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_ofs)
-+ v(xdut.xa.xcore.xswitch_mid) v(xdut.xb.xcore.xswitch_mid) v(xdut.xa.xcore.xswitch_low) v(xdut.xb.xcore.xswitch_low)
-+ v(xdut.xa.xcore.xbank_top_b3) v(xdut.xb.xcore.xbank_top_b3) v(xdut.xa.xcore.xbank_low_b3) v(xdut.xb.xcore.xbank_low_b3)
-+ v(xdut.xa.xcore.xbank_top_ofs) v(xdut.xb.xcore.xbank_top_ofs) v(xdut.xa.xcore.xbank_low_ofs) v(xdut.xb.xcore.xbank_low_ofs)
++ v(xdut.xa_xbank_sw_b0) v(xdut.xa_xbank_sw_b1) v(xdut.xa_xbank_sw_b2)
++ v(xdut.xa_xbank_sw_b3) v(xdut.xa_xbank_sw_ofs)
++ v(xdut.xb_xbank_sw_b0) v(xdut.xb_xbank_sw_b1) v(xdut.xb_xbank_sw_b2)
++ v(xdut.xb_xbank_sw_b3) v(xdut.xb_xbank_sw_ofs)
++ v(xdut.xa_xswitch_mid) v(xdut.xb_xswitch_mid) v(xdut.xa_xswitch_low) v(xdut.xb_xswitch_low)
++ v(xdut.xa_xbank_top_b3) v(xdut.xb_xbank_top_b3) v(xdut.xa_xbank_low_b3) v(xdut.xb_xbank_low_b3)
++ v(xdut.xa_xbank_top_ofs) v(xdut.xb_xbank_top_ofs) v(xdut.xa_xbank_low_ofs) v(xdut.xb_xbank_low_ofs)
 
 .tran 4p {t_stop} 0 20p
 
@@ -55,34 +55,34 @@ let gate_a = v(xdut.ga) - v(vss)
 let gate_b = v(xdut.gb) - v(vss)
 let drain_a = v(da) - v(vss)
 let drain_b = v(db) - v(vss)
-let drain_a_b0 = v(xdut.xa.xcore.xbank_sw_b0) - v(vss)
-let drain_a_b1 = v(xdut.xa.xcore.xbank_sw_b1) - v(vss)
-let drain_a_b2 = v(xdut.xa.xcore.xbank_sw_b2) - v(vss)
-let drain_a_b3 = v(xdut.xa.xcore.xbank_sw_b3) - v(vss)
-let drain_a_ofs = v(xdut.xa.xcore.xbank_sw_ofs) - v(vss)
-let drain_b_b0 = v(xdut.xb.xcore.xbank_sw_b0) - v(vss)
-let drain_b_b1 = v(xdut.xb.xcore.xbank_sw_b1) - v(vss)
-let drain_b_b2 = v(xdut.xb.xcore.xbank_sw_b2) - v(vss)
-let drain_b_b3 = v(xdut.xb.xcore.xbank_sw_b3) - v(vss)
-let drain_b_ofs = v(xdut.xb.xcore.xbank_sw_ofs) - v(vss)
-let mim_a_fixed_top = v(da) - v(xdut.xa.xcore.xswitch_mid)
-let mim_a_fixed_middle = v(xdut.xa.xcore.xswitch_mid) - v(xdut.xa.xcore.xswitch_low)
-let mim_a_fixed_bottom = v(xdut.xa.xcore.xswitch_low) - v(vss)
-let mim_a_b3_top = v(da) - v(xdut.xa.xcore.xbank_top_b3)
-let mim_a_b3_middle = v(xdut.xa.xcore.xbank_top_b3) - v(xdut.xa.xcore.xbank_low_b3)
-let mim_a_b3_bottom = v(xdut.xa.xcore.xbank_low_b3) - v(xdut.xa.xcore.xbank_sw_b3)
-let mim_a_ofs_top = v(da) - v(xdut.xa.xcore.xbank_top_ofs)
-let mim_a_ofs_middle = v(xdut.xa.xcore.xbank_top_ofs) - v(xdut.xa.xcore.xbank_low_ofs)
-let mim_a_ofs_bottom = v(xdut.xa.xcore.xbank_low_ofs) - v(xdut.xa.xcore.xbank_sw_ofs)
-let mim_b_fixed_top = v(db) - v(xdut.xb.xcore.xswitch_mid)
-let mim_b_fixed_middle = v(xdut.xb.xcore.xswitch_mid) - v(xdut.xb.xcore.xswitch_low)
-let mim_b_fixed_bottom = v(xdut.xb.xcore.xswitch_low) - v(vss)
-let mim_b_b3_top = v(db) - v(xdut.xb.xcore.xbank_top_b3)
-let mim_b_b3_middle = v(xdut.xb.xcore.xbank_top_b3) - v(xdut.xb.xcore.xbank_low_b3)
-let mim_b_b3_bottom = v(xdut.xb.xcore.xbank_low_b3) - v(xdut.xb.xcore.xbank_sw_b3)
-let mim_b_ofs_top = v(db) - v(xdut.xb.xcore.xbank_top_ofs)
-let mim_b_ofs_middle = v(xdut.xb.xcore.xbank_top_ofs) - v(xdut.xb.xcore.xbank_low_ofs)
-let mim_b_ofs_bottom = v(xdut.xb.xcore.xbank_low_ofs) - v(xdut.xb.xcore.xbank_sw_ofs)
+let drain_a_b0 = v(xdut.xa_xbank_sw_b0) - v(vss)
+let drain_a_b1 = v(xdut.xa_xbank_sw_b1) - v(vss)
+let drain_a_b2 = v(xdut.xa_xbank_sw_b2) - v(vss)
+let drain_a_b3 = v(xdut.xa_xbank_sw_b3) - v(vss)
+let drain_a_ofs = v(xdut.xa_xbank_sw_ofs) - v(vss)
+let drain_b_b0 = v(xdut.xb_xbank_sw_b0) - v(vss)
+let drain_b_b1 = v(xdut.xb_xbank_sw_b1) - v(vss)
+let drain_b_b2 = v(xdut.xb_xbank_sw_b2) - v(vss)
+let drain_b_b3 = v(xdut.xb_xbank_sw_b3) - v(vss)
+let drain_b_ofs = v(xdut.xb_xbank_sw_ofs) - v(vss)
+let mim_a_fixed_top = v(da) - v(xdut.xa_xswitch_mid)
+let mim_a_fixed_middle = v(xdut.xa_xswitch_mid) - v(xdut.xa_xswitch_low)
+let mim_a_fixed_bottom = v(xdut.xa_xswitch_low) - v(vss)
+let mim_a_b3_top = v(da) - v(xdut.xa_xbank_top_b3)
+let mim_a_b3_middle = v(xdut.xa_xbank_top_b3) - v(xdut.xa_xbank_low_b3)
+let mim_a_b3_bottom = v(xdut.xa_xbank_low_b3) - v(xdut.xa_xbank_sw_b3)
+let mim_a_ofs_top = v(da) - v(xdut.xa_xbank_top_ofs)
+let mim_a_ofs_middle = v(xdut.xa_xbank_top_ofs) - v(xdut.xa_xbank_low_ofs)
+let mim_a_ofs_bottom = v(xdut.xa_xbank_low_ofs) - v(xdut.xa_xbank_sw_ofs)
+let mim_b_fixed_top = v(db) - v(xdut.xb_xswitch_mid)
+let mim_b_fixed_middle = v(xdut.xb_xswitch_mid) - v(xdut.xb_xswitch_low)
+let mim_b_fixed_bottom = v(xdut.xb_xswitch_low) - v(vss)
+let mim_b_b3_top = v(db) - v(xdut.xb_xbank_top_b3)
+let mim_b_b3_middle = v(xdut.xb_xbank_top_b3) - v(xdut.xb_xbank_low_b3)
+let mim_b_b3_bottom = v(xdut.xb_xbank_low_b3) - v(xdut.xb_xbank_sw_b3)
+let mim_b_ofs_top = v(db) - v(xdut.xb_xbank_top_ofs)
+let mim_b_ofs_middle = v(xdut.xb_xbank_top_ofs) - v(xdut.xb_xbank_low_ofs)
+let mim_b_ofs_bottom = v(xdut.xb_xbank_low_ofs) - v(xdut.xb_xbank_sw_ofs)
 wrdata tx.dat load v_pa i_pa v_33 i_33 v_18 i_18 gate_a gate_b drain_a drain_b drain_a_b0 drain_a_b1 drain_a_b2 drain_a_b3 drain_a_ofs drain_b_b0 drain_b_b1 drain_b_b2 drain_b_b3 drain_b_ofs mim_a_fixed_top mim_a_fixed_middle mim_a_fixed_bottom mim_a_b3_top mim_a_b3_middle mim_a_b3_bottom mim_a_ofs_top mim_a_ofs_middle mim_a_ofs_bottom mim_b_fixed_top mim_b_fixed_middle mim_b_fixed_bottom mim_b_b3_top mim_b_b3_middle mim_b_b3_bottom mim_b_ofs_top mim_b_ofs_middle mim_b_ofs_bottom
 .endc
 .end

@@ -23,9 +23,9 @@ ren      en_src  en 100
 xnet     pin_da pin_db pin_pa out  combiner
 rload    out 0 50
 
-* pa_core is simulated extracted and flat, so its inner nets read xbank_sw_b3
+* The macro is simulated extracted and flat, so its inner nets read xa_xbank_sw_b3
 .save v(out) v(en) v(vss) v(da) v(db)
-+ v(xdut.xa.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_b3) v(xdut.xb.xcore.xbank_sw_ofs)
++ v(xdut.xa_xbank_sw_b3) v(xdut.xb_xbank_sw_b3) v(xdut.xb_xbank_sw_ofs)
 
 .tran 5p 200n 0 20p
 
@@ -36,9 +36,9 @@ run
 let load = v(out)
 let drain_a = v(da) - v(vss)
 let drain_b = v(db) - v(vss)
-let drain_a_b3 = v(xdut.xa.xcore.xbank_sw_b3) - v(vss)
-let drain_b_b3 = v(xdut.xb.xcore.xbank_sw_b3) - v(vss)
-let drain_b_ofs = v(xdut.xb.xcore.xbank_sw_ofs) - v(vss)
+let drain_a_b3 = v(xdut.xa_xbank_sw_b3) - v(vss)
+let drain_b_b3 = v(xdut.xb_xbank_sw_b3) - v(vss)
+let drain_b_ofs = v(xdut.xb_xbank_sw_ofs) - v(vss)
 wrdata wake.dat v(en) load drain_a drain_b drain_a_b3 drain_b_b3 drain_b_ofs
 .endc
 .end

@@ -1,16 +1,17 @@
 * Demphi model block run: switch current against gate and drain
 * ---------------------------------------------------------------------------
-* iv.sp   Drawn core with its gate forced, DC sweep
+* iv.sp   Branch A's switch with its gate forced, DC sweep
 * ---------------------------------------------------------------------------
-* The driver is disabled, so its output stage only loads the gate source.
+* EN is low, so the driver's output stage and clamp only load the gate
+* source, which drives the labelled switch-gate net of the macro.
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 
-.include "../spice/pa_core.spice"
-
+vsup18   v_18   0  {vdd}
 vsup33   v_33   0  {vdd33}
-vgate    gate   0  0
+vgate    xdut.ga  0  0
 vdrain   d      0  0
-xcore    0 0 0 0 0 0 0 0 gate d v_33 0 alive 0 pa_core
+xdut     0 0 0 0 0 0 0 d db v_18 v_33 0 demphi
+rdb      db     0  1k
 
 .dc vdrain 0 10 0.2 vgate 0 3.7 0.1
 

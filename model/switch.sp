@@ -1,14 +1,13 @@
 * Demphi model block run: switch gate in the branch's own load
 * ---------------------------------------------------------------------------
-* switch.sp   One branch into its phi = 0 load, EN high
+* switch.sp   Both branches into their phi = 0 loads, EN high
 * ---------------------------------------------------------------------------
-* The branch drives its pad, arm and tee into 100 ohm, the load that each
-* branch sees at phi = 0, so the gate carries the Miller delay of a real
-* drain swing.
+* Each branch drives its pad, arm and tee into 100 ohm, the load that each
+* branch sees at phi = 0, so branch A's gate carries the Miller delay of a
+* real drain swing.
 .param vdd=1.8 vdd33=3.3 vddpa=2.2
 .param f0=433.92e6 t_rf=1n
 
-.include "../spice/branch.spice"
 .include "../spice/package.spice"
 .include "../spice/combiner.spice"
 
@@ -18,34 +17,36 @@ vsup33   v_33  0  {vdd33}
 vsuppa   v_pa  0  {vddpa}
 ven      en    0  {vdd}
 
-* Top code, with bias_en enabling the branch
+* Top code
 vtrim0   trim0  0  {vdd}
 vtrim1   trim1  0  {vdd}
 vtrim2   trim2  0  {vdd}
 vtrim3   trim3  0  {vdd}
-xbias    en trim0 trim1 trim2 trim3 v_18 v_33 0 alive alive
-+        en33 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ofa ofb clamp bias_en
 
-* Carrier from 50 ohm at its zero crossing
+* One carrier for both branches, from 50 ohm at its zero crossing
 vcarr    carr  0  sin(0 0.632 {f0} {t_rf} 0 0)
-rcarr    carr  rf  50
+rcarra   carr  rfa  50
+rcarrb   carr  rfb  50
 
-* Branch, pad and its load
-xbr      rf en en33 ta0 ta1 ta2 ta3 ofa gate d v_18 v_33 0 alive clamp  branch
-xpkg     d 0 0 0 0 0 0  pin_d pin_x1 pin_x2 pin_x3 pin_x4 pin_x5  package
-xarm     pin_d v_pa tee  combiner_arm
-xtee     tee out         combiner_tee
-rload    out  0  100
+* Macro, pads and loads
+xdut     rfa rfb en trim0 trim1 trim2 trim3 da db v_18 v_33 0 demphi
+xpkg     da db 0 0 0 0 0  pin_da pin_db pin_x1 pin_x2 pin_x3 pin_x4  package
+xarma    pin_da v_pa tee_a  combiner_arm
+xteea    tee_a out_a        combiner_tee
+rloada   out_a  0  100
+xarmb    pin_db v_pa tee_b  combiner_arm
+xteeb    tee_b out_b        combiner_tee
+rloadb   out_b  0  100
 
-.save v(gate) v(d)
+.save v(xdut.ga) v(da)
 .tran 4p 100n 0 20p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let gate_load = v(gate)
-let drain = v(d)
+let gate_load = v(xdut.ga)
+let drain = v(da)
 option numdgt=7
 wrdata switch.dat gate_load drain
 .endc
