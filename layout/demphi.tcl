@@ -12,8 +12,9 @@
 set axis_half       31.0         ;# limiter to the centre line, um
 set core_gap         6.0         ;# limiter to shifter, um
 set edge_margin      6.0         ;# outer edge beyond the trim risers, um
-set drain_strap_lo  -4.2         ;# metal 5 drain strap, core y, um
-set drain_strap_hi  44.0
+set drain_strap_lo -39.0         ;# metal 5 drain strap under the bank, core y, um
+set fixed_mim_side  24.0         ;# strap over the first fixed MIM level, um
+set bank_mim_top    15.6         ;# strap over the bank's MIM rows, um
 set bottom_y       -40.0         ;# macro bottom edge, core y, um
 set vss_rail        {-36.0 -30.0} ;# metal 4 ground rail along the bottom
 set en_feed_y      -26.0         ;# metal 2 EN branch under the limiters
@@ -156,14 +157,18 @@ proc draw_core_straps {dx mirror pin_name} {
     rect via4 {*}[at [list [expr {[lindex $band 0] + 0.2}] [expr {[lindex $band 1] + 0.2}] \
         [expr {[lindex $band 2] - 0.2}] [expr {[lindex $band 3] - 0.2}]] $dx 0 $mirror]
     set outer [expr {[lindex $core 2] + $::edge_margin}]
-    set strap5 [list $d_x1 $::drain_strap_lo $outer $::drain_strap_hi]
-    rect metal5 {*}[at $strap5 $dx 0 $mirror]
-
-    # above the bank the strap widens over empty ground up to the core's top
+    # Metal 5 over MIMs only couples the drain to a MIM's own inner node, in
+    # parallel with that MIM, so the strap widens over the first fixed MIM
+    # level and over the bank's MIM rows. It keeps off the switch's fingers
+    # and the bank's trim tracks, where it would load the drain.
     set bank [instance_box pa_core xbank]
-    set wide_hi [expr {[lindex $core 3] - 2.0}]
-    rect metal5 {*}[at [list [lindex $bank 0] $::drain_strap_lo $outer $wide_hi] $dx 0 $mirror]
-    set pin [list [expr {$outer - 2.0}] $::drain_strap_lo $outer $wide_hi]
+    set gap_x [expr {[lindex $bank 0] - 0.5}]
+    set mim_hi [expr {$d_top + $::fixed_mim_side}]
+    rect metal5 {*}[at [list $d_x1 $d_bot [expr {$gap_x + 1.0}] $mim_hi] $dx 0 $mirror]
+    set bank_hi [expr {[lindex $bank 1] + $::bank_mim_top}]
+    set low [list [expr {$strap_x1 + 4.5}] $::drain_strap_lo $outer $bank_hi]
+    rect metal5 {*}[at $low $dx 0 $mirror]
+    set pin [list [expr {$outer - 2.0}] $::drain_strap_lo $outer $bank_hi]
     pin $pin_name metal5 [at $pin $dx 0 $mirror] inout signal
 
     # source bus: via 3 band over its length, metal 5 down to the pin
