@@ -9,7 +9,7 @@ CONFIG   := signoff/demphi.toml
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE     := signoff/pa_core.toml
-SIGNOFFS := demphi pa_core crossed limiter bias_en
+SIGNOFFS := demphi demphi_top pa_core crossed limiter bias_en
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
@@ -75,8 +75,9 @@ build/layout/demphi.merged.spice: build/layout/demphi.gds build/layout/demphi.sp
 	signoff extract $(CONFIG) demphi -D merged= --out build/signoff/extract_demphi
 	python3 layout/merge.py build/extracted/demphi.spice $@
 
-layout-png: build/layout/pa_core.gds
-	$(PYTHON_EXE) layout/picture.py $< doc/pa_core_layout.png
+layout-png: build/layout/pa_core.gds build/layout/demphi.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/pa_core.gds doc/pa_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/demphi.gds doc/demphi_layout.png
 
 # ===========================================================================
 # Benches and sign-off
