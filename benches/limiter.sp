@@ -1,4 +1,4 @@
-* Demphi limiter: wake-up with the carriers running, inside the drawn macro
+* Demphi limiter: wake-up of branch A's limiter with its carrier running, in the macro
 * ---------------------------------------------------------------------------
 * limiter.sp   EN rises at 20 ns, duty of branch A's limiter output
 * ---------------------------------------------------------------------------
@@ -8,23 +8,23 @@
 Vdd18 v_18 0 {vdd}
 Vdd33 v_33 0 {vdd33}
 
-* Carriers from their zero crossings at 1 ns
+* Carrier on RFA from its zero crossing at 1 ns. RFB idles, so bias_en
+* holds both drivers off and only branch A's limiter and shifter switch.
 Vrfa rfa_src 0 SIN(0 0.632 433.92e6 1n)
 Rrfa rfa_src rfa 50
-Vrfb rfb_src 0 SIN(0 0.632 433.92e6 1n)
-Rrfb rfb_src rfb 50
+Rrfb rfb 0 50
 
 * EN at 20 ns
 Ven en_src 0 PULSE(0 {vdd} 20n 100p 100p 1 2)
 Ren en_src en 100
 
-* Macro at code 0 with its drains held low, so the switches carry nothing
+* Macro at code 0, drains held low
 Xdut rfa rfb en 0 0 0 0 da db v_18 v_33 0 demphi
 Rda da 0 1k
 Rdb db 0 1k
 
 .save v(en) v(xdut.sqa) v(v_18)
-.tran 10p 300n
+.tran 10p 300n 0 20p
 
 .control
 run
