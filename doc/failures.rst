@@ -568,3 +568,137 @@ The sigma at ss_hot follows the duty (0.46 degree at 52.9 %, 0.58 at
 rerun ``make mismatch-sigma CORNER=ss_hot``. The fix costs total supply
 power at tt (116.4 against 90.0 mW, limit 130) and 8 391 um2 of core
 area (``doc/matching.rst``, section 5).
+
+
+31. Open risers in the top cell from undersized via stacks
+==========================================================
+
+The first LVS of the whole macro found en33, alive and clamp open between
+bias_en and both drivers, and the same six nets in ``bias_en`` and the
+drivers left unmatched.
+
+Cause: each metal 4 riser met its metal 2 line through a via 2 and via 3
+stack drawn over a 0.3 um square. Magic accepted the stack, but the GDS it
+wrote held the via 2 cut and no via 3 cut, so the extraction that LVS reads
+saw the riser floating. A stack drawn in a scratch cell and extracted from
+Magic's own database connected, which hid the cause until the top cell's
+GDS was read back.
+
+Fix: every stack of the top cell covers at least 0.4 um square, where both
+cuts are written, and the risers stand 0.9 um apart so that their pads
+keep the metal 3 and metal 4 spacing.
+
+
+32. Drain straps that loaded the drain
+======================================
+
+The first drain strap, metal 5 from over the drain bus to the outer edge,
+48 um and later 99 um wide over the switch, the fixed MIMs and the bank,
+met the path resistance row (0.45 ohm) but added 450 fF to each drain
+(919 against 469 fF on the core alone), 140 fF of it to vss. The drain
+efficiency at 60 degrees and code 15 fell to 36.1 % at tt.
+
+Cause: metal 5 over the switch's fingers couples the drain to their source
+stripes, and metal 5 over the bank's trim tracks and rails couples it to
+static nets, which both add shunt capacitance. Over a MIM the strap only
+couples the drain to that MIM's own inner node, in parallel with the MIM,
+which moves the drain capacitance by about a ninth as much.
+
+Tries: a strap under the bank alone added 69 fF but gave 0.99 ohm, then
+0.61 and 0.53 ohm as it grew taller, because the drain current still
+crossed an 8 um band over the switch. Metal 4 under the outer part
+changed nothing in Magic's resistance.
+
+Fix: metal 5 over the drain band and the first fixed MIM level, down the
+gap between switch and bank, and out to the edge under the bank and over
+its MIM rows, clear of the fingers and the trim tracks. It gives 0.470 ohm
+and adds 350 fF to the drain, 112 fF of it to vss.
+
+
+33. Limiter fault without a model bin
+=====================================
+
+The first remake of the limiter fault drew the EN inverter's pull-down
+50 um long instead of 0.5 um in the schematic and the layout, to slow the
+limiter's wake-up past model_wake. LVS passed, but every ngspice run of
+the patched macro stopped with "could not find a valid modelname".
+
+Cause: the kit's nfet_01v8 has no model bin that this run could use for
+a 0.42 um wide device 50 um long, and at the longest usable length the
+pull-down only delays the wake-up by tens of nanoseconds.
+
+Fix: the fault now draws the limiter's outb pull-down M7N 0.9 um wide
+instead of 9 um in both files, and duty_low catches it (26.4 % at tt).
+
+
+34. alive fault that broke the bias_en rows
+===========================================
+
+The first remake of the alive fault moved only the gate of the pull-up
+MA3 from alive_b to alive_a. The bias_en script then stopped with "risers
+of alive_b and alive_a collide", and the slip left en33_b floating with
+RFB idle.
+
+Cause: MA3 and the series NMOS MA6 share a column, and the row helper
+gives one column's gate risers to one net.
+
+Fix: both MA3 and MA6 take alive_a in the patch, and the schematic's
+alive_b pin is left unconnected. bias_en then ignores branch B's carrier,
+and modes_idle_stop_b catches it (51.3 % duty at tt).
+
+
+35. Slow block runs on the whole macro
+======================================
+
+With every bench on the extracted macro, the limiter bench took 311 s at
+tt and the switch's DC sweep of the model block runs took more than 11
+minutes at one corner.
+
+Cause: the limiter bench ran both carriers, so both drivers switched for
+300 ns, at the default 10 ps step limit. The DC sweep solved the whole
+macro, latches and all, at each of its 1 938 points.
+
+Fix: RFB idles in the limiter runs, so bias_en holds both drivers off,
+and their time step is capped at 20 ps like the other benches (173 s).
+The DC sweep runs on branch A's switch fingers alone, which
+``model/fit.py`` copies from the macro's extracted netlist into a
+subcircuit; capacitance-only wiring cannot change a DC current.
+
+
+36. Limiter layout: staggered gate contacts and first DRC
+=========================================================
+
+The first limiter rows left half the fingers of the 1.8 V multi-finger
+devices without a gate contact, and the first DRC found misaligned via 1
+cuts, touching tap contacts (licon.2), metal 3 too close to the coupling
+MIM (capm.11, capm.2b), a gate pad 0.11 um from a rail (m1.2), via 2 cuts
+0.07 um apart (via2.2) and small metal 3 pads (m3.6). The first LVS found
+the coupling MIM's plates the wrong way round against the schematic.
+
+Cause: the kit staggers the gate contacts of 1.8 V fingers shorter than
+0.26 um to alternate ends whatever topc and botc say. The 1.8 V rows also
+need their own ring spacing, n-well bridges and rail drops, and the MIM
+had been turned in the layout before the schematic.
+
+Fix: gate straps at both ends joined inside the ring, rings 0.6 um apart
+with n-well bridges to the well edges, a 0.23 um rail drop for 1.8 V rows,
+the gutter 1.3 um from the MIM, MENP's stripes swapped to line up with
+MENN's, larger stacks, and the schematic's MIM turned to match
+(``XCC g rf``).
+
+
+37. bias_en delay deck and its first bound
+==========================================
+
+The first en33 delay deck printed nothing, its first capacitor drop
+failed capm.11, capm.2b and met3.6, and a first lower bound of 10 ns on
+the delay failed at 7.1 ns.
+
+Cause: ``meas ... when v(en33)={vdd33/2}`` inside ``.control`` is not
+substituted, the drop was a 0.4 um strip 0.6 um from the top plate, and
+the 15 to 40 ns in the schematic's note counts from the carriers starting,
+through the drivers' alive detection, not from EN at bias_en alone.
+
+Fix: the deck takes half of the saved VDD33 vector and times from EN's own
+crossing, the drop is a 0.6 um pad with the plate 1.6 um beyond it, and
+the row keeps only the upper bound of 50 ns from the wake-up budget.

@@ -117,6 +117,22 @@ def gate_wave(folder):
     return gate
 
 
+def switch_cell(netlist, path):
+    """Branch A's switch fingers from the macro's extracted netlist, as switch_a."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"^\.subckt\s+demphi\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise waves.DataError(f"{netlist}: no subcircuit demphi")
+    fingers = [line for line in body[1].splitlines()
+               if len(line.split()) > 5 and line.split()[2] == "ga" and "nfet_g5v0d10v5" in line.split()[5]]
+    if not fingers:
+        raise waves.DataError(f"{netlist}: no switch finger on ga")
+    for line in fingers:
+        if set(line.split()[1:5]) - {"da", "ga", "vss"}:
+            raise waves.DataError(f"{netlist}: switch finger off da, ga and vss: {line.split()[0]}")
+    Path(path).write_text("\n".join([".subckt switch_a da ga vss", *fingers, ".ends switch_a", ""]))
+
+
 def grid(sweep):
     start, stop, step = sweep
     return start + step * np.arange(round((stop - start) / step) + 1)
@@ -201,7 +217,10 @@ def characterise(folder):
         return gate_wave(folder / "switch")
 
     def iv():
-        text = txpoints.corner_deck(MODEL / "iv.sp", header, netlist, "model: switch current", {})
+        (folder / "iv").mkdir(parents=True, exist_ok=True)
+        switch_cell(netlist, folder / "iv" / "switch_a.spice")
+        text = txpoints.corner_deck(MODEL / "iv.sp", header, folder / "iv" / "switch_a.spice",
+                                    "model: switch current", {})
         txpoints.simulate(folder / "iv", "iv.sp", text)
         return switch_current(folder / "iv")
 
