@@ -8,7 +8,7 @@
 # The MIM sides and counts follow xschem/pa_switch.sch and xschem/cap_bank.sch.
 # The kit's generator clamps cap_mim_m3_1 at 30 um a side.
 
-set fixed_side       25.0        ;# each fixed shunt MIM, um
+set fixed_side       23.0        ;# each fixed shunt MIM, um
 set fixed_parallel   3           ;# parallel MIMs in each of the three series levels
 set switch_finger_w  10.0        ;# switch M1, um per finger
 set switch_fingers   50
@@ -54,13 +54,39 @@ proc draw_level_shifter {} {
 # ===========================================================================
 # driver
 # ===========================================================================
-# The ramp resistors stand at the left end and the ramp MIMs sit under the
-# NMOS row.
+# The ramp resistors stand at the left end. The ramp and soft-start MIMs
+# sit under the NMOS row.
+
+# A MIM centred at CX, CY under the NMOS row: top plate to the metal 3
+# riser at X on metal 4, with via 3 at the junction height it returns, and
+# bottom plate up to the vss rail. The generated MIM carries its bottom
+# plate 1.66 um past its right edge and up to metal 4 there, so a MIM left
+# of its riser leaves over its top edge.
+proc hang_mim {name side x cx cy vss_lo vss_hi} {
+    set cell [make cap_mim_m3_1 w $side l $side]
+    lassign [extent $cell mimcap] cx1 cy1 cx2 cy2
+    place $name $cell [expr {$cx - ($cx1 + $cx2) / 2.0}] $cy
+    set half [expr {$side / 2.0}]
+    if {$cx > $x} {
+        set jy $cy
+        rect metal4 [expr {$x - 0.4}] [expr {$jy - 0.4}] $cx [expr {$jy + 0.4}]
+    } else {
+        set jy [expr {$cy + $half + 0.8}]
+        rect metal4 [expr {$cx - 0.3}] $cy [expr {$cx + 0.3}] [expr {$jy + 0.3}]
+        rect metal4 [expr {$cx - 0.3}] [expr {$jy - 0.3}] [expr {$x + 0.4}] [expr {$jy + 0.3}]
+    }
+    via via3 [expr {$x - 0.16}] [expr {$jy - 0.16}] [expr {$x + 0.16}] [expr {$jy + 0.16}] 0.04
+    set tab [expr {$cx + $half - 1.0}]
+    rect metal3 [expr {$tab - 0.4}] [expr {$cy + $half - 0.5}] [expr {$tab + 0.4}] $vss_hi
+    stack 1 3 [expr {$tab - 0.3}] [expr {$vss_lo + 0.2}] [expr {$tab + 0.3}] [expr {$vss_hi - 0.2}]
+    return $jy
+}
 
 proc draw_driver {} {
+    global logic
     logic_begin driver {{gate 1.2} in stack3 stack1 stack2 nstack ramp_a ramp_b
-        live_a live_b stop run soft en33 alive clamp dead in_b push pull pstack
-        pgate ngate charge_a charge_b}
+        live_a live_b stop run share pump done soft en33 alive clamp dead in_b push pull
+        pstack pgate ngate charge_a charge_b}
     logic_columns {
         {xm1 3 0.5 1 {vss in_b} in}                 {xm2 14 1.0 2 {vdd33 in_b vdd33} in}
         {xm21 1 0.5 1 {vss ramp_a} in}              {xm20 2 0.5 1 {vdd33 charge_a} in}
@@ -76,7 +102,13 @@ proc draw_driver {} {
         {xm44 3 0.5 1 {stack2 stack1} live_a}       {xm41 2 0.5 1 {vdd33 stop} live_a}
         {xm45 3 0.5 1 {vss stack2} live_b}          {xm42 2 0.5 1 {vdd33 stop} live_b}
         {xm46 4 0.5 1 {vss run} stop}               {xm47 6 0.5 1 {vdd33 run} stop}
-        {xm19 0.42 8 1 {vss soft} run}              {xm18 1 0.5 1 {vdd33 soft} run}
+        {xm19 0.42 0.5 1 {pump soft} in_b}          {}
+        {xm57 0.42 0.5 1 {vss pump} in}             {xm18 1 0.5 1 {vdd33 soft} run}
+        {xm63 0.42 0.5 1 {share soft} run}          {}
+        {xm64 0.42 0.5 1 {vss share} stop}          {}
+        {xm60 0.42 1 1 {vss done} soft}             {xm59 0.42 2 1 {vdd33 done} soft}
+        {xm62 0.42 0.5 1 {vss done} stop}           {}
+        {xm61 1 0.5 1 {vss soft} done}              {}
         {xm12 7 0.5 1 {vss nstack} run}             {xm10 5 0.5 1 {vdd33 push} run}
         {xm11 14 1.0 2 {nstack push nstack} in_b}   {xm9 13.6 1.0 4 {vdd33 push vdd33 push vdd33} in_b}
         {xm5 4 0.5 1 {vss pull} in_b}               {xm3 16 0.5 3 {vdd33 pstack vdd33 pstack} soft}
@@ -94,11 +126,20 @@ proc draw_driver {} {
     # Ramp resistors and MIMs: terminals reach their tracks on metal 3
     # risers beside each resistor
     set resistor [make res_high_po_0p35 l 35]
-    set mim [make cap_mim_m3_1 w 4.5 l 4.5]
     set outer -13.0
     foreach {net x} {in -13.0 ramp_a -1.6 charge_a -1.6 ramp_b -5.6 charge_b -5.6} {
         logic_reach $net $x
     }
+    # Soft-start MIMs hang under the NMOS row, their risers in the ring gaps
+    # beside xm19, xm57 and xm64
+    set devices [dict get $logic devices]
+    set soft_x  [expr {[lindex [dict get $devices xm19 ring] 0] - 0.35}]
+    set pump_x  [expr {[lindex [dict get $devices xm57 ring] 0] - 0.35}]
+    set share_x [expr {[lindex [dict get $devices xm64 ring] 2] + 0.35}]
+    foreach {net x} [list soft $soft_x pump $pump_x share $share_x] {
+        logic_reach $net $x
+    }
+
     logic_edge in left
     logic_edge en33 right
     logic_edge alive right
@@ -107,12 +148,9 @@ proc draw_driver {} {
     set frame [logic_finish $outer]
     dict with frame {}
 
-    # The resistor's lower contact sits just above the vss rail, its upper one
+    # The resistor's lower contact sits above the vss rail, its upper one
     # above the vdd33 rail, so that the rails cross only its body
-    set centre [expr {$vss_lo + 20.8}]
-    if {$centre + 17.3 < $vdd_hi} { error "driver too tall for the ramp resistors" }
-    lassign [extent $mim mimcap] cx1 cy1 cx2 cy2
-    set offset [expr {($cx1 + $cx2) / 2.0}]
+    set centre [expr {max($vss_lo + 20.8, $vdd_hi - 17.3)}]
     set mim_y [expr {$vss_lo - 6.0}]
     set mim_x 2.9
     rect metal1 $outer $vss_lo $left $vss_hi
@@ -138,16 +176,21 @@ proc draw_driver {} {
         # Guard ring to the vss rail under it
         set ring_y [expr {$centre - [lindex [cellname list property $resistor FIXED_BBOX] 3] / 200.0}]
         rect viali [expr {$x - 0.5}] [expr {$ring_y - 0.085}] [expr {$x + 0.5}] [expr {$ring_y + 0.085}]
+        rect metal1 [expr {$x - 0.56}] $vss_lo [expr {$x + 0.56}] [expr {max($vss_hi, $ring_y + 0.2)}]
 
-        # Ramp MIM below the rows: top plate left to the ramp riser, bottom
-        # plate up to vss
-        place $mim_name $mim [expr {$mim_x - $offset}] $mim_y
-        rect metal4 [expr {$riser - 0.4}] [expr {$mim_y - 0.4}] $mim_x [expr {$mim_y + 0.4}]
-        via via3 [expr {$riser - 0.16}] [expr {$mim_y - 0.16}] [expr {$riser + 0.16}] [expr {$mim_y + 0.16}] 0.04
-        set tab [expr {$mim_x + 1.5}]
-        rect metal3 [expr {$tab - 0.4}] [expr {$mim_y + 2.0}] [expr {$tab + 0.4}] $vss_hi
-        stack 1 3 [expr {$tab - 0.3}] [expr {$vss_lo + 0.2}] [expr {$tab + 0.3}] [expr {$vss_hi - 0.2}]
+        # Ramp MIM below the rows, right of the ramp riser
+        hang_mim $mim_name 4.5 $riser $mim_x $mim_y $vss_lo $vss_hi
         set mim_y [expr {$mim_y - 6.5}]
+    }
+
+    # Soft-start MIMs, xc1 left of its riser and the others right
+    foreach {name side net x cx} [list xc1 7 soft $soft_x [expr {$soft_x - 6.8}] \
+            xc2 3 pump $pump_x [expr {$pump_x + 3.5}] xc3 5.5 share $share_x [expr {$share_x + 4.75}]] {
+        set cy [expr {$vss_lo - 1.3 - $side / 2.0}]
+        set jy [hang_mim $name $side $x $cx $cy $vss_lo $vss_hi]
+        set ty [logic_track $net]
+        rect metal3 [expr {$x - 0.2}] [expr {$jy - 0.4}] [expr {$x + 0.2}] [expr {$ty + 0.4}]
+        rect via2 [expr {$x - 0.14}] [expr {$ty + 0.06}] [expr {$x + 0.14}] [expr {$ty + 0.34}]
     }
     return $frame
 }
@@ -181,21 +224,23 @@ proc draw_pa_switch {} {
     set d_bot    [expr {$ring_y2 - 0.1}]
     set d_top    [expr {$d_bot + 8.0}]
 
-    # Drain and source stripes on metals 1 to 3
+    # Drain stripes on metals 1 to 3, source stripes on metals 1 and 2.
+    # Metal 3 is left off the source stripes because beside the drain
+    # stripes it adds about 40 fF from drain to vss.
     set index 0
     foreach x $stripes {
         rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
         rect via1   [expr {$x - 0.13}] [expr {$y1 + 0.2}] [expr {$x + 0.13}] [expr {$y2 - 0.2}]
-        rect via2   [expr {$x - 0.14}] [expr {$y1 + 0.2}] [expr {$x + 0.14}] [expr {$y2 - 0.2}]
         if {$index % 2} {
             set lo [expr {$y1 + 0.1}]
             set hi [expr {$d_bot + 1.0}]
+            rect via2   [expr {$x - 0.14}] [expr {$y1 + 0.2}] [expr {$x + 0.14}] [expr {$y2 - 0.2}]
+            rect metal3 [expr {$x - 0.225}] $lo [expr {$x + 0.225}] $hi
         } else {
             set lo [expr {$vss_top - 1.0}]
             set hi [expr {$y2 - 0.1}]
         }
         rect metal2 [expr {$x - 0.25}]  $lo [expr {$x + 0.25}]  $hi
-        rect metal3 [expr {$x - 0.225}] $lo [expr {$x + 0.225}] $hi
         incr index
     }
 

@@ -49,28 +49,46 @@ fast stop rise} 530 215 0 0 0.2 0.2 {}
 T {M43 to M45 W=3,
 series triple} 130 465 0 0 0.2 0.2 {}
 T {W=6, drives M10,
-M12, M18, M19} 830 235 0 0 0.2 0.2 {}
+M12, M18, M63} 830 235 0 0 0.2 0.2 {}
 T {W=4, drives M10,
-M12, M18, M19} 830 375 0 0 0.2 0.2 {}
+M12, M18, M63} 830 375 0 0 0.2 0.2 {}
 T {W=1, quick reset
 of soft start} 1130 235 0 0 0.2 0.2 {}
-T {L=8, M3 opens over a
-few periods, the duty
-rises to 50 percent
-from below} 1130 375 0 0 0.2 0.2 {}
+T {W=0.42, takes a
+pump charge off
+soft while in is low} 1130 375 0 0 0.2 0.2 {}
+T {W=0.42, empties
+the pump while
+in is high} 1130 505 0 0 0.2 0.2 {}
+T {3 x 3, 18 fF: soft
+falls by about 8
+percent a cycle} 1400 505 0 0 0.2 0.2 {}
+T {7 x 7, 98 fF, near
+200 fF on soft with
+C3 and the M3 gate} 1660 375 0 0 0.2 0.2 {}
+T {Ramp end} 1660 720 0 0 0.3 0.3 {}
+T {W=0.42 L=2, weak:
+trip near 1.1 V,
+after the duty is up} 1910 845 0 0 0.2 0.2 {}
+T {W=0.42 L=1} 1910 985 0 0 0.2 0.2 {}
+T {W=0.42, clears
+done on stop} 2210 985 0 0 0.2 0.2 {}
+T {W=1, holds soft
+at vss, so the duty
+stops creeping} 2530 985 0 0 0.2 0.2 {}
 T {M50, M51 W=1,
 light load on
-live_a, live_b} 1730 215 0 0 0.2 0.2 {}
+live_a, live_b} 2350 215 0 0 0.2 0.2 {}
 T {M52, M53 W=1,
 series pair,
-light load} 1530 440 0 0 0.2 0.2 {}
+light load} 2150 440 0 0 0.2 0.2 {}
 T {alive is independent of en33. Through
 bias_en a missing carrier on either
-branch stops both switches.} 1530 560 0 0 0.2 0.2 {}
+branch stops both switches.} 2150 560 0 0 0.2 0.2 {}
 T {W=2, 2x NMOS for
-equal edges} 2030 235 0 0 0.2 0.2 {}
+equal edges} 2650 235 0 0 0.2 0.2 {}
 T {W=1, drives the
-route to bias_en} 2030 375 0 0 0.2 0.2 {}
+route to bias_en} 2650 375 0 0 0.2 0.2 {}
 T {Input inverter} -280 -720 0 0 0.3 0.3 {}
 T {Pull-up path} 580 -840 0 0 0.3 0.3 {}
 T {Output stage} 1480 -840 0 0 0.3 0.3 {}
@@ -78,7 +96,7 @@ T {Pull-down path} 580 -370 0 0 0.3 0.3 {}
 T {Toggle watches} -280 -130 0 0 0.3 0.3 {}
 T {Enable logic} -60 110 0 0 0.3 0.3 {}
 T {Soft start} 960 110 0 0 0.3 0.3 {}
-T {Alive output} 1360 110 0 0 0.3 0.3 {}
+T {Alive output} 1980 110 0 0 0.3 0.3 {}
 T {Gate clamp} 2180 -420 0 0 0.3 0.3 {}
 T {W=0.42 L=2: weak, and on
 only while en33 is low.
@@ -196,51 +214,53 @@ N 720 320 720 360 {lab=run}
 N 720 320 850 320 {lab=run}
 N 850 320 980 320 {lab=run}
 N 980 250 980 320 {lab=run}
-N 980 320 980 390 {lab=run}
 N 1020 280 1020 320 {lab=soft}
 N 1020 320 1020 360 {lab=soft}
-N 1020 320 1080 320 {lab=soft}
-N 1380 250 1380 380 {lab=live_a}
-N 1340 380 1380 380 {lab=live_a}
-N 1420 320 1420 350 {lab=dead}
-N 1420 320 1620 320 {lab=dead}
-N 1620 320 1750 320 {lab=dead}
-N 1750 320 1880 320 {lab=dead}
-N 1420 280 1420 320 {lab=dead}
-N 1620 280 1620 320 {lab=dead}
-N 1420 410 1420 430 {lab=stack3}
-N 1420 430 1420 450 {lab=stack3}
-N 1880 250 1880 320 {lab=dead}
-N 1880 320 1880 390 {lab=dead}
-N 1920 280 1920 320 {lab=alive}
-N 1920 320 1920 360 {lab=alive}
-N 1920 320 2500 320 {lab=alive}
+N 1020 320 1120 320 {lab=soft}
+N 1120 320 1560 320 {lab=soft}
+N 2000 250 2000 380 {lab=live_a}
+N 1960 380 2000 380 {lab=live_a}
+N 2040 320 2040 350 {lab=dead}
+N 2040 320 2240 320 {lab=dead}
+N 2240 320 2370 320 {lab=dead}
+N 2370 320 2500 320 {lab=dead}
+N 2040 280 2040 320 {lab=dead}
+N 2240 280 2240 320 {lab=dead}
+N 2040 410 2040 430 {lab=stack3}
+N 2040 430 2040 450 {lab=stack3}
+N 2500 250 2500 320 {lab=dead}
+N 2500 320 2500 390 {lab=dead}
+N 2540 280 2540 320 {lab=alive}
+N 2540 320 2540 360 {lab=alive}
+N 2540 320 3120 320 {lab=alive}
 N -60 180 20 180 {lab=vdd33}
 N 20 180 220 180 {lab=vdd33}
 N 220 180 420 180 {lab=vdd33}
 N 420 180 720 180 {lab=vdd33}
 N 720 180 1020 180 {lab=vdd33}
-N 1020 180 1420 180 {lab=vdd33}
-N 1420 180 1620 180 {lab=vdd33}
-N 1620 180 1920 180 {lab=vdd33}
+N 1020 180 2040 180 {lab=vdd33}
+N 2040 180 2240 180 {lab=vdd33}
+N 2240 180 2540 180 {lab=vdd33}
 N 20 180 20 220 {lab=vdd33}
 N 220 180 220 220 {lab=vdd33}
 N 420 180 420 220 {lab=vdd33}
 N 720 180 720 220 {lab=vdd33}
 N 1020 180 1020 220 {lab=vdd33}
-N 1420 180 1420 220 {lab=vdd33}
-N 1620 180 1620 220 {lab=vdd33}
-N 1920 180 1920 220 {lab=vdd33}
+N 2040 180 2040 220 {lab=vdd33}
+N 2240 180 2240 220 {lab=vdd33}
+N 2540 180 2540 220 {lab=vdd33}
 N -400 660 20 660 {lab=vss}
 N 20 660 720 660 {lab=vss}
 N 720 660 1020 660 {lab=vss}
-N 1020 660 1420 660 {lab=vss}
-N 1420 660 1920 660 {lab=vss}
+N 1020 660 2040 660 {lab=vss}
+N 2040 660 2540 660 {lab=vss}
 N 20 610 20 660 {lab=vss}
 N 720 420 720 660 {lab=vss}
-N 1020 420 1020 660 {lab=vss}
-N 1420 510 1420 660 {lab=vss}
-N 1920 420 1920 660 {lab=vss}
+N 1020 420 1020 455 {lab=pump}
+N 1020 455 1020 490 {lab=pump}
+N 1020 550 1020 660 {lab=vss}
+N 2040 510 2040 660 {lab=vss}
+N 2540 420 2540 660 {lab=vss}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -610 0 0 {name=M2
 W=14
 L=1
@@ -539,7 +559,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1000 390 0 0 {name=M19
 W=0.42
-L=8
+L=0.5
 body=vss
 nf=1
 mult=1
@@ -547,8 +567,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1080 320 0 1 {name=l31 sig_type=std_logic lab=soft}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 250 0 0 {name=M50
+C {lab_wire.sym} 1120 320 0 0 {name=l31 sig_type=std_logic lab=soft}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2020 250 0 0 {name=M50
 W=1
 L=0.5
 body=vdd33
@@ -558,7 +578,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1600 250 0 0 {name=M51
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2220 250 0 0 {name=M51
 W=1
 L=0.5
 body=vdd33
@@ -568,7 +588,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1400 380 0 0 {name=M52
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2020 380 0 0 {name=M52
 W=1
 L=0.5
 body=vss
@@ -578,7 +598,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1400 480 0 0 {name=M53
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2020 480 0 0 {name=M53
 W=1
 L=0.5
 body=vss
@@ -588,12 +608,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 380 0 0 {name=l32 sig_type=std_logic lab=live_a}
-C {lab_pin.sym} 1580 250 0 0 {name=l33 sig_type=std_logic lab=live_b}
-C {lab_pin.sym} 1380 480 0 0 {name=l34 sig_type=std_logic lab=live_b}
-C {lab_wire.sym} 1750 320 0 0 {name=l35 sig_type=std_logic lab=dead}
-C {lab_wire.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=stack3}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1900 250 0 0 {name=M55
+C {lab_pin.sym} 1960 380 0 0 {name=l32 sig_type=std_logic lab=live_a}
+C {lab_pin.sym} 2200 250 0 0 {name=l33 sig_type=std_logic lab=live_b}
+C {lab_pin.sym} 2000 480 0 0 {name=l34 sig_type=std_logic lab=live_b}
+C {lab_wire.sym} 2370 320 0 0 {name=l35 sig_type=std_logic lab=dead}
+C {lab_wire.sym} 2040 430 0 0 {name=l36 sig_type=std_logic lab=stack3}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2520 250 0 0 {name=M55
 W=2
 L=0.5
 body=vdd33
@@ -603,7 +623,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1900 390 0 0 {name=M54
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2520 390 0 0 {name=M54
 W=1
 L=0.5
 body=vss
@@ -613,7 +633,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {opin.sym} 2500 320 0 0 {name=p6 lab=alive}
+C {opin.sym} 3120 320 0 0 {name=p6 lab=alive}
 C {lab_pin.sym} -60 180 0 0 {name=l37 sig_type=std_logic lab=vdd33}
 C {iopin.sym} -400 660 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2360 -160 0 0 {name=M56
@@ -627,3 +647,131 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {ipin.sym} 2260 -160 0 0 {name=p7 lab=clamp}
+N 1020 455 1300 455 {lab=pump}
+N 1300 455 1300 490 {lab=pump}
+N 1300 550 1300 660 {lab=vss}
+N 1560 320 1560 360 {lab=soft}
+N 1560 420 1560 660 {lab=vss}
+N 1660 790 1800 790 {lab=vdd33}
+N 1660 1060 1800 1060 {lab=vss}
+N 1800 1060 2100 1060 {lab=vss}
+N 2100 1060 2420 1060 {lab=vss}
+N 1700 930 1760 930 {lab=soft}
+N 1760 860 1760 930 {lab=soft}
+N 1760 930 1760 1000 {lab=soft}
+N 1800 790 1800 830 {lab=vdd33}
+N 1800 890 1800 930 {lab=done}
+N 1800 930 1800 970 {lab=done}
+N 1800 1030 1800 1060 {lab=vss}
+N 1800 930 2100 930 {lab=done}
+N 2100 930 2380 930 {lab=done}
+N 2100 930 2100 970 {lab=done}
+N 2100 1030 2100 1060 {lab=vss}
+N 2380 930 2380 1000 {lab=done}
+N 2420 880 2420 970 {lab=soft}
+N 2420 1030 2420 1060 {lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1000 520 0 0 {name=M57
+W=0.42
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 980 390 0 0 {name=l38 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 980 520 0 0 {name=l39 sig_type=std_logic lab=in}
+C {lab_wire.sym} 1160 455 0 0 {name=l40 sig_type=std_logic lab=pump}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 520 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 390 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1660 790 0 0 {name=l44 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1700 930 0 0 {name=l46 sig_type=std_logic lab=soft}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1780 860 0 0 {name=M59
+W=0.42
+L=2
+body=vdd33
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1780 1000 0 0 {name=M60
+W=0.42
+L=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_wire.sym} 1950 930 0 0 {name=l41 sig_type=std_logic lab=done}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2080 1000 0 0 {name=M62
+W=0.42
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1000 0 0 {name=l42 sig_type=std_logic lab=stop}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2400 1000 0 0 {name=M61
+W=1
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 880 3 1 {name=l43 sig_type=std_logic lab=soft}
+T {Start step} 960 720 0 0 0.3 0.3 {}
+T {W=0.42, puts C3
+on soft as run rises} 1130 845 0 0 0.2 0.2 {}
+T {W=0.42, empties
+C3 on stop} 1230 935 0 0 0.2 0.2 {}
+T {5.5 x 5.5, 60 fF: soft
+starts near two thirds
+of VDD33, close to the
+M3 turn-on} 1500 935 0 0 0.2 0.2 {}
+N 1020 790 1020 830 {lab=soft}
+N 1020 890 1020 920 {lab=share}
+N 1020 920 1120 920 {lab=share}
+N 1120 920 1400 920 {lab=share}
+N 1400 920 1400 950 {lab=share}
+N 1120 980 1120 1060 {lab=vss}
+N 1400 1010 1400 1060 {lab=vss}
+N 960 1060 1120 1060 {lab=vss}
+N 1120 1060 1400 1060 {lab=vss}
+N 1400 1060 1660 1060 {lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1000 860 0 0 {name=M63
+W=0.42
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1100 950 0 0 {name=M64
+W=0.42
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 790 3 1 {name=l47 sig_type=std_logic lab=soft}
+C {lab_pin.sym} 980 860 0 0 {name=l48 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1080 950 0 0 {name=l49 sig_type=std_logic lab=stop}
+C {lab_wire.sym} 1260 920 0 0 {name=l50 sig_type=std_logic lab=share}
+C {lab_pin.sym} 960 1060 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 980 0 0 {name=C3 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}

@@ -10,11 +10,11 @@ L 4 -200 -365 614 -365 {}
 T {W=500 nf=50, 10 um fingers
 Ron 4.3 ohm at tt, Vgs 3.3 V} -190 30 0 0 0.2 0.2 {}
 T {C1 bottom plate on the drain} 430 -215 0 0 0.2 0.2 {}
-T {MF=3 of 25 um, inside the 30 um
-MIM generator. 3.75 pF a level,
-1.25 pF for three in series, about
-1.8 pF on d with switch, pad, bank
-and wiring for the 200 ohm load} 430 -75 0 0 0.2 0.2 {}
+T {MF=3 of 23 um, inside the 30 um
+MIM generator. 3.2 pF a level,
+1.06 pF for three in series. The
+extracted drain wiring adds about
+0.3 pF, which this makes up for} 430 -75 0 0 0.2 0.2 {}
 T {Three levels keep each MIM under
 its 5 V rating, at V/3 + 0.8 V or
 4.1 V for a 10 V drain} 430 50 0 0 0.2 0.2 {}
@@ -59,9 +59,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {ipin.sym} -180 0 0 0 {name=p2 lab=g}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 2 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -60 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 80 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 2 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -60 0 0 {name=C2 model=cap_mim_m3_1 W=23 L=23 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 80 0 0 {name=C3 model=cap_mim_m3_1 W=23 L=23 MF=3 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 720 100 0 0 {name=M3
 W=0.42
 L=0.5
