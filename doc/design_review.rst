@@ -450,14 +450,32 @@ macro or to the application work after it.
      - serious
      - Circuit faults patch files that become LVS references once the
        top is drawn.
-     - Later work, with the drawn top. The limiter fault is remade for the
-       redrawn limiter and still patches the simulated schematic.
-     - The ``[[fault]]`` entries, each caught.
+     - Every circuit fault is now a slip made in the schematic or macro
+       netlist and in the layout script together, so that LVS stays clean
+       and the extracted macro carries it: branch B's limiter outputs
+       crossed into its shifter, bias_en's two alive_b inputs on alive_a,
+       and the limiter's outb pull-down drawn a tenth as wide. The top cell
+       labels every net a bench probes (the switch gates ga and gb, and the
+       ports), and the inner nets keep the schematic's flat names.
+     - ``branch_b_crossed`` fails track_tt, ``alive_b_unread`` fails
+       modes_idle_stop_b and ``limiter_outb_narrow`` fails duty_low, each
+       on the extracted macro.
    * - M-2
      - serious
      - No run sees the resistance of the VSS, drain and supply straps.
-     - Later work: a resistance row on a resistive extraction of the top.
-     - The top cell's resistance row.
+     - The source straps land on each switch's own source bus along its
+       whole length through a via 3 band and run down on metal 5 to a VSS
+       pin under the switch; the drain straps land on the drain bus the
+       same way and run out on metal 5 to DA and DB. A DC bench on the
+       resistive extraction (``benches/paths.py``) shares 1 A over the
+       switch's finger terminals: 0.470 ohm from DA or DB and 0.445 ohm
+       from the VSS pin beside the switch, of which about 0.36 ohm is the
+       fingers' own contacts and diffusion in Magic's model. The
+       extraction gives a net of several pins one port node, so the
+       second VSS pin is not measured; it is the first one's mirror image.
+     - drain_path_a, drain_path_b and vss_path in
+       ``signoff/demphi_top.toml``; its planted fault (a drain via band
+       drawn short) fails drain_path_a.
    * - M-3
      - serious
      - Cutting only the named duplicates leaves CI near its old time.
@@ -483,5 +501,9 @@ macro or to the application work after it.
      - serious
      - The top cell would be checked only by a configuration of kind
        models.
-     - Later work: a configuration of kind analog for the top cell.
-     - Its DRC, LVS, LEF, rebuilt and fault checks.
+     - ``signoff/demphi_top.toml`` (kind analog) judges the top cell's
+       DRC in Magic and the kit's KLayout deck, its LVS, its LEF, the
+       committed LEF against the one just built, a planted layout fault
+       and the strap resistance. The limiter and bias_en have their own
+       configurations with DRC, LVS and one row each.
+     - Its drc, lvs, lef, rebuilt, spec and faults checks.

@@ -239,6 +239,8 @@ proc draw_pa_switch {} {
         } else {
             set lo [expr {$vss_top - 1.0}]
             set hi [expr {$y2 - 0.1}]
+            rect via2   [expr {$x - 0.14}] [expr {$y1 + 0.2}] [expr {$x + 0.14}] [expr {$y2 - 0.2}]
+            rect metal3 [expr {$x - 0.225}] $lo [expr {$x + 0.225}] $hi
         }
         rect metal2 [expr {$x - 0.25}]  $lo [expr {$x + 0.25}]  $hi
         incr index
