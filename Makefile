@@ -75,9 +75,8 @@ build/layout/demphi.merged.spice: build/layout/demphi.gds build/layout/demphi.sp
 	signoff extract $(CONFIG) demphi -D merged= --out build/signoff/extract_demphi
 	python3 layout/merge.py build/extracted/demphi.spice $@
 
-layout-png: build/layout/pa_core.gds build/layout/demphi.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/pa_core.gds doc/pa_core_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/demphi.gds doc/demphi_layout.png
+layout-png: build/layout/demphi.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/demphi_layout.png
 
 # ===========================================================================
 # Benches and sign-off

@@ -30,24 +30,29 @@ carriers are present.
                                               | alive_a                               +--L0 C0--tee--+
    RFB --| limiter |--| level shifter |--| driver |--gB--| switch, bank |--DB--pad--+--Ld--VDDPA     |-- 50 ohm
                                               | alive_b                               +--L0 C0--tee--+
-   EN, TRIM[3:0] --| bias_en: enable, TA = TRIM, TB = ~TRIM, gate clamps |             Cc on A, Lc on B
+   EN, TRIM[3:0] --| bias_en: enable, TA = TRIM, TB = ~TRIM, clamp line  |             Cc on A, Lc on B
 
 2. Pins
 =======
 
-The macro's pins are given in the next table.
+The macro's pins are given in the next table. Edges and positions are
+those of ``lef/demphi.lef``, in um from the macro's lower left corner.
 
-============  =========  ============  ==============================================================
-Pin           Direction  Domain        Function
-============  =========  ============  ==============================================================
-RFA, RFB      in         1.8 V         carriers at +phi and -phi, 0 dBm from 50 ohm, AC coupled
-EN            in         1.8 V logic   high enables both branches
-TRIM[3:0]     in         1.8 V logic   static code k: branch A holds k bank units, branch B 16 - k
-DA, DB        out        up to 10 V    switch drains, through the kit's analog pad without ESD diodes
-VDD           supply                   1.8 V limiters and logic levels
-VDD33         supply                   3.3 V level shifters and drivers
-VSS           supply                   common ground
-============  =========  ============  ==============================================================
+=========  =========  ===========  =======  =============================================  ========================================================================
+Pin        Direction  Domain       Layer    Edge and position                              Function
+=========  =========  ===========  =======  =============================================  ========================================================================
+RFA, RFB   in         1.8 V        metal 3  bottom, x 576.5 to 578.5 and 642.5 to 644.5    carriers at +phi and -phi, 0 dBm from 50 ohm, AC coupled
+EN         in         1.8 V logic  metal 3  bottom, x 595.1 to 595.5                       high enables both branches
+TRIM[3:0]  in         1.8 V logic  metal 3  bottom, x 587.3 to 589.8, TRIM0 leftmost       static code k: branch A holds k bank units, branch B 16 - k
+DA         out        up to 10 V   metal 5  left, y 1.0 to 62.5                            branch A's switch drain, through the kit's analog pad without ESD diodes
+DB         out        up to 10 V   metal 5  right, y 1.0 to 62.5                           branch B's switch drain, likewise
+VDD        supply                  metal 5  top, x 593.7 to 709.8                          1.8 V limiters and logic levels
+VDD33      supply                  metal 4  top, x 377.3 to 843.7                          3.3 V level shifters and drivers
+VSS        supply                  metal 5  bottom, x 185.2 to 208.0 and 1013.0 to 1035.8  common ground, one pin under each switch
+=========  =========  ===========  =======  =============================================  ========================================================================
+
+The chip's ground must join both VSS pins, which return the switch
+currents.
 
 DA and DB carry no ESD diode of the kit, because a diode up to any I/O
 supply would clamp the 8 to 9 V drain swing. Their protection is the
@@ -288,18 +293,51 @@ Each driver reports its carrier alive while its shifter output toggles.
 bias_en enables the drivers only while both carriers are alive, so a lost
 or idle carrier on either input stops both switches within a few carrier
 periods. Neither switch is then left on with its feed current rising. With
-VDD absent and VDD33 and VDDPA present, the gate clamps hold both switches
+VDD absent and VDD33 and VDDPA present, the gate clamps beside each driver,
+switched by bias_en's clamp line, hold both switches
 off.
 
-8. Drawn core
-=============
+8. Drawn macro
+==============
 
-One branch's core (level shifter, driver, switch and bank) is drawn by
-``layout/pa_core.tcl`` in Magic, 59 227 um2, clean in Magic's DRC, the
-kit's KLayout DRC and netgen's LVS (``signoff/pa_core.toml``). Both
-branches use it, and every bench simulates its extracted netlist.
+The whole macro is drawn in Magic, 1221.0 by 152.0 um (185 595 um2). The
+two cores are mirror images about the centre line. The limiters sit next
+to each other at the axis, with bias_en between them, so the matched
+stages of both branches stand side by side and the trim, enable and alive
+lines run equal lengths to both sides. The switches, banks and drain pins
+are at the outer ends. Every bench simulates the macro's extraction
+(capacitance only, parallel fingers merged), and ``lef/demphi.lef`` is
+its abstract, written by ``layout/demphi.tcl`` with the layout.
 
-.. image:: pa_core_layout.png
+.. image:: demphi_layout.png
+
+Each block has its own configuration, listed in the next table.
+
+===========================  =========  ===========  =================================================
+Block and configuration      Area, um2  DRC and LVS  Row on the block alone
+===========================  =========  ===========  =================================================
+pa_core (``pa_core.toml``)   57 414     clean        switch-gate duty of the core (core_duty)
+limiter (``limiter.toml``)   4 210      clean        start-up into the shifter's load (limiter_start)
+bias_en (``bias_en.toml``)   5 064      clean        EN to en33 delay (en33_delay)
+macro (``demphi_top.toml``)  185 595    clean        strap resistance (three rows), LEF, committed LEF
+===========================  =========  ===========  =================================================
+
+DRC is Magic's full rules and the kit's KLayout deck, and LVS is netgen's.
+
+The drain straps run on metal 5 from over each switch's drain bus and the
+first fixed MIM level, down the gap beside the bank and out under it to DA
+and DB, clear of the switch fingers and the bank's trim tracks. Over a MIM
+the strap couples the drain only to that MIM's own inner node. The source
+straps land on each switch's source bus along its whole length and run
+down on metal 5 to a VSS pin. On a resistive extraction, with 1 A shared
+by the switch's fingers, DA and DB see 0.468 ohm to their drains and the
+VSS pin beside a switch 0.445 ohm to its sources, about 0.36 ohm of each
+in the fingers' own contacts and diffusion. The extraction sets every wire
+at the kit's nominal sheet resistance and 27 C; the kit's metal 5 sheet
+spreads from 0.021 to 0.036 ohm per square over its corners and rises
+0.35 % per kelvin. The extraction gives a net of several pins one port
+node, so the VSS path is measured from one of the two VSS pins; the other
+is its mirror image.
 
 9. Model
 ========

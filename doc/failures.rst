@@ -702,3 +702,60 @@ through the drivers' alive detection, not from EN at bias_en alone.
 Fix: the deck takes half of the saved VDD33 vector and times from EN's own
 crossing, the drop is a 0.6 um pad with the plate 1.6 um beyond it, and
 the row keeps only the upper bound of 50 ns from the wake-up budget.
+
+
+38. Back-off efficiency short of 38 % on the extracted macro
+============================================================
+
+On the drawn core the drain efficiency at 60 degrees and code 15 was
+33.44 % at ss_cold (limit 30) against 44.69 % on the schematic core, and
+the first drawn macro lowered it to 29.55 %. The issue aimed at 38 % at
+the worst corner.
+
+Cause: the extracted drain carries about 0.3 pF more than the schematic's,
+226 fF of it to vss (switch source stripes, drain bus, MIM bottom plates,
+bank strip). At 60 degrees each branch sees about four times its peak
+load, so both switches closed on about 2.5 V at ss_cold, and the loss of
+half CV squared at every turn-on costs about ten points. Branch A also
+closes on 1.8 V on the schematic, because its compensation capacitor is
+there at phi = 0 too. Removing one group of parasitics at a time from the
+extracted core at ss_cold gave the next table (baseline 33.44 %, all
+removed 45.05 %).
+
+============================================  ============  ==========
+Group removed                                 Capacitance   Gain
+============================================  ============  ==========
+Drain to vss                                  226 fF        +5.68
+Driver and shifter inner nets                 425 fF        +3.84
+Fixed MIM inner nodes and their metal         573 fF        +1.70
+Switch gate net                               136 fF        +1.64
+Bank inner nets                               188 fF        +1.06
+============================================  ============  ==========
+
+Tries:
+
+- Fixed MIMs cut from 25 to 23 um with metal 3 off the source stripes:
+  39.75 % at ss_cold, but the start-up drain peak at ff, -40 C and high
+  supplies reached 10.18 V. Every drain-peak limit is set by the first
+  cycles after the carriers start, because the gate duty went from 0 to
+  51 % in one cycle.
+- A capacitor on the driver's soft-start node, discharged by the weak
+  xm19: 9.37 V at ff_cold_high with 200 fF, but at ss_hot the switching
+  started after the settling windows (settle_db 5.3 dB with 100 fF),
+  because xm19's current spreads widely over corners.
+- Fix so far: a soft start that counts carrier cycles. A switched
+  capacitor pump takes about 8 % of the charge on the soft-start node each
+  cycle, a start step shares the node with a second capacitor so it starts
+  near two thirds of VDD33, and a trip at about 1.1 V ends the ramp and
+  holds the node at vss. The duty ramps over three to five cycles at every
+  corner, so the fixed MIMs are cut to 23 um. The peak at ff_cold_high
+  fell from 9.32 to 9.10 V on the macro, and the efficiency at 60 degrees,
+  code 15, rose from 29.55 to 36.50 % at ss_cold with metal 3 off the
+  source stripes. Metal 3 went back on the source stripes for the VSS
+  path (note 32 and ``layout/pa_core.tcl``), which gives back about 40 fF
+  from drain to vss.
+
+The goal of 38 % is therefore not met yet, and it stands in
+``signoff/pending`` with its figure from the clean-clone CI in the README.
+What is left is the driver's wiring (A's duty at ss_cold) and the drain's
+capacitance to vss in the drawn switch.

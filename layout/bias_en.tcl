@@ -38,6 +38,19 @@ proc track_via {frame y net x} {
     return $ty
 }
 
+# 3.3 V latch set by a 1.8 V pair, then the OUTPUTS columns, after the
+# 1.8 V columns of the row; the long devices hold it in power-down
+proc shift_latch {tag in in_b set hold outputs} {
+    set start [logic_family g5v0d10v5]
+    logic_columns [list \
+        [list xm${tag}1 2 0.5 1 [list vss $set] $in]       [list xm${tag}3 1 1 1 [list vdd33 $set] $hold] \
+        [list xm${tag}2 2 0.5 1 [list vss $hold] $in_b]    [list xm${tag}4 1 1 1 [list vdd33 $hold] $set] \
+        [list xm${tag}6 0.42 16 1 [list vss $hold] vdd33]  [list xm${tag}5 0.42 16 1 [list vdd33 $set] vss] \
+        {*}$outputs]
+    logic_feed vss [expr {$start - 1.0}]
+    logic_feed vdd33 [expr {$start - 1.7}]
+}
+
 # ===========================================================================
 # bias_trim: gated trim bit and its 3.3 V shifter
 # ===========================================================================
@@ -53,16 +66,10 @@ proc draw_bias_trim {} {
         {xmn5 0.42 0.5 1 {vss bit} bit_b}          {xmn6 0.84 0.5 1 {vdd bit} bit_b}
     }
 
-    set start [logic_family g5v0d10v5]
-    logic_columns {
-        {xmt1 2 0.5 1 {vss set} bit}               {xmt3 1 1 1 {vdd33 set} hold}
-        {xmt2 2 0.5 1 {vss hold} bit_b}            {xmt4 1 1 1 {vdd33 hold} set}
-        {xmt6 0.42 16 1 {vss hold} vdd33}          {xmt5 0.42 16 1 {vdd33 set} vss}
+    shift_latch t bit bit_b set hold {
         {xmt7 1 0.5 1 {vss ta} set}                {xmt8 2 0.5 1 {vdd33 ta} set}
         {xmt9 1 0.5 1 {vss tb} hold}               {xmt10 2 0.5 1 {vdd33 tb} hold}
     }
-    logic_feed vss [expr {$start - 1.0}]
-    logic_feed vdd33 [expr {$start - 1.7}]
     logic_edge en left
     logic_edge trim left
     logic_edge ta left
@@ -83,15 +90,9 @@ proc draw_bias_enable {} {
         {xmn1 0.42 0.5 1 {vss en_b} en}            {xmn2 0.84 0.5 1 {vdd en_b} en}
     }
 
-    set start [logic_family g5v0d10v5]
-    logic_columns {
-        {xme1 2 0.5 1 {vss set_e} en}              {xme3 1 1 1 {vdd33 set_e} hold_e}
-        {xme2 2 0.5 1 {vss hold_e} en_b}           {xme4 1 1 1 {vdd33 hold_e} set_e}
-        {xme6 0.42 16 1 {vss hold_e} vdd33}        {xme5 0.42 16 1 {vdd33 set_e} vss}
+    shift_latch e en en_b set_e hold_e {
         {xme7 1 0.5 1 {vss en_level} set_e}        {xme8 2 0.5 1 {vdd33 en_level} set_e}
     }
-    logic_feed vss [expr {$start - 1.0}]
-    logic_feed vdd33 [expr {$start - 1.7}]
     logic_edge en left
     logic_edge en_level right
     return [logic_finish $edge_left]

@@ -19,20 +19,25 @@ RFA --| limiter |-sq/sqb-| level_shifter |-| driver |-gA-| pa_switch, cap_bank |
 RFB --| limiter |-sq/sqb-| level_shifter |-| driver |-gB-| pa_switch, cap_bank |-DB-pad-+-Ld-- VDDPA |-- 50 ohm
                                               | alive_b                               +-L0 C0-+-tee-+
 EN, TRIM[3:0] --| bias_en: en33 = EN and alive_a and alive_b, TA = TRIM,      |   Cc on A, Lc on B
-                |          TB = ~TRIM, offset unit, gate clamps                |
+                |          TB = ~TRIM, offset unit, clamp line to the drivers  |
 ```
 
-The six leaves are xschem schematics in `xschem/`; `pa_core`, `branch`
-and `demphi` are SPICE in `spice/`, as are the bench-only `package` and
-`combiner`. One branch's core (`pa_core`: level shifter, driver, switch and
-bank) is drawn by `layout/pa_core.tcl`, and every bench simulates its
-extracted netlist. The drawn core is shown below (59 227 um2, made by
-`make layout-png`). The leaf schematics are drawn as circuits, with the
-bank unit, the trim slice of `bias_en` and the driver's toggle watch as
-sub-cells (`doc/schematics.rst`), and the branches are sized for phase
-matching at the slow corners (`doc/matching.rst`).
+The six leaves are xschem schematics in `xschem/`; `pa_core` (one
+branch's level shifter, driver, switch and bank) and `demphi` are SPICE in
+`spice/`, as are the bench-only `package` and `combiner`. The whole macro
+is drawn: `layout/pa_core.tcl`, `layout/limiter.tcl` and
+`layout/bias_en.tcl` draw the blocks, and `layout/demphi.tcl` places them
+and writes the macro's GDS and its LEF (`lef/demphi.lef`). The two cores
+are mirror images about the macro's centre line, with the limiters and
+bias_en between them and the switches, banks and drain pins at the outer
+ends. Every bench simulates the extracted macro. The macro measures
+1221.0 by 152.0 um (185 595 um2) and is shown below (`make layout-png`).
+The leaf schematics are drawn as circuits, with the bank unit, the trim
+slice of `bias_en` and the driver's toggle watch as sub-cells
+(`doc/schematics.rst`), and the branches are sized for phase matching at
+the slow corners (`doc/matching.rst`).
 
-![pa_core layout](doc/pa_core_layout.png)
+![Demphi layout](doc/demphi_layout.png)
 
 The off-chip network for a branch load of 200 ohm is given in the next
 table. Every coil and capacitor is taken at Q = 30.
@@ -48,15 +53,17 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-ed2b9f7 (`make test`, which runs `signoff/demphi.toml`,
-`signoff/pa_core.toml` and `signoff/crossed.toml`). The drawn core
-(`pa_core`) is simulated from its extracted layout, and the limiters and
-`bias_en` from their schematics, so signoff labels these rows "on the
-schematic" although every switch, bank and driver in them is extracted.
-"Worst" is the worst value over the four locked corners, or over the ten
-mismatch seeds at each named corner where the row says so. Model rows
-compare the real-number model with the transistors, and logic rows judge
-the trim search's RTL and its routed layout.
+CICOMMIT (`make test`, which runs `signoff/demphi.toml`,
+`signoff/demphi_top.toml`, `signoff/pa_core.toml`, `signoff/limiter.toml`,
+`signoff/bias_en.toml` and `signoff/crossed.toml`). Every transistor row
+simulates the extracted macro: the limiters, bias_en, both cores and the
+top-level wiring, capacitance only, from Magic's extraction of the drawn
+layout. signoff still labels these rows "on the schematic", because
+`signoff/demphi.toml` is of kind models and reads the extraction as the
+macro's own netlist. "Worst" is the worst value over the four locked
+corners, or over the ten mismatch seeds at each named corner where the row
+says so. Model rows compare the real-number model with the transistors,
+and logic rows judge the trim search's RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -186,8 +193,8 @@ The other targets are given in the next table.
 
 | Target | Does |
 |---|---|
-| `make layout` | draws `pa_core` in Magic, extracts it and merges its parallel fingers for the benches |
-| `make layout-png` | writes `doc/pa_core_layout.png` |
+| `make layout` | draws `pa_core`, the limiter, `bias_en` and the macro in Magic, writes the macro's LEF to `build/layout/`, extracts the macro and merges its parallel fingers for the benches |
+| `make layout-png` | writes `doc/demphi_layout.png` |
 | `make trim` | production trim: at each corner, block runs, the model's fit and its sixteen codes at 60 degrees; writes `trim/codes.csv` and `model/params/` |
 | `make trim-spice CORNER=tt` | sweeps the sixteen trim codes at 60 degrees on the transistors and writes that corner's row of `trim/codes.csv` |
 | `make trim-table` | writes `doc/trim_sweep.rst` from the last transistor sweeps |
@@ -197,8 +204,11 @@ The other targets are given in the next table.
 | `xschem/compare_leaves.sh REVISION` | netlists the six leaves of a revision and of the work tree and compares each pair with netgen |
 | `make plots` | the datasheet's curves, `doc/model_*.png`, from `make model-curves` |
 
-The benches use the extracted core's flat net names (`xbank_sw_b3`), so
-they do not run with `signoff sim --schematic`.
+The benches use the extracted macro's flat net names (`xa_xbank_sw_b3`),
+so they do not run with `signoff sim --schematic`. After a layout change,
+`make layout` and a copy of `build/layout/demphi.lef` to `lef/demphi.lef`
+keep the committed LEF equal to the built one, which
+`signoff/demphi_top.toml` checks.
 
 Run times on this machine (8 cores at 2.0 GHz) are given in the next table.
 Each CI row is `.ci/run` on a clean clone with an empty HOME.
@@ -239,29 +249,38 @@ three `tx` points at every corner. The four planted faults add about
 
 ## 4 Pins
 
-The macro's pins are given in the next table.
+The macro's pins are given in the next table. Positions are those of
+`lef/demphi.lef`, in um from the macro's lower left corner.
 
-| Pin | Direction | Domain | Function |
-|---|---|---|---|
-| RFA, RFB | in | 1.8 V | carriers at +phi and -phi, 0 dBm from 50 ohm, AC coupled |
-| EN | in | 1.8 V logic | high enables both branches |
-| TRIM[3:0] | in | 1.8 V logic | static code k: branch A holds k bank units, branch B 16 - k |
-| DA, DB | out | up to 10 V | switch drains, through the kit's analog pad without ESD diodes |
-| VDD, VDD33, VSS | supply | | 1.8 V, 3.3 V, common ground |
+| Pin | Direction | Domain | Layer | Edge and position | Function |
+|---|---|---|---|---|---|
+| RFA, RFB | in | 1.8 V | metal 3 | bottom, x 576.5 to 578.5 and 642.5 to 644.5 | carriers at +phi and -phi, 0 dBm from 50 ohm, AC coupled |
+| EN | in | 1.8 V logic | metal 3 | bottom, x 595.1 to 595.5 | high enables both branches |
+| TRIM[3:0] | in | 1.8 V logic | metal 3 | bottom, x 587.3 to 589.8, TRIM0 leftmost, 0.7 um pitch | static code k: branch A holds k bank units, branch B 16 - k |
+| DA | out | up to 10 V | metal 5 | left, y 1.0 to 62.5 | branch A's switch drain, through the kit's analog pad without ESD diodes |
+| DB | out | up to 10 V | metal 5 | right, y 1.0 to 62.5 | branch B's switch drain, likewise |
+| VSS | supply | | metal 5 | bottom, x 185.2 to 208.0 and 1013.0 to 1035.8, under the switches | common ground, returning each switch's current |
+| VDD | supply | | metal 5 | top, x 593.7 to 709.8 | 1.8 V |
+| VDD33 | supply | | metal 4 | top, x 377.3 to 843.7 | 3.3 V |
 
 DA and DB carry no kit ESD diode, because a diode up to any I/O supply
 would clamp the drain swing. The benches assume VSS on at least four
 down-bonds (0.25 nH in all) and one bond wire of 1 nH on each other pin.
+The chip's ground must join both VSS pins. `signoff/demphi_top.toml`
+holds the resistance from DA and DB to their switch drains, and from the
+VSS pin beside a switch to its sources, at most 0.5 ohm on a resistive
+extraction.
 
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, their sub-cells and symbols, and the leaf comparison script |
-| `spice/` | pa_core, branch, demphi, package, combiner |
-| `layout/` | Magic script of the drawn core, finger merging for the benches, picture script |
+| `spice/` | pa_core, demphi, package, combiner |
+| `layout/` | Magic scripts of the blocks and the macro, their shared drawing helpers, finger merging for the benches, picture script |
+| `lef/` | the macro's LEF, written by `layout/demphi.tcl` |
 | `benches/` | ngspice decks, command benches, post scripts in `benches/post/` |
-| `signoff/` | configurations (`demphi`, `pa_core`, `crossed`), the locked limits, the pending list |
+| `signoff/` | configurations (`demphi`, `demphi_top`, `pa_core`, `limiter`, `bias_en`, `crossed`), the locked limits, the pending list |
 | `trim/` | trim codes per corner, their reader and table writer |
 | `model/` | real-number SystemVerilog model, its block-run decks and fit, committed parameters of each corner, curve records |
 | `rtl/` | trim search logic |
