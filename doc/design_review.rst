@@ -401,8 +401,21 @@ macro or to the application work after it.
      - serious
      - The extracted core loses 2.5 to 5.3 points of efficiency at 60
        degrees against the schematic core.
-     - Later work, with the drawn macro, before its top wiring is added.
-     - de_60_trim, de_72_trim and model_error on the extracted macro.
+     - Removing one group of extracted capacitors at a time put the loss
+       on the drain's capacitance to vss (5.7 points at ss_cold) and on
+       the driver's and shifter's wiring (3.8 points). A smaller fixed
+       shunt MIM would win it back but raised the start-up drain peak at
+       ff, -40 C, high supplies, to 10.18 V, because the gate duty jumped
+       from 0 to 51 % in one cycle. The driver's soft start now counts
+       carrier cycles (a switched-capacitor pump on its soft-start node),
+       so the duty ramps over three to five cycles at every corner, and
+       the fixed MIMs went from 25 to 23 um. The top-level drain straps
+       keep off the switch fingers and the trim tracks
+       (``doc/failures.rst``, notes 32 and 38). Extracted and schematic
+       figures are side by side in ``doc/failures.rst``, note 38, and the
+       README.
+     - de_60_trim, de_72_trim and model_error on the extracted macro; the
+       goal of 38 % at the worst corner (``signoff/pending``).
    * - R5-3
      - moderate
      - Every leaf schematic was a grid of devices joined by labels.
@@ -438,8 +451,11 @@ macro or to the application work after it.
      - minor
      - The crossed drain row at sf, -40 C, high supplies stood 2 % from
        10 V.
-     - Its margin is kept when the top wiring is added, in later work.
-     - vd_max_sf_cold in ``signoff/crossed.toml``.
+     - With the soft start the crossed drain peaks fell on the extracted
+       macro, top wiring included: 8.79 V at sf, -40 C, high supplies,
+       72 degrees, code 0 (was 9.60 V), and 9.10 V at ff, -40 C, high
+       supplies (was 9.90 V).
+     - vd_max_sf_cold and vd_max_ff_cold in ``signoff/crossed.toml``.
    * - R5-7
      - moderate
      - Second harmonic of -13.2 dBm at 90 degrees and ff_hot.

@@ -759,3 +759,38 @@ The goal of 38 % is therefore not met yet, and it stands in
 ``signoff/pending`` with its figure from the clean-clone CI in the README.
 What is left is the driver's wiring (A's duty at ss_cold) and the drain's
 capacitance to vss in the drawn switch.
+
+
+39. Drain peak at EN falling with the cycle-counting soft start
+===============================================================
+
+The clean-clone CI after the soft start gave 10.84 V on the drains at tt
+when EN falls an eighth of a carrier period after 40 ns (modes scenario
+1), against the 10 V of modes_vd_max and modes_vd_event; the rows had
+been 8.67 V at worst (ff_hot) with the old driver. The soft start's own
+runs covered ff_hot and scenarios 0 to 8 at ss_cold (8.69 and 6.66 V),
+not tt.
+
+Cause: not yet settled. The old soft-start node was discharged by the
+slow xm19, which also slowed the switch's turn-off after EN fell, while
+the feed current was at its peak. The new node is held at vss once the
+ramp ends, so the turn-off under full feed current is likely faster and
+the drain overshoots.
+
+Fix: open. The rows stand in ``signoff/pending``. The driver must ramp
+the gate down after EN falls as before, whatever the state of the soft
+start, and modes must then be run at every corner.
+
+
+40. Model error over 0.5 dB at ss_cold after the soft start
+===========================================================
+
+With parameters from ``make trim`` on the extracted macro with the soft
+start, model_error read 0.527 dB at ss_cold against 0.5 (0.45 before).
+
+Cause: not yet settled. The model folds ten carrier periods of branch A's
+gate from the switch block run into one, and the trimmed code's drain now
+carries less fixed capacitance, so the model's output at 30 and 60 degrees
+departs further from the transistors' at ss_cold.
+
+Fix: open, in ``signoff/pending``.
