@@ -794,3 +794,21 @@ carries less fixed capacitance, so the model's output at 30 and 60 degrees
 departs further from the transistors' at ss_cold.
 
 Fix: open, in ``signoff/pending``.
+
+
+41. Limiter fault that stops the gate at ss_hot
+===============================================
+
+In the clean-clone CI of d99a450 the limiter fault (M7N drawn 0.9 um wide
+instead of 9 um) was not counted as caught: at tt duty_low read 26.4 %,
+but at ss_hot the switch gate did not rise at all, and the tx post stopped
+with "gate_a has no rising edge in the window", which signoff takes as a
+crash.
+
+Tries: M7N at 3 um as six fingers of 0.5 um broke LVS of the macro (the
+narrow fingers shorted the limiter outputs to vss in the limiter's rows);
+as two fingers of 1.5 um it built cleanly, but at ss_hot the duty moved
+up, from 46.5 to 49.6 %, so no duty row would fail there.
+
+Fix: open. The fault stays in as a listed miss in ``signoff/pending``
+until a slip is found that every corner survives.
