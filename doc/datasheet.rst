@@ -70,35 +70,34 @@ power drawn from VDDPA.
 
 Every row of the specification is given in the next table with its limit,
 its worst figure, the corner of that figure and its source. "Extracted"
-means the transistor circuit with the drawn core (shifter, driver, switch
-and bank) simulated from its extracted layout and the limiters and
-bias_en from their schematics. Figures come from the ``.ci/run`` of a
-clean clone at commit ed2b9f7.
+means the whole drawn macro (limiters, bias_en, both cores and the top
+wiring) simulated from its capacitance-only extraction. Figures come from
+the ``.ci/run`` of a clean clone at commit d99a450.
 
 ======================================================  ================  ====================  ===========================  ==========
 Row                                                     Limit             Worst                 Corner                       Source
 ======================================================  ================  ====================  ===========================  ==========
-Peak output, phi = 0                                    at least 13 dBm   13.48 dBm             ss_hot (15.09 at tt)         extracted
-Drain efficiency, phi = 0                               at least 40 %     56.6 %                ss_hot                       extracted
-Drain efficiency, 60 degrees, trimmed code              at least 30 %     33.44 %               ss_cold, code 15             extracted
-Drain efficiency, 60 degrees, mid-code (stretch)        printed           32.28 %               ss_cold (38.61 at tt)        extracted
-Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     20.79 %               ss_cold (24.73 at tt)        extracted
-Trimmed code less its better neighbour                  at least -0.5     +0.17 points          ss_cold                      extracted
-Total supply power, phi = 0                             at most 130 mW    116.4 mW              tt                           extracted
-Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      9.27 V                ff_hot, code 0, 60 degrees   extracted
-Enable to output within 1 dB                            at most 0.5 us    0.045 us              ss_hot                       extracted
+Peak output, phi = 0                                    at least 13 dBm   13.46 dBm             ss_hot (15.09 at tt)         extracted
+Drain efficiency, phi = 0                               at least 40 %     56.95 %               ss_hot                       extracted
+Drain efficiency, 60 degrees, trimmed code              at least 30 %     36.64 %               ss_cold, code 15             extracted
+Drain efficiency, 60 degrees, mid-code (stretch)        printed           34.94 %               ss_cold (39.88 at tt)        extracted
+Drain efficiency, 72 degrees, trimmed code (stretch)    at least 20 %     24.32 %               ss_cold (26.59 at tt)        extracted
+Trimmed code less its better neighbour                  at least -0.5     +0.23 points          ss_cold                      extracted
+Total supply power, phi = 0                             at most 130 mW    116.0 mW              tt                           extracted
+Drain voltage, 0 to 72 degrees, codes 0 and 15          at most 10 V      8.61 V                ff_hot, code 0, 60 degrees   extracted
+Enable to output within 1 dB                            at most 0.5 us    0.047 us              ss_hot                       extracted
 Power-down current, all supplies                        at most 10 uA     0.55 uA               ff_hot                       extracted
-Tracking error against cos(phi), tt                     at most 1 dB      0.39 dB               tt                           extracted
-Tracking error against cos(phi), every corner           at most 1 dB      0.43 dB               ff_hot                       extracted
-Limiter loop phase margin                               at least 45 deg   93.6 deg              ss_hot                       schematic
-Limiter start-up                                        at most 300 ns    32 ns                 ss_hot                       extracted
-Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.026 to +0.019 dB   tt, 10 seeds                 extracted
-Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.049 to +0.034 dB   ss_cold, 10 seeds            extracted
-Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.070 to +0.052 dB   ss_hot, 10 seeds             extracted
-Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -0.67 to +1.07 deg    tt, 10 seeds                 extracted
-Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -0.97 to +1.59 deg    ss_cold, 10 seeds            extracted
-Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -1.23 to +1.98 deg    ss_hot, 10 seeds             extracted
-Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.45 dB               ss_cold                      model
+Tracking error against cos(phi), tt                     at most 1 dB      0.28 dB               tt                           extracted
+Tracking error against cos(phi), every corner           at most 1 dB      0.34 dB               ss_hot                       extracted
+Limiter loop phase margin                               at least 45 deg   92.7 deg              ss_hot                       extracted
+Limiter start-up                                        at most 300 ns    37 ns                 ss_hot                       extracted
+Gain imbalance, mean and 3 sigma, tt                    within 0.5 dB     -0.016 to +0.016 dB   tt, 10 seeds                 extracted
+Gain imbalance, mean and 3 sigma, ss_cold               within 0.5 dB     -0.039 to +0.041 dB   ss_cold, 10 seeds            extracted
+Gain imbalance, mean and 3 sigma, ss_hot                within 0.5 dB     -0.049 to +0.053 dB   ss_hot, 10 seeds             extracted
+Phase imbalance, mean and 3 sigma, tt                   within 3 deg      -1.03 to +0.88 deg    tt, 10 seeds                 extracted
+Phase imbalance, mean and 3 sigma, ss_cold              within 3 deg      -2.26 to +1.79 deg    ss_cold, 10 seeds            extracted
+Phase imbalance, mean and 3 sigma, ss_hot               within 3 deg      -2.29 to +1.92 deg    ss_hot, 10 seeds             extracted
+Model output against the transistors, 0 to 60 degrees   at most 0.5 dB    0.527 dB (missed)     ss_cold                      model
 Trim search testbench failures                          0                 0                     no corner                    RTL
 Trim search setup slack, slow and fast                  at least 0 ns     14.15 ns              slow (ss, 100 C, 1.60 V)     routed
 Trim search hold slack, slow and fast                   at least 0 ns     0.244 ns              fast (ff, -40 C, 1.95 V)     routed
@@ -108,9 +107,11 @@ Trim search routing, DRC and antenna violations         0                 0     
 The rows marked stretch are printed and gate nothing. Mismatch rows are
 the mean plus or minus three sigma of the same ten fixed seeds at each of
 tt, ss_cold and ss_hot, one row each with its three corners. Over 40 seeds
-the phase sigma is 0.27 degree at tt, 0.43 at ss_cold and 0.63 at ss_hot,
-where the mean and three sigma reach -1.87 to +1.91 degrees
-(``doc/matching.rst``).
+on the circuit before the macro was drawn, the phase sigma was 0.27 degree
+at tt, 0.43 at ss_cold and 0.63 at ss_hot (``doc/matching.rst``); the ten
+seeds on the extracted macro span about 0.70 degree at ss_hot. The model
+error row is missed and stands in ``signoff/pending`` (``doc/failures.rst``,
+note 40).
 
 The project adds rows of its own, which are given in the next table with
 figures from the same run.
@@ -118,24 +119,28 @@ figures from the same run.
 =====================================================================  ==============  ======================  =====================
 Row                                                                    Limit           Worst                   Corner
 =====================================================================  ==============  ======================  =====================
-Tracking at the trimmed code                                           at most 1 dB    0.65 dB                 ff_hot, code 15
-Switch-gate duty, both branches                                        45 to 55 %      47.8 to 52.3 %          ss_hot, ss_cold
-Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      50.5 to 50.6 %          ss_cold
-Drain voltage through enable and carrier changes                       at most 10 V    8.67 V                  ff_hot, EN falling
+Tracking at the trimmed code                                           at most 1 dB    0.72 dB                 ss_hot, code 15
+Switch-gate duty, both branches                                        45 to 55 %      46.47 to 51.39 %        ss_hot, ss_cold
+Switch-gate duty, VDD33 at 3.63 V                                      45 to 55 %      49.8 to 49.9 %          ss_cold
+Drain voltage through enable and carrier changes                       at most 10 V    10.84 V (missed)        tt, EN falling
 Switch-gate duty with one carrier idle, last 20 periods                0 %             0 %                     every corner
-Switch-gate duty with carriers at half amplitude                       45 to 55 %      48.1 to 54.1 %          ss_hot, ss_cold
-Drain voltage during wake-up                                           at most 10 V    8.44 V                  ff_hot
-Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.29, 0.0022 uA   ff_hot, ss_hot
-Voltage across any drain-side MIM                                      at most 5 V     4.31 V                  ff_hot
-Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.021 dB, -0.038        ss_hot, ss_cold
-Model enable-to-output time (model)                                    at most 0.5 us  0.035 us                ss_hot
-Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   36.77 %                 ss_hot
+Switch-gate duty with carriers at half amplitude                       45 to 55 %      46.45 to 53.03 %        ss_hot, ss_cold
+Drain voltage during wake-up                                           at most 10 V    8.33 V                  ff_hot
+Supply currents with VDD at 0 V (VDDPA, VDD33, VDD)                    4, 4, 2 uA      0.26, 0.31, 0.0029 uA   ff_hot, ss_hot
+Voltage across any drain-side MIM                                      at most 5 V     3.95 V                  ff_hot
+Settling between windows around 80 ns (output, efficiency)             0.05 dB, 0.2    0.043 dB, 0.098         ss_hot
+Model enable-to-output time (model)                                    at most 0.5 us  0.039 us                ss_hot
+Model efficiency at 60 degrees at its own trimmed code (model)         at least 30 %   39.44 %                 ss_hot
+Drain efficiency at 60 degrees, trimmed code, goal of this stage       at least 38 %   36.64 % (not met)       ss_cold
 =====================================================================  ==============  ======================  =====================
 
 The drawn core alone (``signoff/pa_core.toml``) holds its switch-gate duty
-at 51.7 to 53.4 %, and the crossed corners of ``signoff/crossed.toml`` hold
-the drain to 9.90 V at ff, -40 C and 9.60 V at sf, -40 C, each with every
-supply high (``doc/crossed_corners.rst``).
+at 51.7 to 53.0 %, and the crossed corners of ``signoff/crossed.toml`` hold
+the drain to 9.10 V at ff, -40 C and 8.79 V at sf, -40 C, each with every
+supply high (``doc/crossed_corners.rst``). The drain peak when EN falls
+reached 10.84 V at tt with the driver's new soft start, over the 10 V of
+the two modes rows, which stand in ``signoff/pending`` (``doc/failures.rst``,
+note 39).
 
 Every EN-high bench reads one window of 10 carrier periods after 80 ns of
 settling. The nominal point (phi = 0, code 8) runs to 127.5 ns, and the
@@ -385,6 +390,15 @@ to 35 ns after EN (``trim_model`` in the same run).
 
 The items below are unmet or outside the macro.
 
+- The drain peak when EN falls reaches 10.84 V at tt (modes scenario 1)
+  since the driver's soft start counts carrier cycles, against 10 V; the
+  two modes drain rows stand in ``signoff/pending`` (note 39).
+- The model's output departs from the transistors' by 0.527 dB at
+  ss_cold, against 0.5 dB (note 40).
+- The drain efficiency at 60 degrees reaches 36.64 % at ss_cold on the
+  extracted macro, short of the 38 % aimed at for this stage (note 38).
+- The planted limiter fault stops the switch gate at ss_hot, so it is not
+  counted as caught (note 41).
 - The trimmed code is 15, the top of the range, at every corner, so the
   project's row trim_interior is unmet. It stands out of reach after its
   analysis and three recorded attempts (``doc/failures.rst``, note 15).

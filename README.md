@@ -53,7 +53,7 @@ table. Every coil and capacitor is taken at Q = 30.
 ## 2 Results
 
 Every figure below comes from the `.ci/run` of a clean clone at commit
-CICOMMIT (`make test`, which runs `signoff/demphi.toml`,
+d99a450 (`make test`, which runs `signoff/demphi.toml`,
 `signoff/demphi_top.toml`, `signoff/pa_core.toml`, `signoff/limiter.toml`,
 `signoff/bias_en.toml` and `signoff/crossed.toml`). Every transistor row
 simulates the extracted macro: the limiters, bias_en, both cores and the
@@ -67,23 +67,23 @@ and logic rows judge the trim search's RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Peak output, phi = 0 | at least 13 dBm | 13.48 dBm (15.09 at tt, 15.95 at ff_hot) | ss_hot | met |
-| Drain efficiency, phi = 0 | at least 40 % | 56.6 % | ss_hot | met |
-| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 33.44 % (39.93 at tt) | ss_cold, code 15 | met |
-| Drain efficiency, 60 degrees, mid-code (stretch) | none | 32.3 to 39.4 % | ss_cold to ff_hot | printed |
-| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 20.79 % (24.73 at tt) | ss_cold | met |
-| Trimmed code less its better neighbour | at least -0.5 points | +0.17 points | ss_cold | met |
-| Total supply power, phi = 0 | at most 130 mW | 116.4 mW | tt | met |
-| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 9.27 V | ff_hot, code 0, 60 degrees | met |
-| Enable to output within 1 dB | at most 0.5 us | 0.045 us | ss_hot | met |
+| Peak output, phi = 0 | at least 13 dBm | 13.46 dBm (15.09 at tt, 15.96 at ff_hot) | ss_hot | met |
+| Drain efficiency, phi = 0 | at least 40 % | 56.95 % | ss_hot | met |
+| Drain efficiency, 60 degrees, trimmed code | at least 30 % | 36.64 % (41.77 at tt) | ss_cold, code 15 | met |
+| Drain efficiency, 60 degrees, mid-code (stretch) | none | 34.9 to 39.9 % | ss_cold to tt | printed |
+| Drain efficiency, 72 degrees, trimmed code (stretch) | at least 20 % | 24.32 % (26.59 at tt) | ss_cold | met |
+| Trimmed code less its better neighbour | at least -0.5 points | +0.23 points | ss_cold | met |
+| Total supply power, phi = 0 | at most 130 mW | 116.0 mW | tt | met |
+| Drain voltage, 0 to 72 degrees, codes 0 and 15 | at most 10 V | 8.61 V | ff_hot, code 0, 60 degrees | met |
+| Enable to output within 1 dB | at most 0.5 us | 0.047 us | ss_hot | met |
 | Power-down current | at most 10 uA | 0.55 uA | ff_hot | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8, tt | at most 1 dB | 0.39 dB | tt | met |
-| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.43 dB | ff_hot | met |
-| Limiter loop phase margin | at least 45 degrees | 93.6 degrees | ss_hot | met |
-| Limiter start-up | at most 300 ns | 32 ns | ss_hot | met |
-| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.070 to +0.052 dB | ss_hot, 10 seeds | met |
-| Phase imbalance, mean and 3 sigma | within 3 degrees | -1.23 to +1.98 degrees | ss_hot, 10 seeds | met |
-| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.45 dB | ss_cold | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8, tt | at most 1 dB | 0.28 dB | tt | met |
+| Tracking error against cos(phi), 30 and 60 degrees, code 8 | at most 1 dB | 0.34 dB | ss_hot | met |
+| Limiter loop phase margin | at least 45 degrees | 92.7 degrees | ss_hot | met |
+| Limiter start-up | at most 300 ns | 37 ns | ss_hot | met |
+| Gain imbalance, mean and 3 sigma | within 0.5 dB | -0.049 to +0.053 dB | ss_hot, 10 seeds | met |
+| Phase imbalance, mean and 3 sigma | within 3 degrees | -2.29 to +1.92 degrees | ss_hot, 10 seeds | met |
+| Model output against transistors, 0 to 60 degrees | at most 0.5 dB | 0.527 dB | ss_cold | missed, pending |
 | Trim search testbench failures | 0 | 0 | no corner | met |
 | Trim search setup slack, slow and fast, 5 % derate | at least 0 | 14.15 ns | slow | met |
 | Trim search hold slack, slow and fast, 5 % derate | at least 0 | 0.244 ns | fast | met |
@@ -92,56 +92,73 @@ and logic rows judge the trim search's RTL and its routed layout.
 The imbalance rows run the same ten seeds at tt, ss_cold and ss_hot. Their
 figures at each corner are given in the next table.
 
-| Corner | Phase, mean and 3 sigma | Phase sigma | Gain, mean and 3 sigma |
-|---|---|---|---|
-| tt | -0.67 to +1.07 degrees | 0.29 degree | -0.026 to +0.019 dB |
-| ss_cold | -0.97 to +1.59 degrees | 0.43 degree | -0.049 to +0.034 dB |
-| ss_hot | -1.23 to +1.98 degrees | 0.54 degree | -0.070 to +0.052 dB |
+| Corner | Phase, mean and 3 sigma | Gain, mean and 3 sigma |
+|---|---|---|
+| tt | -1.03 to +0.88 degrees | -0.016 to +0.016 dB |
+| ss_cold | -2.26 to +1.79 degrees | -0.039 to +0.041 dB |
+| ss_hot | -2.29 to +1.92 degrees | -0.049 to +0.053 dB |
 
-Ten seeds estimate sigma only to about a quarter of itself, so the sigma
-is also taken over 40 seeds by `make mismatch-sigma` on the circuit of
-ed2b9f7 (`doc/matching.rst`): 0.27 degree at tt, 0.43 at ss_cold and 0.63
-at ss_hot, where the mean and 3 sigma reach -1.87 to +1.91 degrees, inside
-the 0.7 degree aimed at for the branch phase sigma. The level shifter is
-now eight times its first cut, and with the driver changes of the same
-step the total supply power at tt rose from 90.0 to 116.4 mW (CIs of
-3d7cb0f and ed2b9f7).
+These are the first imbalance figures on the whole extracted macro, with
+the limiters, bias_en and the top wiring drawn. The ten seeds at ss_hot
+span about 0.70 degree of sigma, where the 40 seeds of `make
+mismatch-sigma` on the circuit before the macro was drawn gave 0.63
+(`doc/matching.rst`); the 40-seed run was not repeated on the macro.
 
 The trimmed code is 15, the top of the range, at every corner. `make trim`
-picks it on the model (`trim/codes.csv`), and the transistor sweep of
-`make trim-spice` (`doc/trim_sweep.rst`) agrees at every corner.
-Efficiency at 60 degrees rises with every code, because the bank adds
-compensation and the tracking rows cap the fixed compensation well below
-the efficiency optimum. The project's row `trim_interior` therefore stands
-unmet and out of reach, with its analysis in `doc/failures.rst` (note 15).
+picks it on the model (`trim/codes.csv`). Efficiency at 60 degrees rises
+with every code, because the bank adds compensation and the tracking rows
+cap the fixed compensation well below the efficiency optimum. The
+project's row `trim_interior` therefore stands unmet and out of reach,
+with its analysis in `doc/failures.rst` (note 15). The transistor sweep of
+`doc/trim_sweep.rst` is from the drawn core before the macro was drawn.
 The datasheet is `doc/datasheet.rst`.
+
+The drain efficiency at 60 degrees, code 15, is given side by side for the
+schematic core and the extracted circuits in the next table (finding
+R5-2). The schematic figures are from the earlier study of
+`doc/failures.rst`, note 38.
+
+| Circuit | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| Schematic core, before the soft start | 44.05 % | 44.69 % | 40.54 % |
+| Extracted core, CI of ed2b9f7 | 39.93 % | 33.44 % | 36.82 % |
+| Extracted macro, first drain straps, before the soft start | 36.11 % | 29.55 % | |
+| Extracted macro, this CI (soft start, 23 um fixed MIMs) | 41.77 % | 36.64 % | 39.53 % |
+
+The goal of 38 % at the worst corner is not met (36.64 % at ss_cold) and
+stands in `signoff/pending`.
 
 The project's own rows, from the same run, are given in the next table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.65 dB | ff_hot, code 15 |
-| Switch-gate duty, both branches | 45 to 55 % | 47.8 to 52.3 % | ss_hot, ss_cold |
-| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 50.5 to 50.6 % | ss_cold |
-| Drain voltage through enable and carrier changes, whole run | at most 10 V | 8.67 V | ff_hot, EN falling |
-| Drain voltage after each mode change | at most 10 V | 8.67 V | ff_hot, EN falling |
+| Tracking at the trimmed code (track_trimmed) | at most 1 dB | 0.72 dB | ss_hot, code 15 |
+| Switch-gate duty, both branches | 45 to 55 % | 46.47 to 51.39 % | ss_hot, ss_cold |
+| Switch-gate duty, VDD33 at 3.63 V | 45 to 55 % | 49.8 to 49.9 % | ss_cold |
+| Drain voltage through enable and carrier changes, whole run | at most 10 V | 10.84 V, missed, pending | tt, EN falling (scenario 1) |
+| Drain voltage after each mode change | at most 10 V | 10.84 V, missed, pending | tt, EN falling (scenario 1) |
 | Switch-gate duty with RFA or RFB idle, last 20 periods (two rows) | 0 % | 0 % | every corner |
-| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 48.1 to 54.1 % | ss_hot, ss_cold |
-| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 51.3 % | ss_cold |
-| Drain voltage during wake-up | at most 10 V | 8.44 V | ff_hot |
-| Change of the wake run's settled reference | within 0.05 dB | 0.005 dB | ss_hot |
-| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.035 us | ss_hot |
-| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 36.77 % | ss_hot |
-| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.29 and 0.0022 uA | ff_hot, ss_hot |
-| Voltage across any drain-side MIM | at most 5 V | 4.31 V | ff_hot |
-| DC level of the load | within 10 mV | 0.017 mV | ss_cold |
-| Settling between the windows around 80 ns (output, efficiency) | 0.05 dB, 0.2 points | 0.021 dB, -0.038 points | ss_hot, ss_cold |
-| Phase between branches without mismatch | within 0.5 degrees | -0.004 degrees | tt |
-| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 51.7 to 53.4 % | ss_hot |
-| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.90 V | code 0, 60 degrees |
-| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.60 V | code 0, 72 degrees |
-| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 37 ns | |
-| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | +0.011 points | |
+| Switch-gate duty with carriers at half amplitude | 45 to 55 % | 46.45 to 53.03 % | ss_hot, ss_cold |
+| Switch-gate duty with carriers at half amplitude, VDD33 at 3.63 V | 45 to 55 % | 50.1 % | ss_cold |
+| Drain voltage during wake-up | at most 10 V | 8.33 V | ff_hot |
+| Change of the wake run's settled reference | within 0.05 dB | 0.008 dB | ss_hot |
+| Enable to output within 1 dB on the model (model_wake) | at most 0.5 us | 0.039 us | ss_hot |
+| Efficiency at 60 degrees at the model's own code (model_trim_de_60) | at least 30 % | 39.44 % | ss_hot |
+| Supply currents with VDD at 0 V (VDDPA, VDD33, VDD) | 4, 4 and 2 uA | 0.26, 0.31 and 0.0029 uA | ff_hot, ss_hot |
+| Voltage across any drain-side MIM | at most 5 V | 3.95 V | ff_hot |
+| DC level of the load | within 10 mV | 0.005 mV | every corner |
+| Settling between the windows around 80 ns (output, efficiency) | 0.05 dB, 0.2 points | 0.043 dB, 0.098 points | ss_hot |
+| Phase between branches without mismatch | within 0.5 degrees | -0.009 degrees | tt |
+| Drain efficiency at 60 degrees, trimmed code, goal of this stage | at least 38 % | 36.64 %, not met, pending | ss_cold |
+| Switch-gate duty of the drawn core alone (`signoff/pa_core.toml`) | 45 to 55 % | 51.7 to 53.0 % | ss_hot |
+| Limiter start-up into the shifter's load, limiter alone (`signoff/limiter.toml`) | at most 300 ns | 37 ns | ss_hot |
+| EN to en33, bias_en alone (`signoff/bias_en.toml`) | at most 50 ns | 13.1 ns | ss_hot |
+| DA and DB to their switch drains, 1 A (`signoff/demphi_top.toml`) | at most 0.5 ohm | 0.468 ohm | resistive extraction |
+| VSS pin to the sources of the switch beside it, 1 A (`signoff/demphi_top.toml`) | at most 0.5 ohm | 0.445 ohm | resistive extraction |
+| Drain voltage at ff, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 9.10 V | code 15, 60 degrees |
+| Drain voltage at sf, -40 C, every supply high (`signoff/crossed.toml`) | at most 10 V | 8.79 V | code 0, 72 degrees |
+| Limiter start-up at fs, 125 C, every supply low (`signoff/crossed.toml`) | at most 300 ns | 41 ns | |
+| Efficiency settling at sf, -40 C, every supply low (`signoff/crossed.toml`) | within 0.2 points | -0.050 points | |
 
 Every EN-high bench settles for 80 ns after the carriers start and reads
 one window of 10 carrier periods. The nominal `tx` point (phi = 0, code 8),
@@ -156,19 +173,22 @@ error, 0.013 V of drain voltage or 0.007 degree of phase. One power-down
 reading at ss_hot rose from 0.076 to 0.150 uA, and the worst, at ff_hot,
 is unchanged.
 
-`signoff/pa_core.toml` passes Magic's DRC, the kit's KLayout DRC and
-netgen's LVS on the drawn core (59 227 um2), and its planted fault, a
-missing via on the switch gate, is caught by LVS. The four planted faults
-of `signoff/demphi.toml` are each caught: branch B's limiter on RFA fails
-`track_tt` (6.02 dB), `bias_en` reading `alive_a` on both of its alive
-inputs fails `modes_idle_stop_b` (52.8 % duty), a limiter feedback
-resistor drawn 875 um long instead of 8.75 um fails `model_wake` at every
-corner (0.583 us, a lower bound: the limiter has not settled by the end of
-the model's 600 ns block run), and a trim search that samples one cycle
-early fails `logic_bench` (7 failures). At phi = 0 the drains peak near
-8.0 V at tt. When EN falls or the carriers stop with a switch on, the feed
-current rises to about 0.3 A for a few tens of nanoseconds while the gate
-ramps down.
+`signoff/pa_core.toml`, `signoff/limiter.toml`, `signoff/bias_en.toml`
+and `signoff/demphi_top.toml` each pass Magic's DRC, the kit's KLayout DRC
+and netgen's LVS on their block, and the macro's LEF passes the LEF check
+and equals the committed one. The planted faults are remade as slips in
+the design intent, in the schematic or macro netlist and the layout
+script together, so that LVS stays clean. In the CI of d99a450 these were
+caught: branch B's limiter outputs crossed into its shifter fails
+`track_tt` (21.7 dB), bias_en's two alive_b inputs on alive_a fail
+`modes_idle_stop_b` (52.1 % duty at ss_cold), a trim search that samples
+one cycle early fails `logic_bench` (7 failures), a missing via on the
+switch gate fails LVS of `pa_core`, and a top-level drain via band drawn
+short fails `drain_path_a` (0.626 ohm). The limiter's outb pull-down drawn
+a tenth as wide drops the switch-gate duty to 26.4 % at tt, but stops the
+gate at ss_hot, where the `tx` post then stops, which is no catch; it
+stands in `signoff/pending` as a listed miss. At phi = 0 the drains peak
+near 7.3 V at tt.
 
 ## 3 Use
 
@@ -226,26 +246,29 @@ Each CI row is `.ci/run` on a clean clone with an empty HOME.
 | CI of 49ee1c7, 2026-12-21 from 09:32 | 25 min 42 s | 186 CPU-minutes |
 | CI of 61fcbcf, 2026-12-21 from 10:01 | 38 min 28 s | 286 CPU-minutes |
 | CI of ed2b9f7, 2026-12-21 from 11:17 | 27 min 11 s | 198 CPU-minutes |
+| CI of 6d532bc (the previous main's last CI), 2026-12-21 from 11:45 | 27 min 59 s | 208 CPU-minutes |
+| CI of d99a450 (the drawn macro), 2026-12-21 from 15:51 | 55 min 50 s | 402 CPU-minutes |
 
-The CI of ed2b9f7, whose figures this README gives, took 27 min 11 s and
-198 CPU-minutes. The CI of 61fcbcf, run on the same machine the same day
-between it and the CI of 49ee1c7 (the same runs, with M13 two microns
-narrower), took 38 min 28 s and 286 CPU-minutes, so ed2b9f7 takes 71 % of
-the old wall time and 69 % of its CPU time, against at most 85 %; 49ee1c7
-took 67 % and 65 %. Earlier in the day the machine was slower and drifted
-by 26 % between two runs of 61fcbcf (40 min 47 s and 51 min 29 s); the
-CI of 3d7cb0f ran between them and took 84 % of their mean. The `tx`
-probe of the issue, `signoff sim signoff/demphi.toml tx --corner tt` on a
-built 61fcbcf, took 214 s at 02:20 and 196 s at 03:42, against 220 s on
-the day of the recorded 61 min 32 s, and it did not carry the old time
-across days, so the same-day runs stand as the measure.
+The CI of d99a450, whose figures this README gives, took 55 min 50 s and
+402 CPU-minutes. The previous main's CI (6d532bc, the same circuit as
+ed2b9f7 with documents changed) took 27 min 59 s and 208 CPU-minutes on
+the same machine the same day, so the drawn macro's CI takes 200 % of its
+wall time and 193 % of its CPU time. It does not stay within the old time,
+which the drawing of the macro aimed at. Every bench now simulates the
+whole extracted macro, with the limiters, bias_en and the top wiring
+extracted and the soft start's pump switching every cycle: a `tx` point
+took 154 s on average inside the CI against about 76 s before, the
+limiter runs place the whole macro, the model's block runs simulate the
+macro, and three new configurations (`demphi_top`, with its resistive
+extraction, `limiter` and `bias_en`) run beside the old ones. The cause of
+the doubled cost of a `tx` point was not isolated; cutting it is open
+work. No row, corner, sample, scenario or fault was removed.
 
-The three sign-off configurations run side by side in `make test`, and
 `signoff/demphi.toml` takes nearly all of the time. Its 69 `modes` runs
-take about a third of the CPU time, its 41 `tx` runs a quarter and its 30
-imbalance seeds an eighth. The `trimmed` and `model` benches each run
-three `tx` points at every corner. The four planted faults add about
-4.5 min at the end, set by the limiter fault's two rounds of block runs.
+take about a third of the CPU time, its 40 `tx` runs a quarter and its 30
+imbalance seeds about a tenth. The `trimmed` bench runs three `tx` points
+at every corner. The planted faults add about 7 min at the end, each
+rebuilding the macro's layout and extraction.
 
 ## 4 Pins
 
