@@ -58,9 +58,8 @@ d99a450 (`make test`, which runs `signoff/demphi.toml`,
 `signoff/bias_en.toml` and `signoff/crossed.toml`). Every transistor row
 simulates the extracted macro: the limiters, bias_en, both cores and the
 top-level wiring, capacitance only, from Magic's extraction of the drawn
-layout. signoff still labels these rows "on the schematic", because
-`signoff/demphi.toml` is of kind models and reads the extraction as the
-macro's own netlist. "Worst" is the worst value over the four locked
+layout; the locked rows' own descriptions still say "extracted core".
+"Worst" is the worst value over the four locked
 corners, or over the ten mismatch seeds at each named corner where the row
 says so. Model rows compare the real-number model with the transistors,
 and logic rows judge the trim search's RTL and its routed layout.
