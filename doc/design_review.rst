@@ -473,9 +473,11 @@ macro or to the application work after it.
        and the limiter's outb pull-down drawn a tenth as wide. The top cell
        labels every net a bench probes (the switch gates ga and gb, and the
        ports), and the inner nets keep the schematic's flat names.
-     - ``branch_b_crossed`` fails track_tt, ``alive_b_unread`` fails
-       modes_idle_stop_b and ``limiter_outb_narrow`` fails duty_low, each
-       on the extracted macro.
+     - ``branch_b_crossed`` fails track_tt (21.7 dB) and
+       ``alive_b_unread`` fails modes_idle_stop_b (52.1 %) on the
+       extracted macro. ``limiter_outb_narrow`` drops the duty to 26.4 %
+       at tt but stops the gate at ss_hot, which is no catch, so it is a
+       listed miss in ``signoff/pending`` (``doc/failures.rst``, note 41).
    * - M-2
      - serious
      - No run sees the resistance of the VSS, drain and supply straps.
