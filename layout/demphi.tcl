@@ -135,7 +135,6 @@ proc draw_core_straps {dx mirror pin_name} {
     set switch [instance_box pa_core xswitch]
     set drain [label_box pa_core d]
     set source [label_box pa_switch vss]
-    lassign [instance_box pa_switch xm1] sw_x1 sw_y1 sw_x2 sw_y2
 
     # metal 4 of the switch's own vss strap at its right end
     load pa_switch
@@ -339,7 +338,7 @@ proc cut {x y} {
 # bottom on metal 4 to both switch straps. EN and TRIM enter at the bottom
 # beside the axis, under bias_en's inputs.
 
-proc draw_supplies {bias_dx bias_dy core_dx lim_dx lim_dy vdd_taps} {
+proc draw_supplies {bias_dx bias_dy core_dx vdd_taps} {
     set bias [cell_box bias_en]
     lassign $::vdd_rail vdd_lo vdd_hi
     lassign $::vdd33_rail v33_lo v33_hi
@@ -443,7 +442,7 @@ if {[catch {
     draw_vss_rail $core_dx
     draw_bias_lines $bias_dx $bias_dy $core_dx 0
     draw_bias_lines $bias_dx $bias_dy $core_dx 1
-    draw_supplies $bias_dx $bias_dy $core_dx $lim_dx $lim_dy $taps
+    draw_supplies $bias_dx $bias_dy $core_dx $taps
     probe_labels $core_dx
 
     load demphi
