@@ -13,15 +13,14 @@ into 50 ohm. The output amplitude follows cos(phi), so 6 dB back-off is
 phi = 60 degrees. Fixed compensation reactances at the combiner's tee
 inputs and a 4-bit trim of the drain capacitor banks set the efficiency at
 back-off. The output is within 1 dB of its settled level 0.045 us after
-EN rises, both switches stop when either carrier is lost, and the macro
-draws 0.55 uA at most with EN low.
+EN rises, and the macro draws 0.55 uA at most with EN low.
 
 Each branch is a self-biased CMOS limiter at 1.8 V, a cross-coupled level
 shifter and tapered driver at 3.3 V, and a g5v0d10v5 switch with a
 binary-weighted bank of MIM capacitors on its drain. A bias and enable
 cell shifts EN and TRIM to 3.3 V, gives branch B the complement of the
-trim code, and grounds both switch gates unless EN is high and both
-carriers are present.
+trim code, and grounds both switch gates while EN is low, while a carrier
+is idle when EN rises, and once both carriers stop.
 
 .. code-block:: text
 
@@ -64,7 +63,9 @@ customer's, off chip.
 Supplies are VDD 1.8 V, VDD33 3.3 V and VDDPA 2.2 V, each within 10 %,
 from -40 to 125 C. The four corners are tt (27 C, nominal), ss_cold
 (-40 C, supplies -10 %, high R and C), ss_hot (125 C, supplies -10 %,
-high R and C) and ff_hot (125 C, supplies +10 %, low R and C). Drain
+high R and C) and ff_hot (125 C, supplies +10 %, low R and C). With VDD
+absent, VDD33 must rise in 1 us or longer. A VDD33 rise of 20 ns with VDD
+absent turns both switches on, and the drains can then exceed 10 V. Drain
 efficiency is the fundamental output power in the 50 ohm load over the
 power drawn from VDDPA.
 
@@ -295,12 +296,15 @@ driver then ramps its gate drive up through a soft start. The output is within 1
 settled level within 0.045 us (ss_hot).
 
 Each driver reports its carrier alive while its shifter output toggles.
-bias_en enables the drivers only while both carriers are alive, so a lost
-or idle carrier on either input stops both switches within a few carrier
-periods. Neither switch is then left on with its feed current rising. With
-VDD absent and VDD33 and VDDPA present, the gate clamps beside each driver,
-switched by bias_en's clamp line, hold both switches
-off.
+bias_en enables the drivers only while both drivers report their carriers
+alive, so a carrier that is idle when EN rises keeps both switches off,
+and both carriers stopping together stop both switches. A carrier that
+stops alone while EN is high is not detected, because its idle limiter
+amplifies the ground bounce of the running branch, and the drains then
+exceed 10 V. Both carriers must run while EN is high, and a burst ends
+with EN falling. With VDD absent, and VDD33 and VDDPA present after a
+VDD33 rise of 1 us or longer, the gate clamps beside each driver, switched
+by bias_en's clamp line, hold both switches off.
 
 8. Drawn macro
 ==============
@@ -395,6 +399,10 @@ The items below are unmet or outside the macro.
   two modes drain rows stand in ``signoff/pending`` (note 39).
 - The model's output departs from the transistors' by 0.527 dB at
   ss_cold, against 0.5 dB (note 40).
+- A carrier that stops alone while EN is high leaves the other branch's
+  switch running, and the drains exceed 10 V. This case fails (note 42).
+- A VDD33 rise of 20 ns with VDD absent turns both switches on, and the
+  drains can exceed 10 V. This case fails (note 43).
 - The drain efficiency at 60 degrees reaches 36.64 % at ss_cold on the
   extracted macro, short of the 38 % aimed at for this stage (note 38).
 - The planted limiter fault stops the switch gate at ss_hot, so it is not

@@ -525,3 +525,9 @@ macro or to the application work after it.
        and the strap resistance. The limiter and bias_en have their own
        configurations with DRC, LVS and one row each.
      - Its drc, lvs, lef, rebuilt, spec and faults checks.
+   * - E-1
+     - serious
+     - A carrier stopping alone with EN high leaves one switch running, and
+       a 20 ns VDD33 rise with VDD absent turns both on. Drains exceed 10 V.
+     - Outside the specification. Datasheet sections 3, 7, 10.
+     - Failure notes 42, 43.

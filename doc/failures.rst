@@ -812,3 +812,56 @@ up, from 46.5 to 49.6 %, so no duty row would fail there.
 
 Fix: open. The fault stays in as a listed miss in ``signoff/pending``
 until a slip is found that every corner survives.
+
+
+42. A carrier that stops alone while EN is high is not detected
+===============================================================
+
+Runs on the extracted macro with the ``tx`` bench's combiner, package and
+50 ohm load, code 15, EN high, stopped one 0 dBm source at one of its own
+zero crossings for 43 carrier periods, its 50 ohm in place. With RFA lost,
+branch B's switch gate kept switching to the end of the run at tt, ff_hot
+and ff at -40 C with every supply high, en33 never fell, and the drains
+reached 17.4 V (tt, phi = 0), 21.4 V (tt, phi = 60) and 22.8 V
+(ff, -40 C). With RFB lost, branch A's gate fell under 0.3 V within 40 ns
+at phi = 0, but the drains still reached 19.0 V at tt and 24.8 V at
+ff, -40 C. When both carriers stopped together, both gates were under
+0.24 V 40 ns later at tt, ss_cold, ff_hot and ff at -40 C. These runs are
+not a committed bench, and the figures were not rerun for this note.
+
+Cause: the idle limiter rests at its trip point and amplifies the chip's
+VSS bounce from the running branch (about 60 mV at tt), so its shifter
+keeps toggling and its driver keeps reporting a live carrier. The
+``modes`` scenarios freeze a lost carrier at its positive peak, which
+drives the limiter out of its high-gain region, and no bench stops a
+carrier at a zero crossing.
+
+Fix: none in the circuit. The case lies outside the specification's two
+constant-envelope carriers. The datasheet (sections 1, 7 and 10) and the
+README no longer claim that a lost carrier stops both switches, and state
+that both carriers must run while EN is high.
+
+
+43. A fast VDD33 rise with VDD absent turns both switches on
+============================================================
+
+Runs on the extracted macro with the same network and load, EN and TRIM
+low, carriers idle behind 50 ohm, VDD at 0 V and VDDPA present, ramped
+VDD33 from 0 V to its corner value. A 20 ns rise drew 329 mA from VDDPA
+with the switch gate at 3.44 V at tt, and gave 13.3 V on the drain at
+ff_hot. A 60 ns rise still drew 46 mA at ff_hot. Rises of 200 ns and 1 us
+drew about 1 mA or less at tt, ff_hot and ss_cold, and ss_cold stayed
+under 1 mA at every rise time. VDD rising last after 20 ns rises of VDD33
+and VDDPA did the same (328 mA at tt, 11.5 V at ff_hot). These runs are
+not a committed bench, and the figures were not rerun for this note.
+
+Cause: en33 rises with VDD33 while its complement in bias_en, loaded by
+its MIM, lags (en33 at 2.4 V with the complement at 0.4 V at tt), so the
+drivers' watch and shifters start high and drive both gates to VDD33 until
+the clamp line takes over some tens of nanoseconds later. The ``supply``
+bench ramps VDD33 in 1 us, and design review DR-4 names no rate for its
+clamps.
+
+Fix: none in the circuit, because the specification sets no supply rate.
+The datasheet (sections 3, 7 and 10) requires a VDD33 rise of 1 us or
+longer with VDD absent, the rate the ``supply`` bench covers.

@@ -7,8 +7,7 @@ an off-chip non-isolating combiner adds their outputs into 50 ohms, so the
 output amplitude follows cos(phi). Fixed compensation reactances in the
 combiner and a 4-bit trim of the drain capacitor banks (code k on branch A,
 its complement on branch B) set the efficiency at back-off. The macro wakes
-within half a microsecond, stops both switches when either carrier is lost,
-and draws well under a microamp when EN is low.
+within half a microsecond and draws well under a microamp when EN is low.
 
 ## 1 Block diagram
 
